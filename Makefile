@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+PYTHON ?= python3
+export TMPDIR := /tmp
+
+LOGIC := build/logic
+GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
+
+.PHONY: all gmid logic test signoff demo clean
+
+all: gmid logic
+
+# GM/ID TABLES
+gmid: build/gmid/nmos.csv
+build/gmid/nmos.csv: sizing/gmid.py
+	$(PYTHON) sizing/gmid.py --out build/gmid
+
+# CONTROLLER
+logic: $(LOGIC)/column_ctrl.vvp $(LOGIC)/column_ctrl.gates.sp $(LOGIC)/sg13g2_stdcell_nospecify.v
+
+$(GATES): rtl/column_ctrl.sv synth/column_ctrl.tcl
+	mkdir -p $(LOGIC)
+	yosys -q -l $(LOGIC)/synth.log -c synth/column_ctrl.tcl
+
+$(LOGIC)/column_ctrl.gates.sp: $(GATES) synth/gates_to_spice.py
+	$(PYTHON) synth/gates_to_spice.py $(LOGIC)/column_ctrl.gates.json $@ --top column_ctrl \
+	    --cells $(CELLS)/spice/sg13g2_stdcell.spice
+
+# Icarus can't read the kit's specify blocks, and their delayed nets are only driven there.
+$(LOGIC)/sg13g2_stdcell_nospecify.v: $(CELLS)/verilog/sg13g2_stdcell.v
+	mkdir -p $(LOGIC)
+	sed -e '/^\s*specify/,/^\s*endspecify/d' -e 's/delayed_//g' $< > $@
+
+$(LOGIC)/column_ctrl.vvp: benches/logic/column_ctrl_cosim.sv $(LOGIC)/column_ctrl.gates.v $(LOGIC)/sg13g2_stdcell_nospecify.v
+	iverilog -g2012 -s column_ctrl_cosim -o $@ $^ $(CELLS)/verilog/sg13g2_udp.v
+
+# CHECKS
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/column.toml
+
+demo: all
+	signoff sim signoff/column.toml line --corner tt
+
+clean:
+	rm -rf build

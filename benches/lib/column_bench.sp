@@ -1,0 +1,29 @@
+* Column under test with its bench sources and loads. The deck sets tline0 (first line
+* edge), tline (line period) and the photocurrent source iph from pd to vss.
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+vref_source vref_s 0 0.4
+rref vref_s vref 100
+
+* CLOCK, RESET AND LINE
+vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 2.05u 0 2.051u {vdd})
+rrst rst_s rst_n 1k
+vline line_s 0 pulse(0 {vdd} {tline0} 1n 1n 200n {tline})
+rline line_s line 1k
+
+* PHOTODIODE
+.include benches/photodiode.sp
+xpd pd 0 photodiode
+
+* COLUMN AND LOADS
+xcol pd out vref clk rst_n line valid ready vdd 0 column
+cout out 0 1p
+cvalid valid 0 10f
+cready ready 0 10f
+
+.option method=gear reltol=1e-4
+.save v(pd) v(out) v(vref) v(valid) v(ready) v(rst_n) i(vdd) v(xcol.shs) v(xcol.shr)
++ v(xcol.p0) v(xcol.p1) v(xcol.p2) v(xcol.p3) v(xcol.p4) v(xcol.p5) v(xcol.p6) v(xcol.p7)

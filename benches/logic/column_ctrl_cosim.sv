@@ -1,0 +1,45 @@
+// Gate-level controller with scalar ports, for ngspice's d_cosim.
+`timescale 1ns / 1ps
+module column_ctrl_cosim (
+    input  wire clk,
+    input  wire rst_n,
+    input  wire line,
+    input  wire cmp,
+    output wire rst_b,
+    output wire sel,
+    output wire shr,
+    output wire shs,
+    output wire az,
+    output wire xfer,
+    output wire cal,
+    output wire eq,
+    output wire p0,
+    output wire p1,
+    output wire p2,
+    output wire p3,
+    output wire p4,
+    output wire p5,
+    output wire p6,
+    output wire p7,
+    output wire valid,
+    output wire ready
+);
+
+  column_ctrl controller (
+      .clk(clk),
+      .rst_n(rst_n),
+      .line(line),
+      .cmp(cmp),
+      .rst_b(rst_b),
+      .sel(sel),
+      .shr(shr),
+      .shs(shs),
+      .az(az),
+      .xfer(xfer),
+      .cal(cal),
+      .eq(eq),
+      .p({p7, p6, p5, p4, p3, p2, p1, p0}),
+      .valid(valid),
+      .ready(ready)
+  );
+endmodule

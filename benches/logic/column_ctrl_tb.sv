@@ -1,0 +1,176 @@
+// Self-checking testbench of the column controller around a behavioural comparator.
+`timescale 1ns / 1ps
+module column_ctrl_tb;
+
+  // COMPARATOR MODEL
+  // Closed-loop output error in mV for a trim code; cmp is high while it is below zero.
+  real offset_mv;
+  real step_mv = 0.57;
+  real error_mv;
+
+  logic clk = 1'b0, rst_n = 1'b1, line = 1'b0, cmp;
+  logic rst_b, sel, shr, shs, az, xfer, cal, eq, valid, ready;
+  logic [7:0] p;
+
+  column_ctrl dut (.*);
+
+  always #50 clk = ~clk;
+
+  always @* begin
+    error_mv = offset_mv + (real'(p) - 128.0) * step_mv;
+    cmp = !(cal && error_mv > 0.0);
+  end
+
+  // CHECKS
+  int failures = 0;
+  int unknown_outputs = 0;
+  int lines_read = 0;
+  bit fresh_shr = 1'b0;
+
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL %0t: %s", $time, what);
+  endtask
+
+  always @(posedge shr) if (xfer) fail("shr closed while xfer high");
+  always @(posedge xfer) if (shs || shr || az) fail("xfer closed while a sample or az switch is closed");
+  always @(posedge az) if (xfer) fail("az closed while xfer high");
+  always @(negedge shr) if (rst_b) fresh_shr = 1'b1;
+  always @(negedge rst_b) fresh_shr = 1'b0;
+  always @(posedge valid) begin
+    lines_read++;
+    if (!fresh_shr) fail("valid without a fresh shr");
+    if (!xfer || az) fail("valid outside a transfer");
+  end
+  always @(posedge eq) if (!cal && ready) fail("eq outside calibration");
+
+  // RESET TEST
+  task automatic check_known(input string when);
+    logic [16:0] outputs;
+    outputs = {rst_b, sel, shr, shs, az, xfer, cal, eq, p, valid};
+    if ($isunknown(outputs) || $isunknown(ready)) begin
+      unknown_outputs++;
+      $display("UNKNOWN %0t (%s): %b %b", $time, when, outputs, ready);
+    end
+  endtask
+
+  // CALIBRATION
+  // The kept code is seen on the trim plates while a line is valid.
+  task automatic read_code(output logic [7:0] code);
+    int waited = 0;
+    line = 1'b0;
+    @(negedge clk) line = 1'b1;
+    @(negedge clk) line = 1'b0;
+    while (valid !== 1'b1 && waited < 40) begin
+      @(negedge clk);
+      waited++;
+    end
+    code = valid === 1'b1 ? p : 8'bx;
+    repeat (20) @(negedge clk);
+  endtask
+
+  task automatic calibrate(input real offset, output int cycles);
+    int expected;
+    logic [7:0] code;
+    offset_mv = offset;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    check_known("in reset");
+    #7 rst_n = 1'b1;
+    cycles = 0;
+    while (!ready && cycles < 200) begin
+      @(posedge clk);
+      cycles++;
+      check_known("calibrating");
+    end
+    if (!ready) fail("calibration never finished");
+    if (cycles > 64) fail($sformatf("calibration took %0d cycles", cycles));
+
+    // the kept code leaves the residual error between -1 and 0 steps
+    expected = 128 - $rtoi($ceil(offset / step_mv));
+    if (expected > 255) expected = 255;
+    if (expected < 0) expected = 0;
+    read_code(code);
+    if (code !== 8'(expected))
+      fail($sformatf("offset %0.2f mV: code %0d, expected %0d", offset, code, expected));
+    $display("offset %0.2f mV: code %0d after %0d cycles", offset, code, cycles);
+  endtask
+
+  // LINES
+  task automatic pulse_line(input int high_cycles);
+    @(negedge clk) line = 1'b1;
+    repeat (high_cycles) @(negedge clk);
+    line = 1'b0;
+  endtask
+
+  task automatic expect_lines(input int count, input string what);
+    if (lines_read != count) fail($sformatf("%s: %0d lines, expected %0d", what, lines_read, count));
+  endtask
+
+  int cycles;
+  initial begin
+    offset_mv = 0.0;
+    #0.5 rst_n = 1'b0;
+    #1 check_known("just after reset is asserted");
+
+    calibrate(10.3, cycles);
+    calibrate(-40.0, cycles);
+    calibrate(0.2, cycles);
+    calibrate(71.9, cycles);
+    calibrate(-72.9, cycles);
+    calibrate(200.0, cycles);
+    $display("cal_cycles = %0d", cycles);
+
+    // a one-cycle line pulse reads one line
+    lines_read = 0;
+    pulse_line(1);
+    repeat (30) @(posedge clk);
+    expect_lines(1, "short pulse");
+
+    // a long pulse reads one line, not one per sequence
+    lines_read = 0;
+    pulse_line(500);
+    repeat (30) @(posedge clk);
+    expect_lines(1, "long pulse");
+
+    // an edge while busy is dropped, and a level that outlasts busy starts nothing
+    lines_read = 0;
+    pulse_line(1);
+    repeat (4) @(posedge clk);
+    pulse_line(40);
+    repeat (30) @(posedge clk);
+    expect_lines(1, "edge while busy");
+
+    // line held high through reset is not an edge
+    line = 1'b1;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    #7 rst_n = 1'b1;
+    wait (ready === 1'b1);
+    lines_read = 0;
+    repeat (30) @(posedge clk);
+    line = 1'b0;
+    repeat (5) @(posedge clk);
+    expect_lines(0, "line high through reset");
+
+    // back-to-back lines
+    lines_read = 0;
+    repeat (5) begin
+      pulse_line(2);
+      repeat (18) @(posedge clk);
+    end
+    expect_lines(5, "back-to-back lines");
+
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+  initial begin
+    #2_000_000;
+    $display("FAIL time-out");
+    $display("failures = %0d", failures + 1);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+endmodule

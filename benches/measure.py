@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""Figures of the whole-column benches, from the waveforms that each deck writes."""
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+CLOCK_PERIOD = 100e-9
+SETTLE_TOLERANCE = 0.5e-3
+MIN_SETTLED_SPAN = 20e-9
+TRIM_MID_SCALE = 128
+
+
+class MeasureError(Exception):
+    pass
+
+
+# WAVEFORM FILE
+# ngspice names of the column bench's vectors
+ALIASES = {
+    "v(pd)": "sn",
+    "v(out)": "out",
+    "v(vref)": "vref",
+    "v(valid)": "valid",
+    "v(ready)": "ready",
+    "v(rst_n)": "rst_n",
+    "i(vdd)": "idd",
+    "v(xcol.shs)": "shs",
+    "v(xcol.shr)": "shr",
+    **{f"v(xcol.p{bit})": f"p{bit}" for bit in range(8)},
+}
+
+
+def read_waves(path, required):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too short")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {len(names)} names but rows of another width")
+    waves = {ALIASES.get(name, name): data[:, index] for index, name in enumerate(names)}
+    if "idd" in waves and "i(vdd)" in names:
+        waves["idd"] = -waves["idd"]
+    missing = [name for name in ("time", *required) if name not in waves]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    if np.any(np.diff(waves["time"]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return waves
+
+
+# BASIC MEASURES
+def crossings(time, signal, level, rising):
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def value_at(time, signal, at):
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"no sample at {at:.4g} s")
+    return float(np.interp(at, time, signal))
+
+
+def mean_between(time, signal, start, end):
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s is outside the run")
+    grid = np.linspace(start, end, 200)
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
+def last_before(edges, at):
+    earlier = edges[edges < at]
+    if earlier.size == 0:
+        raise MeasureError(f"no edge before {at:.4g} s")
+    return float(earlier[-1])
+
+
+def settle_time(time, signal, edge, end, tolerance):
+    """Time from edge until the signal stays within tolerance of its value at end."""
+    final = value_at(time, signal, end)
+    window = (time >= edge) & (time <= end)
+    outside = np.nonzero(np.abs(signal[window] - final) > tolerance)[0]
+    if outside.size == 0:
+        return 0.0
+    times = time[window]
+    settled = times[outside[-1]]
+    # a crossing of the final value in the last few samples is no settling
+    if end - settled < MIN_SETTLED_SPAN:
+        raise MeasureError("never settled before the end of the window")
+    return float(settled - edge)
+
+
+# LINE RECORDS
+@dataclass
+class Line:
+    valid_rise: float
+    valid_fall: float
+    shs_fall: float
+    shr_fall: float
+    reset_level: float
+    signal_level: float
+    out: float
+    vref: float
+    code: int | None
+
+    @property
+    def pixel_difference(self):
+        return self.reset_level - self.signal_level
+
+    @property
+    def output_difference(self):
+        return self.out - self.vref
+
+
+def read_lines(waves, vdd):
+    half = vdd / 2
+    time = waves["time"]
+    valid_rises = crossings(time, waves["valid"], half, True)
+    valid_falls = crossings(time, waves["valid"], half, False)
+    shs_falls = crossings(time, waves["shs"], half, False)
+    shr_falls = crossings(time, waves["shr"], half, False)
+    records = []
+    for rise in valid_rises:
+        later = valid_falls[valid_falls > rise]
+        if later.size == 0:
+            break
+        fall = float(later[0])
+        shs_fall = last_before(shs_falls, rise)
+        shr_fall = last_before(shr_falls, shs_fall)
+        hold = (fall - 30e-9, fall - 5e-9)
+        code = None
+        if all(f"p{bit}" in waves for bit in range(8)):
+            code = sum((value_at(time, waves[f"p{bit}"], hold[1]) > half) << bit for bit in range(8))
+        records.append(Line(
+            valid_rise=float(rise), valid_fall=fall, shs_fall=shs_fall, shr_fall=shr_fall,
+            reset_level=value_at(time, waves["sn"], shr_fall),
+            signal_level=value_at(time, waves["sn"], shs_fall),
+            out=mean_between(time, waves["out"], *hold),
+            vref=mean_between(time, waves["vref"], *hold),
+            code=code,
+        ))
+    if not records:
+        raise MeasureError("no line was read (valid never rose and fell)")
+    return records
+
+
+def gain(first, second):
+    span = second.pixel_difference - first.pixel_difference
+    if abs(span) < 1e-3:
+        raise MeasureError("the two lines have the same pixel difference")
+    return (second.output_difference - first.output_difference) / span
+
+
+def integral_nonlinearity(pixel, output):
+    """Worst distance from the least-squares line, as a share of the fitted full scale."""
+    pixel = np.asarray(pixel, dtype=float)
+    output = np.asarray(output, dtype=float)
+    if pixel.size < 3:
+        raise MeasureError("linearity needs at least three levels")
+    slope, intercept = np.polyfit(pixel, output, 1)
+    residual = output - (slope * pixel + intercept)
+    full_scale = abs(slope) * (pixel.max() - pixel.min())
+    if full_scale <= 0:
+        raise MeasureError("no output span")
+    return float(np.max(np.abs(residual)) / full_scale * 100)
+
+
+def cycles_between(start, end):
+    return int(math.ceil((end - start) / CLOCK_PERIOD - 1e-6))
+
+
+# BENCH FIGURES
+def figures_line(waves, vdd):
+    records = read_lines(waves, vdd)
+    if len(records) < 2:
+        raise MeasureError("the line bench needs a dark and a bright line")
+    dark, bright = records[0], records[-1]
+    time = waves["time"]
+    ready = crossings(time, waves["ready"], vdd / 2, True)
+    if ready.size == 0:
+        raise MeasureError("ready never rose")
+    supply = mean_between(time, waves["idd"], float(ready[0]), float(time[-1]))
+    result = {
+        "gain": gain(dark, bright),
+        "idd_ua": supply * 1e6,
+        "pixel_swing_mv": bright.pixel_difference * 1e3,
+    }
+    for index, record in enumerate(records):
+        result[f"out{index}_v"] = record.out
+    return result
+
+
+def pixel_offset(record, line_gain):
+    return record.output_difference / line_gain - record.pixel_difference
+
+
+def figures_cal(waves, vdd, step_out):
+    records = read_lines(waves, vdd)
+    if len(records) < 2:
+        raise MeasureError("the cal bench needs a dark and a bright line")
+    dark, bright = records[0], records[-1]
+    line_gain = gain(dark, bright)
+    time = waves["time"]
+    start = crossings(time, waves["rst_n"], vdd / 2, True)
+    ready = crossings(time, waves["ready"], vdd / 2, True)
+    if start.size == 0 or ready.size == 0:
+        raise MeasureError("no calibration seen (rst_n or ready never rose)")
+    if dark.code is None:
+        raise MeasureError("the trim code was not written")
+    offset = pixel_offset(dark, line_gain)
+    untrimmed = offset - (dark.code - TRIM_MID_SCALE) * step_out / line_gain
+    return {
+        "offset_mv": abs(offset) * 1e3,
+        "offset_signed_mv": offset * 1e3,
+        "offset_untrimmed_mv": untrimmed * 1e3,
+        "cal_cycles": cycles_between(float(start[0]), float(ready[0])),
+        "code": dark.code,
+        "gain": line_gain,
+    }
+
+
+def figures_inl(waves, vdd):
+    records = read_lines(waves, vdd)
+    if len(records) < 9:
+        raise MeasureError(f"linearity needs 9 levels, {len(records)} read")
+    pixel = [record.pixel_difference for record in records]
+    output = [record.output_difference for record in records]
+    return {
+        "inl_pct": integral_nonlinearity(pixel, output),
+        "pixel_swing_mv": (max(pixel) - min(pixel)) * 1e3,
+        "gain": float(np.polyfit(pixel, output, 1)[0]),
+    }
+
+
+def figures_settle(waves, vdd):
+    records = read_lines(waves, vdd)
+    time = waves["time"]
+    times = [settle_time(time, waves["out"], record.shs_fall, record.valid_fall - 5e-9, SETTLE_TOLERANCE)
+             for record in records]
+    return {"settle_ns": max(times) * 1e9, "settle_first_ns": times[0] * 1e9, "lines": len(records)}
+
+
+REQUIRED = {
+    "line": ("out", "vref", "sn", "valid", "shs", "shr", "ready", "idd"),
+    "cal": ("out", "vref", "sn", "valid", "shs", "shr", "ready", "rst_n", *(f"p{bit}" for bit in range(8))),
+    "inl": ("out", "vref", "sn", "valid", "shs", "shr"),
+    "settle": ("out", "vref", "sn", "valid", "shs", "shr"),
+}
+
+
+def run(bench, path, vdd, step_out=None):
+    waves = read_waves(path, REQUIRED[bench])
+    if bench == "line":
+        return figures_line(waves, vdd)
+    if bench == "cal":
+        if step_out is None:
+            raise MeasureError("the cal figures need --step-mv")
+        return figures_cal(waves, vdd, step_out)
+    if bench == "inl":
+        return figures_inl(waves, vdd)
+    return figures_settle(waves, vdd)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(REQUIRED))
+    parser.add_argument("--waves", help="waveform file (default: waves.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
+    parser.add_argument("--step-mv", type=float, default=None, help="one trim step at the output")
+    args = parser.parse_args(argv)
+    try:
+        path = args.waves or Path(os.environ["SIGNOFF_DIR"]) / "waves.txt"
+        vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
+        step = None if args.step_mv is None else args.step_mv * 1e-3
+        figures = run(args.bench, path, vdd, step)
+    except KeyError as error:
+        print(f"measure: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

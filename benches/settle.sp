@@ -1,0 +1,17 @@
+column readout: settling after the sample edge, dark, full-scale and dark lines
+.include benches/lib/column_bench.sp
+.include benches/lib/column_ctrl_cosim.sp
+.include spice/column.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param tline0=7.05u tline=2.5u iph_full=5.6n
+
+iph pd 0 pwl(0 0 8.2u 0 8.201u {iph_full} 10.7u {iph_full} 10.701u 0)
+
+.control
+tran 1n 13.3u
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(pd) v(out) v(vref) v(valid) v(ready) v(rst_n) i(vdd) v(xcol.shs) v(xcol.shr) v(xcol.p0) v(xcol.p1) v(xcol.p2) v(xcol.p3) v(xcol.p4) v(xcol.p5) v(xcol.p6) v(xcol.p7)
+shell sh $ROOT/benches/lib/cpu_time.sh
+.endc
+.end

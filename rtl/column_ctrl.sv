@@ -1,0 +1,214 @@
+// Line sequencer and start-up trim search of the CDS column readout.
+module column_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       line,
+    input  logic       cmp,
+    output logic       rst_b,
+    output logic       sel,
+    output logic       shr,
+    output logic       shs,
+    output logic       az,
+    output logic       xfer,
+    output logic       cal,
+    output logic       eq,
+    output logic [7:0] p,
+    output logic       valid,
+    output logic       ready
+);
+
+  // SEQUENCE TIMING
+  localparam logic [2:0] SampleLast = 3'd2;  // 3 cycles a sample
+  localparam logic [2:0] SettleLast = 3'd2;  // shs edge to valid, 3 cycles
+  localparam logic [2:0] ValidLast = 3'd1;
+  localparam logic [2:0] ResetLast = 3'd1;
+  localparam logic [2:0] BitLast = 3'd3;  // 4 cycles a bit, the first equalized
+  localparam logic [7:0] MidScale = 8'h80;
+
+  typedef enum logic [3:0] {
+    CalShr,
+    CalShs,
+    CalBit,
+    CalExit,
+    CalRelease,
+    Shr,
+    Idle,
+    LineShs,
+    LineSettle,
+    LineValid,
+    LineReset,
+    LineRelease,
+    ShrGap
+  } state_t;
+
+  state_t state, state_next;
+  logic [2:0] count, count_next;
+  logic [2:0] bit_index, bit_index_next;
+  logic [7:0] trial, trial_next;
+  logic [7:0] code, code_next;
+  logic ready_next;
+
+  // LINE EDGE
+  // Reset to ones so that a line held high through reset is not taken as an edge.
+  logic [2:0] line_sync;
+  logic line_start;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) line_sync <= 3'b111;
+    else line_sync <= {line_sync[1:0], line};
+
+  assign line_start = line_sync[1] & ~line_sync[2];
+
+  // NEXT STATE
+  always_comb begin
+    state_next     = state;
+    count_next     = count + 3'd1;
+    bit_index_next = bit_index;
+    trial_next     = trial;
+    code_next      = code;
+    ready_next     = ready;
+
+    case (state)
+      CalShr:
+        if (count == SampleLast) begin
+          state_next = CalShs;
+          count_next = '0;
+        end
+      CalShs:
+        if (count == SampleLast) begin
+          state_next     = CalBit;
+          count_next     = '0;
+          bit_index_next = 3'd7;
+          trial_next     = MidScale;
+        end
+      CalBit:
+        if (count == BitLast) begin
+          count_next = '0;
+          // cmp high means the open-loop output is below the zero, so the bit stays
+          if (!cmp) trial_next[bit_index] = 1'b0;
+          if (bit_index == 3'd0) begin
+            code_next  = trial_next;
+            state_next = CalExit;
+          end else begin
+            bit_index_next = bit_index - 3'd1;
+            trial_next[bit_index-3'd1] = 1'b1;
+          end
+        end
+      CalExit: begin
+        state_next = CalRelease;
+        count_next = '0;
+      end
+      CalRelease: begin
+        state_next = Shr;
+        count_next = '0;
+      end
+      LineRelease: begin
+        state_next = ShrGap;
+        count_next = '0;
+      end
+      ShrGap: begin
+        state_next = Shr;
+        count_next = '0;
+      end
+      Shr:
+        if (count == SampleLast) begin
+          state_next = Idle;
+          count_next = '0;
+          ready_next = 1'b1;
+        end
+      Idle: begin
+        count_next = '0;
+        if (line_start) state_next = LineShs;
+      end
+      LineShs:
+        if (count == SampleLast) begin
+          state_next = LineSettle;
+          count_next = '0;
+        end
+      LineSettle:
+        if (count == SettleLast) begin
+          state_next = LineValid;
+          count_next = '0;
+        end
+      LineValid:
+        if (count == ValidLast) begin
+          state_next = LineReset;
+          count_next = '0;
+        end
+      LineReset:
+        if (count == ResetLast) begin
+          state_next = LineRelease;
+          count_next = '0;
+        end
+      default: begin
+        state_next = CalShr;
+        count_next = '0;
+      end
+    endcase
+  end
+
+  // STATE REGISTERS
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state     <= CalShr;
+      count     <= '0;
+      bit_index <= 3'd7;
+      trial     <= MidScale;
+      code      <= MidScale;
+      ready     <= 1'b0;
+    end else begin
+      state     <= state_next;
+      count     <= count_next;
+      bit_index <= bit_index_next;
+      trial     <= trial_next;
+      code      <= code_next;
+      ready     <= ready_next;
+    end
+
+  // SAMPLING CONTROLS
+  // Registered from the next state so that no switch sees a decode glitch. az stays open
+  // for the cycle after a transfer so that it never closes while xfer is still high.
+  logic transfer_next, transfer_early, compare_early;
+  logic [7:0] plates_early;
+
+  assign transfer_next = (state_next == CalBit || state_next == LineSettle || state_next == LineValid || state_next == LineReset || state_next == LineRelease);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      rst_b          <= 1'b0;
+      sel            <= 1'b1;
+      shr            <= 1'b0;
+      shs            <= 1'b0;
+      az             <= 1'b1;
+      eq             <= 1'b0;
+      valid          <= 1'b0;
+      transfer_early <= 1'b0;
+      compare_early  <= 1'b0;
+      plates_early   <= MidScale;
+    end else begin
+      rst_b          <= !((state_next == CalShr || state_next == CalShs || state_next == CalBit || state_next == CalExit || state_next == LineReset));
+      sel            <= 1'b1;
+      shr            <= (state_next == CalShr || state_next == Shr);
+      shs            <= (state_next == CalShs || state_next == LineShs);
+      az             <= !(transfer_next || (state_next == CalExit || state_next == ShrGap));
+      eq             <= state_next == CalBit && count_next == '0;
+      valid          <= state_next == LineValid;
+      transfer_early <= transfer_next;
+      compare_early  <= state_next == CalBit;
+      plates_early   <= state_next == CalBit ? trial_next : transfer_next ? code : MidScale;
+    end
+
+  // TRANSFER CONTROLS
+  // Retimed on the falling edge: xfer, cal and the trim plates move half a cycle after
+  // shs and az open, and open half a cycle before shr closes.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      xfer <= 1'b0;
+      cal  <= 1'b0;
+      p    <= MidScale;
+    end else begin
+      xfer <= transfer_early;
+      cal  <= compare_early;
+      p    <= plates_early;
+    end
+endmodule

@@ -1,0 +1,18 @@
+# Synthesis of the column controller onto the kit's standard cells.
+yosys -import
+set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+set out build/logic
+
+read_liberty -lib $liberty
+read_slang rtl/column_ctrl.sv --top column_ctrl
+hierarchy -check -top column_ctrl
+synth -top column_ctrl -flatten
+dfflibmap -liberty $liberty
+abc -liberty $liberty
+hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
+setundef -zero
+opt_clean -purge
+stat -liberty $liberty
+check -assert
+write_verilog -noattr -noexpr $out/column_ctrl.gates.v
+write_json $out/column_ctrl.gates.json

@@ -1,0 +1,38 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "synth"))
+
+import gates_to_spice  # noqa: E402
+
+KIT_PORTS = {"sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"], "sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}
+
+
+def netlist(cell_type="sg13g2_nand2_1"):
+    return {"modules": {"top": {
+        "ports": {"a": {"direction": "input", "bits": [2]}, "b": {"direction": "input", "bits": [3]},
+                  "y": {"direction": "output", "bits": [4]}},
+        "netnames": {"a": {"bits": [2]}, "b": {"bits": [3]}, "y": {"bits": [4]}},
+        # Yosys lists connections in its own order, not the kit's
+        "cells": {"g": {"type": cell_type, "connections": {"B": [3], "A": [2], "Y": [4]}}},
+    }}}
+
+
+def test_pins_follow_the_kit_order():
+    text = gates_to_spice.convert(netlist(), "top", KIT_PORTS)
+    assert ".subckt top a b y vdd vss" in text
+    assert "xg0 y a b vdd vss sg13g2_nand2_1" in text
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(ValueError):
+        gates_to_spice.convert(netlist("sg13g2_nokit_1"), "top", KIT_PORTS)
+
+
+def test_kit_port_lists_are_read(tmp_path):
+    spice = tmp_path / "cells.spice"
+    spice.write_text("* cells\n.subckt sg13g2_inv_1 Y A VDD VSS\nM1 Y A VSS VSS n\n.ends\n")
+    assert gates_to_spice.cell_ports(spice) == {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}

@@ -1,0 +1,202 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+VDD = 1.2
+VREF = 0.4
+RESET_LEVEL = 1.2
+
+
+# SYNTHETIC COLUMN
+def column_waves(differences, line_gain=0.85, pixel_offset=0.0, tau=20e-9, code=128, bows=None):
+    """Waveforms of a column reading one line per pixel difference, 2.5 us apart."""
+    step = 1e-9
+    starts = [3e-6 + index * 2.5e-6 for index in range(len(differences))]
+    end = starts[-1] + 2.5e-6
+    time = np.arange(0, end, step)
+    waves = {name: np.zeros_like(time) for name in ("sn", "out", "vref", "valid", "shs", "shr", "ready", "rst_n", "idd")}
+    waves["time"] = time
+    waves["vref"][:] = VREF
+    waves["idd"][:] = 120e-6
+    waves["rst_n"][time >= 1e-6] = VDD
+    waves["ready"][time >= 2e-6] = VDD
+    waves["sn"][:] = RESET_LEVEL
+    waves["out"][:] = VREF
+    for bit in range(8):
+        waves[f"p{bit}"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    previous = VREF
+    for index, (start, difference) in enumerate(zip(starts, differences)):
+        shr = (time >= start - 1.0e-6) & (time < start - 0.7e-6)
+        shs = (time >= start + 0.3e-6) & (time < start + 0.6e-6)
+        valid = (time >= start + 0.9e-6) & (time < start + 1.1e-6)
+        waves["shr"][shr] = VDD
+        waves["shs"][shs] = VDD
+        waves["valid"][valid] = VDD
+        # sense node falls from the end of shr to the end of shs, then resets
+        ramp = (time >= start - 0.7e-6) & (time < start + 0.6e-6)
+        fraction = (time[ramp] - (start - 0.7e-6)) / 1.3e-6
+        waves["sn"][ramp] = RESET_LEVEL - difference * fraction
+        hold = (time >= start + 0.6e-6) & (time < start + 1.3e-6)
+        waves["sn"][hold] = RESET_LEVEL - difference
+        bow = 0.0 if bows is None else bows[index]
+        final = VREF + line_gain * (difference + pixel_offset) + bow
+        after = time >= start + 0.6e-6
+        waves["out"][after] = final + (previous - final) * np.exp(-(time[after] - (start + 0.6e-6)) / tau)
+        previous = final
+    return waves
+
+
+def write_waves(path, waves):
+    names = list(waves)
+    rows = np.column_stack([waves[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, rows, fmt="%.9e")
+    return path
+
+
+# GAIN
+def test_gain_of_a_known_column():
+    waves = column_waves([0.0, 0.15, 0.3])
+    figures = measure.figures_line(waves, VDD)
+    assert figures["gain"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["pixel_swing_mv"] == pytest.approx(300, abs=1)
+    assert figures["idd_ua"] == pytest.approx(120, abs=0.1)
+
+
+def test_gain_is_the_same_for_a_bright_first_line():
+    waves = column_waves([0.3, 0.0])
+    assert measure.figures_line(waves, VDD)["gain"] == pytest.approx(0.85, abs=2e-3)
+
+
+def test_half_gain_is_read_as_half():
+    waves = column_waves([0.0, 0.3], line_gain=0.425)
+    assert measure.figures_line(waves, VDD)["gain"] == pytest.approx(0.425, abs=2e-3)
+
+
+def test_no_line_fails():
+    waves = column_waves([0.0, 0.3])
+    waves["valid"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.figures_line(waves, VDD)
+
+
+# OFFSET AND CALIBRATION
+@pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3])
+def test_offset_keeps_its_sign_and_magnitude(offset):
+    waves = column_waves([0.0, 0.3], pixel_offset=offset, code=140)
+    figures = measure.figures_cal(waves, VDD, step_out=0.57e-3)
+    assert figures["offset_mv"] == pytest.approx(1.5, abs=0.02)
+    assert figures["offset_signed_mv"] == pytest.approx(offset * 1e3, abs=0.02)
+    assert figures["code"] == 140
+    expected_untrimmed = offset * 1e3 - 12 * 0.57 / 0.85
+    assert figures["offset_untrimmed_mv"] == pytest.approx(expected_untrimmed, abs=0.05)
+    assert figures["cal_cycles"] == 10
+
+
+def test_code_bits_are_read_in_order():
+    waves = column_waves([0.0, 0.3], code=0b0000_0011)
+    assert measure.figures_cal(waves, VDD, step_out=0.57e-3)["code"] == 3
+
+
+# SETTLING
+def test_settling_of_a_known_time_constant():
+    tau = 20e-9
+    waves = column_waves([0.0, 0.3], tau=tau)
+    # the second line steps by 0.85 * 0.3 V
+    expected = tau * math.log(0.85 * 0.3 / 0.5e-3)
+    figures = measure.figures_settle(waves, VDD)
+    assert figures["settle_ns"] == pytest.approx(expected * 1e9, abs=2)
+
+
+def test_settling_takes_the_slower_line_in_either_order():
+    for differences in ([0.0, 0.3, 0.05], [0.05, 0.0, 0.3]):
+        waves = column_waves(differences, tau=20e-9)
+        slowest = max(abs(b - a) for a, b in zip([0.0] + differences, differences)) * 0.85
+        slowest = max(slowest, abs(differences[0] * 0.85))
+        expected = 20e-9 * math.log(slowest / 0.5e-3)
+        assert measure.figures_settle(waves, VDD)["settle_ns"] == pytest.approx(expected * 1e9, abs=2)
+
+
+def test_unsettled_output_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    signal = np.sin(time * 2e8)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(time, signal, 0.1e-6, 1e-6, 1e-6)
+
+
+# LINEARITY
+def test_one_displaced_level_gives_its_known_nonlinearity():
+    differences = [index * 0.0375 for index in range(9)]
+    bows = [0.0] * 9
+    bows[4] = 1e-3
+    waves = column_waves(differences, bows=bows)
+    expected = (8 / 9) * 1e-3 / (0.85 * 0.3) * 100
+    assert measure.figures_inl(waves, VDD)["inl_pct"] == pytest.approx(expected, rel=0.02)
+
+
+def test_a_straight_line_has_no_nonlinearity():
+    assert measure.integral_nonlinearity([0, 1, 2, 3], [1, 3, 5, 7]) == pytest.approx(0, abs=1e-9)
+
+
+def test_linearity_needs_nine_levels():
+    waves = column_waves([0.0, 0.1, 0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.figures_inl(waves, VDD)
+
+
+# FILES
+def test_round_trip_through_a_file(tmp_path):
+    path = write_waves(tmp_path / "waves.txt", column_waves([0.0, 0.3]))
+    figures = measure.run("line", path, VDD)
+    assert figures["gain"] == pytest.approx(0.85, abs=2e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.run("line", tmp_path / "absent.txt", VDD)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time out\n0 1\n1e-9 oops\n2e-9 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(path, ["out"])
+
+
+def test_missing_column_fails(tmp_path):
+    waves = column_waves([0.0, 0.3])
+    del waves["sn"]
+    path = write_waves(tmp_path / "waves.txt", waves)
+    with pytest.raises(measure.MeasureError):
+        measure.run("line", path, VDD)
+
+
+def test_command_exits_non_zero_on_a_bad_file(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("garbage\n")
+    result = subprocess.run([sys.executable, str(ROOT / "benches/measure.py"), "line", "--waves", str(path),
+                             "--vdd", "1.2"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "gain" not in result.stdout
+
+
+def test_ngspice_names_and_supply_sign(tmp_path):
+    waves = column_waves([0.0, 0.3])
+    renamed = {{"sn": "v(pd)", "out": "v(out)", "vref": "v(vref)", "valid": "v(valid)", "ready": "v(ready)",
+                "shs": "v(xcol.shs)", "shr": "v(xcol.shr)", "idd": "i(vdd)"}.get(name, name): values
+               for name, values in waves.items()}
+    renamed["i(vdd)"] = -renamed["i(vdd)"]
+    path = write_waves(tmp_path / "waves.txt", renamed)
+    figures = measure.run("line", path, VDD)
+    assert figures["gain"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["idd_ua"] == pytest.approx(120, abs=0.1)
