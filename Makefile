@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
 
-.PHONY: all gmid logic test signoff demo clean
+.PHONY: all gmid logic test signoff demo records clean
 
 all: gmid logic
 
@@ -36,6 +36,7 @@ $(LOGIC)/column_ctrl.vvp: benches/logic/column_ctrl_cosim.sv $(LOGIC)/column_ctr
 
 # CHECKS
 test:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -43,6 +44,10 @@ signoff: all
 
 demo: all
 	signoff sim signoff/column.toml line --corner tt
+
+# Runs too long for CI. doc/records.md keeps their results.
+records: all
+	signoff sim benches/records.toml cal_ramp --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -28,6 +28,9 @@ cload out 0 1.5p
 
 .control
 tran 0.2n 3.2u
+
+* ON-RESISTANCE
+* Each input level is read 5 ns before the next step.
 let ron_max = 0
 let ron_min = 1e12
 let boost_min = 10
@@ -55,7 +58,8 @@ while level < 6
   let level = level + 1
 end
 
-* oxide stress over both clock cycles
+* OXIDE STRESS
+* Gate-source and gate-drain of every device, both clock edges included
 let g = v(xsw.gate)
 let c = v(xsw.control)
 let k = v(clk)
@@ -82,6 +86,10 @@ echo "ron_max_ohm = $&ron_max"
 echo "ron_min_ohm = $&ron_min"
 echo "vgs_boost_min_v = $&boost_min"
 echo "vstress_max_v = $&vstress"
-rusage totalcputime
+
+* CPU TIME
+* ngspice keeps no CPU-time vector, so the ticks of its own process are read from /proc. The
+* command avoids '=' and '$', which the control language would take for itself.
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

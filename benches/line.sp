@@ -3,13 +3,14 @@ column readout: dark, half and full-scale lines at 10 MHz
 .include benches/lib/column_ctrl_cosim.sp
 .include spice/column.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param tline0=7.05u tline=2.5u iph_full=5.6n
+.param tline0=7.55u tline=2.5u iph_full=5.6n trst=2.05u
+.param vdd_start={vdd} tramp=1n vdd_step=0 tstep=40u
 
 * line 0 dark (integrated since calibration), line 1 half, line 2 full scale
-iph pd 0 pwl(0 0 8.2u 0 8.201u {iph_full/2} 10.7u {iph_full/2} 10.701u {iph_full})
+iph pd 0 pwl(0 0 8.7u 0 8.701u {iph_full/2} 11.2u {iph_full/2} 11.201u {iph_full})
 
 .control
-tran 1n 13.3u
+tran 1n 13.8u
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(pd) v(out) v(vref) v(valid) v(ready) v(rst_n) i(vdd) v(xcol.shs) v(xcol.shr) v(xcol.p0) v(xcol.p1) v(xcol.p2) v(xcol.p3) v(xcol.p4) v(xcol.p5) v(xcol.p6) v(xcol.p7)

@@ -2,107 +2,153 @@ loop gain of the cds amplifier in its az and transfer configurations
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* LOOP BREAK
-* This deck redefines ota as a wrapper around the real cell (included locally in ota_core),
-* so the cds_amp under test opens its loop at the OTA output. Middlebrook double injection:
-* the series voltage and the shunt current are enabled one at a time by alter.
-.subckt ota_core inp inn out comp eq nbias vdd vss
-.include spice/ota.sp
-xcore inp inn out comp eq nbias vdd vss ota
-.ends ota_core
-
-.subckt ota inp inn out comp eq nbias vdd vss
-xcore inp inn driven comp eq nbias vdd vss ota_core
-vinj driven out dc 0 ac 0
-iinj 0 out dc 0 ac 0
-.ends ota
-
-* ONE COPY WITH ITS LOADS
-* Sampler capacitors as the sampler places them, trim array on x, 1 pF on out, own vref.
-* The 1 GOhm path sets the DC level of x, which floats in transfer, and is gone above 1 kHz.
-.subckt stage col az xfer cal eq p0 p1 p2 p3 p4 p5 p6 p7 nbias vdd vss
-vref_src vref_src 0 0.4
-rref vref_src vref 1k
-cref vref vss 10p
-xamp hr br hs x out vref az xfer cal eq nbias vdd vss cds_amp
-xcr hr br cap_cmim w=31.5u l=31.5u
-xcs hs vref cap_cmim w=31.5u l=31.5u
-xtrim x vref p0 p1 p2 p3 p4 p5 p6 p7 vdd vss trim_array
-cload out vss 1p
-rdc out x 1g
-rcol col hs 1k
-rhold hr vref 1g
-.ends stage
-
-* SUPPLY AND BIAS
+* SUPPLY
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd nbias 1u
-xbias nbias nbias vss vss sg13_lv_nmos w=1u l=2u
-
-* CONTROLS
 vhi hi_in 0 {vdd}
 vlo lo_in 0 0
-xbhi hi hi_in vdd vss sg13g2_buf_1
-xblo lo lo_in vdd vss sg13g2_buf_1
-vcol col_az 0 0.8
 
-* COPIES: AZ (az high, xfer low) AND TRANSFER (az low, xfer high), CAL LOW, CODE 1000_0000
-xaz col_az hi lo lo lo lo lo lo lo lo lo lo hi nbias vdd vss stage
-xxf col_nc lo hi lo lo lo lo lo lo lo lo lo hi nbias vdd vss stage
-rnc col_nc 0 1g
+* AZ COPY
+* Own bias, reference and drivers, so the two copies share no node but the supply.
+ibias_az vdd nbias_az 1u
+xbias_az nbias_az nbias_az vss vss sg13_lv_nmos w=1u l=2u
+vref_src_az vref_src_az 0 0.4
+rref_az vref_src_az vref_az 1k
+cref_az vref_az 0 10p
+xbhi_az hi_az hi_in vdd vss sg13g2_buf_1
+xblo_az lo_az lo_in vdd vss sg13g2_buf_1
+xbaz_az az_az hi_in vdd vss sg13g2_buf_1
+xbxfer_az xfer_az lo_in vdd vss sg13g2_buf_1
+
+xamp_az hr_az br_az hs_az x_az xa_az out_az vref_az az_az xfer_az lo_az lo_az nbias_az vdd vss cds_amp
+xtrim_az x_az vref_az lo_az lo_az lo_az lo_az lo_az lo_az lo_az hi_az vdd vss trim_array
+xread_az cmp_az out_az lo_az vdd vss sg13g2_nand2_1
+cload_az out_az 0 1p
+cw_x_az x_az 0 15f    ; estimated wire load
+cw_out_az out_az 0 20f    ; estimated wire load
+* Both hold capacitors track the column through 1 kOhm, standing in for the bootstrapped switches.
+vcol_az col_az 0 0.8
+rhs_az col_az hs_az 1k
+rhr_az col_az hr_az 1k
+xcr1_az hr_az br_az cap_cmim w=15.76u l=15.76u
+xcr2_az hr_az br_az cap_cmim w=15.76u l=15.76u
+xcr3_az hr_az br_az cap_cmim w=15.76u l=15.76u
+xcr4_az hr_az br_az cap_cmim w=15.76u l=15.76u
+xcs1_az hs_az vref_az cap_cmim w=15.76u l=15.76u
+xcs2_az hs_az vref_az cap_cmim w=15.76u l=15.76u
+xcs3_az hs_az vref_az cap_cmim w=15.76u l=15.76u
+xcs4_az hs_az vref_az cap_cmim w=15.76u l=15.76u
+
+vinj_az xa_az x_az dc 0 ac 0
+iinj_az 0 x_az dc 0 ac 0
+
+* XFER COPY
+* Own bias, reference and drivers, so the two copies share no node but the supply.
+ibias_xfer vdd nbias_xfer 1u
+xbias_xfer nbias_xfer nbias_xfer vss vss sg13_lv_nmos w=1u l=2u
+vref_src_xfer vref_src_xfer 0 0.4
+rref_xfer vref_src_xfer vref_xfer 1k
+cref_xfer vref_xfer 0 10p
+xbhi_xfer hi_xfer hi_in vdd vss sg13g2_buf_1
+xblo_xfer lo_xfer lo_in vdd vss sg13g2_buf_1
+xbaz_xfer az_xfer lo_in vdd vss sg13g2_buf_1
+xbxfer_xfer xfer_xfer hi_in vdd vss sg13g2_buf_1
+
+xamp_xfer hr_xfer br_xfer hs_xfer x_xfer xa_xfer out_xfer vref_xfer az_xfer xfer_xfer lo_xfer lo_xfer nbias_xfer vdd vss cds_amp
+xtrim_xfer x_xfer vref_xfer lo_xfer lo_xfer lo_xfer lo_xfer lo_xfer lo_xfer lo_xfer hi_xfer vdd vss trim_array
+xread_xfer cmp_xfer out_xfer lo_xfer vdd vss sg13g2_nand2_1
+cload_xfer out_xfer 0 1p
+cw_x_xfer x_xfer 0 15f    ; estimated wire load
+cw_out_xfer out_xfer 0 20f    ; estimated wire load
+xcr1_xfer hr_xfer br_xfer cap_cmim w=15.76u l=15.76u
+xcr2_xfer hr_xfer br_xfer cap_cmim w=15.76u l=15.76u
+xcr3_xfer hr_xfer br_xfer cap_cmim w=15.76u l=15.76u
+xcr4_xfer hr_xfer br_xfer cap_cmim w=15.76u l=15.76u
+xcs1_xfer hs_xfer vref_xfer cap_cmim w=15.76u l=15.76u
+xcs2_xfer hs_xfer vref_xfer cap_cmim w=15.76u l=15.76u
+xcs3_xfer hs_xfer vref_xfer cap_cmim w=15.76u l=15.76u
+xcs4_xfer hs_xfer vref_xfer cap_cmim w=15.76u l=15.76u
+
+vinj_xfer xa_xfer x_xfer dc 0 ac 0
+iinj_xfer 0 x_xfer dc 0 ac 0
+
+* x floats in transfer. A 1 GH choke closes the loop at DC only and carries the island
+* leakage, which through a large resistor would move the operating point at fast_hot.
+* Its resonance with the island lies near 2 Hz. vshift sets out to 0.55 V, mid-range.
+lchoke_xfer out_xfer shift_xfer 1g
+vshift_xfer x_xfer shift_xfer -0.15
 
 .control
 set noaskquit
 op
-let az_out_v = v(xaz.out)
-let xfer_out_v = v(xxf.out)
+let az_out_v = v(out_az)
+let xfer_out_v = v(out_xfer)
+let xfer_x_v = v(x_xfer)
 echo "az_out_v = $&az_out_v"
 echo "xfer_out_v = $&xfer_out_v"
+echo "xfer_x_v = $&xfer_x_v"
 
-* voltage injection
-alter @v.xaz.xamp.xota.vinj[acmag] = 1
-alter @v.xxf.xamp.xota.vinj[acmag] = 1
-ac dec 40 1k 1g
-let tv_az = -v(xaz.xamp.xota.driven)/v(xaz.out)
-let tv_xf = -v(xxf.xamp.xota.driven)/v(xxf.out)
+* DOUBLE INJECTION
+* Both copies are broken at once, first by the series voltage and then by the shunt current.
+alter @vinj_az[acmag] = 1
+alter @vinj_xfer[acmag] = 1
+ac dec 40 100 1g
+alter @vinj_az[acmag] = 0
+alter @vinj_xfer[acmag] = 0
+alter @iinj_az[acmag] = 1
+alter @iinj_xfer[acmag] = 1
+ac dec 40 100 1g
 
-* current injection
-alter @v.xaz.xamp.xota.vinj[acmag] = 0
-alter @v.xxf.xamp.xota.vinj[acmag] = 0
-alter @i.xaz.xamp.xota.iinj[acmag] = 1
-alter @i.xxf.xamp.xota.iinj[acmag] = 1
-ac dec 40 1k 1g
-let ia = i(v.xaz.xamp.xota.vinj)
-let ix = i(v.xxf.xamp.xota.vinj)
-let ti_az = -ia/(ia + 1)
-let ti_xf = -ix/(ix + 1)
-let tv_az = ac1.tv_az
-let tv_xf = ac1.tv_xf
+* LOOP GAIN
+* Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(x)/v(xa) from ac1, Ti = -(1 + i(vinj))/i(vinj) from ac2.
+* A measure that fails keeps its sentinel, and the loop is then left unprinted.
+let valid = 1
+foreach cfg az xfer
+  let tv = -ac1.x_$cfg/ac1.xa_$cfg
+  let iv = i(vinj_$cfg)
+  let ti = -(1 + iv)/iv
+  let tloop = (tv*ti - 1)/(tv + ti + 2)
+  let tdb = db(tloop)
+  let tdeg = 180/pi*cph(tloop)
+  let ugf = -1
+  let phase = 1000
+  let gain = 1000
+  let lowphase = 1000
+  meas ac ugf when tdb=0 fall=1
+  meas ac phase find tdeg at=$&ugf
+  meas ac gain find tdb at=1k
+  meas ac lowphase find tdeg at=1k
+  if ugf < 0
+    let valid = 0
+  end
+  if abs(phase) > 360
+    let valid = 0
+  end
+  if abs(lowphase) > 90
+    echo "loop $cfg: positive feedback at 1 kHz"
+    let valid = 0
+  end
+  let pm_$cfg = 180 + phase
+  let ugf_$cfg = ugf/1e6
+  let gain_$cfg = gain
+end
 
-* T = (Tv Ti - 1)/(Tv + Ti + 2)
-let t_az = (tv_az*ti_az - 1)/(tv_az + ti_az + 2)
-let t_xf = (tv_xf*ti_xf - 1)/(tv_xf + ti_xf + 2)
-let mag_az = db(t_az)
-let mag_xf = db(t_xf)
-let ph_az = 180/pi*cph(t_az)
-let ph_xf = 180/pi*cph(t_xf)
-meas ac ugf_az when mag_az=0
-meas ac ugf_xf when mag_xf=0
-meas ac phu_az find ph_az at=ugf_az
-meas ac phu_xf find ph_xf at=ugf_xf
-meas ac loop_gain_db find mag_xf at=10k
-let pm_az_deg = 180 + phu_az
-let pm_xfer_deg = 180 + phu_xf
-let pm_deg = min(pm_az_deg, pm_xfer_deg)
-let ugf_xfer_mhz = ugf_xf/1e6
-let ugf_az_mhz = ugf_az/1e6
-echo "pm_az_deg = $&pm_az_deg"
-echo "pm_xfer_deg = $&pm_xfer_deg"
-echo "pm_deg = $&pm_deg"
-echo "ugf_az_mhz = $&ugf_az_mhz"
-echo "ugf_xfer_mhz = $&ugf_xfer_mhz"
-echo "loop_gain_db = $&loop_gain_db"
-shell python3 -c "import os;r=lambda p:open('/proc/%d/stat'%p).read();p=os.getppid();p=p if 'ngspice' in r(p) else int(r(p).split(')')[-1].split()[1]);s=r(p).split(')')[-1].split();print('cpu_s',chr(61),'%.2f'%((int(s[11])+int(s[12]))/os.sysconf('SC_CLK_TCK')))"
+if valid > 0
+  let pm_deg = pm_az
+  if pm_xfer < pm_az
+    let pm_deg = pm_xfer
+  end
+  echo "pm_az_deg = $&pm_az"
+  echo "pm_xfer_deg = $&pm_xfer"
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_az_mhz = $&ugf_az"
+  echo "ugf_xfer_mhz = $&ugf_xfer"
+  echo "loop_gain_db = $&gain_xfer"
+else
+  echo "loop gain: a measure failed, no figures"
+end
+
+* CPU TIME
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -56,9 +56,12 @@ def read_waves(path, required):
     missing = [name for name in ("time", *required) if name not in waves]
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
-    if np.any(np.diff(waves["time"]) <= 0):
-        raise MeasureError(f"{path}: time does not increase")
-    return waves
+    steps = np.diff(waves["time"])
+    if np.any(steps < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    # steps below the printed precision repeat a time; the later sample stands
+    keep = np.append(steps > 0, True)
+    return {name: values[keep] for name, values in waves.items()}
 
 
 # BASIC MEASURES
@@ -212,8 +215,8 @@ def pixel_offset(record, line_gain):
     return record.output_difference / line_gain - record.pixel_difference
 
 
-def figures_cal(waves, vdd, step_out):
-    records = read_lines(waves, vdd)
+def figures_cal(waves, vdd, step_out, skip=0):
+    records = read_lines(waves, vdd)[skip:]
     if len(records) < 2:
         raise MeasureError("the cal bench needs a dark and a bright line")
     dark, bright = records[0], records[-1]
@@ -266,14 +269,14 @@ REQUIRED = {
 }
 
 
-def run(bench, path, vdd, step_out=None):
+def run(bench, path, vdd, step_out=None, skip=0):
     waves = read_waves(path, REQUIRED[bench])
     if bench == "line":
         return figures_line(waves, vdd)
     if bench == "cal":
         if step_out is None:
             raise MeasureError("the cal figures need --step-mv")
-        return figures_cal(waves, vdd, step_out)
+        return figures_cal(waves, vdd, step_out, skip)
     if bench == "inl":
         return figures_inl(waves, vdd)
     return figures_settle(waves, vdd)
@@ -285,12 +288,13 @@ def main(argv=None):
     parser.add_argument("--waves", help="waveform file (default: waves.txt in $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--step-mv", type=float, default=None, help="one trim step at the output")
+    parser.add_argument("--skip-lines", type=int, default=0, help="lines read before the judged ones (cal)")
     args = parser.parse_args(argv)
     try:
         path = args.waves or Path(os.environ["SIGNOFF_DIR"]) / "waves.txt"
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         step = None if args.step_mv is None else args.step_mv * 1e-3
-        figures = run(args.bench, path, vdd, step)
+        figures = run(args.bench, path, vdd, step, args.skip_lines)
     except KeyError as error:
         print(f"measure: {error.args[0]} is not set", file=sys.stderr)
         return 2

@@ -30,7 +30,9 @@ vin vin 0 dc 0 ac 1
 cload out 0 1p
 
 * OPEN-LOOP COPY FOR THE SWING
-xswing vref inn_dc out_dc comp eq nbias vdd vss ota
+* own supply, so idd_ua counts one amplifier
+vdd_swing vdd_swing 0 {vdd}
+xswing vref inn_dc out_dc comp eq nbias vdd_swing vss ota
 vinn inn_dc 0 0.4
 cload_dc out_dc 0 1p
 
@@ -78,6 +80,6 @@ let peak_db = db(peak)
 echo "swing_gain_peak_db = $&peak_db"
 echo "out_min_v = $&lo"
 echo "out_max_v = $&hi"
-shell python3 -c "import os;r=lambda p:open('/proc/%d/stat'%p).read();p=os.getppid();p=p if 'ngspice' in r(p) else int(r(p).split(')')[-1].split()[1]);s=r(p).split(')')[-1].split();print('cpu_s',chr(61),'%.2f'%((int(s[11])+int(s[12]))/os.sysconf('SC_CLK_TCK')))"
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

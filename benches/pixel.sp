@@ -113,6 +113,6 @@ let reset_ns = (rst_done - rst_fall)*1e9
 let reset_error_mv = reset_left*1e3
 echo "reset_ns = $&reset_ns"
 echo "reset_error_mv = $&reset_error_mv"
-rusage totaltime
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -1,6 +1,10 @@
 * sampler tracking, pedestal, matching and droop
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-4
+
+* The kit MIM has an internal node behind a 55 mOhm series resistor, and ngspice's default gmin
+* on it discharges a held 1.5 pF by about 0.2 mV in 100 us at tt, so gmin is lowered to keep the
+* hold figure to the device leakage alone.
+.option method=gear reltol=1e-4 gmin=1e-15
 
 * SUPPLY AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -9,17 +13,20 @@ rreference refsource vref 1k
 rbottom br vref 100
 
 * COLUMN
-* The pixel follower is an 8 kOhm source. The column steps from 0.3 to 1.05 V as the second
-* shs window opens, sits at 0.6 V for the matching samples and then falls to 0.3 V for the hold.
-vcolumn colsource 0 pwl(0 0.3 1u 0.3 1.001u 1.05 1.4u 1.05 1.401u 0.6 2.5u 0.6 2.501u 0.3)
+* The pixel follower is an 8 kOhm source. The column sits at 0.3 V for the first samples, steps to
+* 1.05 V as the second shs window opens, sits at 0.6 V for the matching pair and falls to 0.3 V
+* for the hold.
+vcolumn colsource 0 pwl(0 0.3 1.5u 0.3 1.501u 1.05 1.9u 1.05 1.901u 0.6 3u 0.6 3.001u 0.3)
 rcolumn colsource col 8k
+
 * estimated wire load
 ccolumn col 0 0.3p
 
 * SAMPLE CLOCKS
-vshr shrphase 0 pwl(0 0 1.5u 0 1.5001u {vdd} 1.8u {vdd} 1.8001u 0)
-vshs shsphase 0 pwl(0 0 0.5u 0 0.5001u {vdd} 0.8u {vdd} 0.8001u 0 1u 0 1.0001u {vdd} 1.3u {vdd}
-+ 1.3001u 0 2u 0 2.0001u {vdd} 2.3u {vdd} 2.3001u 0)
+vshr shrphase 0 pwl(0 0 0.4u 0 0.4001u {vdd} 0.7u {vdd} 0.7001u 0 2u 0 2.0001u {vdd} 2.3u {vdd}
++ 2.3001u 0)
+vshs shsphase 0 pwl(0 0 1u 0 1.0001u {vdd} 1.3u {vdd} 1.3001u 0 1.5u 0 1.5001u {vdd} 1.8u {vdd}
++ 1.8001u 0 2.5u 0 2.5001u {vdd} 2.8u {vdd} 2.8001u 0)
 xshr shr shrphase vdd 0 sg13g2_buf_1
 xshs shs shsphase vdd 0 sg13g2_buf_1
 
@@ -33,28 +40,30 @@ csignalwire hs 0 20f
 .save v(colsource) v(col) v(hr) v(br) v(hs) v(vref)
 
 .control
-tran 1n 102.6u 0 20n
+tran 1n 103.1u 0 20n
 
 * value of a wave at a moment
 define at(wave, moment) wave[mean(time lt moment)*length(time)]
 
 * TRACKING
-let track_err = (at(v(hs), 1.299u) - at(v(colsource), 1.299u))*1e3
+let track_err = (at(v(hs), 1.799u) - at(v(col), 1.799u))*1e3
+let column_drop = (at(v(colsource), 1.799u) - at(v(col), 1.799u))*1e3
+echo "column below its source at the end of the window: $&column_drop mV"
 
 * PEDESTAL
-let pedestal_low = (at(v(hs), 0.85u) - at(v(hs), 0.799u))*1e3
-let pedestal_high = (at(v(hs), 1.35u) - at(v(hs), 1.299u))*1e3
+let pedestal_low = (at(v(hs), 1.35u) - at(v(hs), 1.299u))*1e3
+let pedestal_high = (at(v(hs), 1.85u) - at(v(hs), 1.799u))*1e3
 let pedestal_span = abs(pedestal_high - pedestal_low)
 echo "pedestal at col 0.3 V: $&pedestal_low mV"
 echo "pedestal at col 1.05 V: $&pedestal_high mV"
 
 * MATCHING
-let match = ((at(v(hr), 2.45u) - at(v(br), 2.45u)) - (at(v(hs), 2.45u) - at(v(vref), 2.45u)))*1e3
+let match = ((at(v(hr), 2.95u) - at(v(br), 2.95u)) - (at(v(hs), 2.95u) - at(v(vref), 2.95u)))*1e3
 
 * HOLD
-* The column falls to 0.3 V after the last samples, so both off switches see 0.3 V across them.
-let droop_reset = ((at(v(hr), 102.6u) - at(v(br), 102.6u)) - (at(v(hr), 2.6u) - at(v(br), 2.6u)))*1e3
-let droop_signal = ((at(v(hs), 102.6u) - at(v(vref), 102.6u)) - (at(v(hs), 2.6u) - at(v(vref), 2.6u)))*1e3
+* Both samples hold 0.6 V while the column sits at 0.3 V, the lowest level it reaches.
+let droop_reset = ((at(v(hr), 103.1u) - at(v(br), 103.1u)) - (at(v(hr), 3.1u) - at(v(br), 3.1u)))*1e3
+let droop_signal = ((at(v(hs), 103.1u) - at(v(vref), 103.1u)) - (at(v(hs), 3.1u) - at(v(vref), 3.1u)))*1e3
 echo "droop of hr: $&droop_reset mV, of hs: $&droop_signal mV"
 let droop = droop_signal
 if abs(droop_reset) > abs(droop_signal)
@@ -67,6 +76,10 @@ echo "pedestal_mv = $&pedestal_high"
 echo "pedestal_span_mv = $&pedestal_span"
 echo "match_mv = $&match"
 echo "droop_mv = $&droop"
-rusage totalcputime
+
+* CPU TIME
+* ngspice keeps no CPU-time vector, so the ticks of its own process are read from /proc. The
+* command avoids '=' and '$', which the control language would take for itself.
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -1,6 +1,4 @@
 bias start-up from a supply ramp
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include benches/photodiode.sp
 .param tramp=1u
 .option method=gear reltol=1e-4
 
@@ -14,11 +12,12 @@ VIBIAS vdd vddbias 0
 XBIAS nbias pbias vddbias vss bias
 
 * COLUMN LOAD ON NBIAS
-* The pixel sits in reset, so the column rests at its reset level while the sink comes up.
-VRST rstin 0 0
-XBUFRST rst_b rstin vdd vss sg13g2_buf_1
-XBUFSEL sel vdd vdd vss sg13g2_buf_1
-XPD sn vss photodiode
+* The pixel sits in reset with its row selected, so the column rests at its reset level while the sink
+* comes up. Bench resistors stand in for the control drivers and hold sn at the supply, because a sense
+* node left floating below the reset threshold holds the time step at tens of picoseconds.
+RRST rst_b vss 1k
+RSEL sel vdd 1k
+RSN sn vdd 10k
 XPIX sn col rst_b sel vdd vss pixel
 VISINK col colsink 0
 XSINK colsink nbias vss col_sink
@@ -58,14 +57,16 @@ let isink = i(VISINK)
 meas tran isink_final find isink at=99.9u
 let error = abs(isink/isink_final - 1)
 meas tran settled_slow when error=0.02 cross=last
-let start_slow_us = settled_slow*1e6 - 50
+let start_slow_us = max(settled_slow*1e6 - 50, 0)
 let start_us = max(tran1.start_fast_us, start_slow_us)
 
 echo "start_us = $&start_us"
 echo "start_fast_us = $&tran1.start_fast_us"
 echo "start_slow_us = $&start_slow_us"
+let settled_slow_us = settled_slow*1e6
+echo "settled_slow_us = $&settled_slow_us"
 echo "ibias_ua = $&tran1.ibias_ua"
 echo "isink_ua = $&tran1.isink_fast_ua"
-rusage totaltime
+shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
 .end

@@ -22,10 +22,11 @@ module column_ctrl (
   localparam logic [2:0] SettleLast = 3'd2;  // shs edge to valid, 3 cycles
   localparam logic [2:0] ValidLast = 3'd1;
   localparam logic [2:0] ResetLast = 3'd1;
-  localparam logic [2:0] BitLast = 3'd3;  // 4 cycles a bit, the first equalized
+  localparam logic [2:0] BitLast = 3'd4;  // 5 cycles a bit, the first equalized
   localparam logic [7:0] MidScale = 8'h80;
 
   typedef enum logic [3:0] {
+    CalStart,
     CalShr,
     CalShs,
     CalBit,
@@ -69,6 +70,10 @@ module column_ctrl (
     ready_next     = ready;
 
     case (state)
+      CalStart: begin
+        state_next = CalShr;
+        count_next = '0;
+      end
       CalShr:
         if (count == SampleLast) begin
           state_next = CalShs;
@@ -141,7 +146,7 @@ module column_ctrl (
           count_next = '0;
         end
       default: begin
-        state_next = CalShr;
+        state_next = CalStart;
         count_next = '0;
       end
     endcase
@@ -150,7 +155,7 @@ module column_ctrl (
   // STATE REGISTERS
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state     <= CalShr;
+      state     <= CalStart;
       count     <= '0;
       bit_index <= 3'd7;
       trial     <= MidScale;
@@ -186,7 +191,7 @@ module column_ctrl (
       compare_early  <= 1'b0;
       plates_early   <= MidScale;
     end else begin
-      rst_b          <= !((state_next == CalShr || state_next == CalShs || state_next == CalBit || state_next == CalExit || state_next == LineReset));
+      rst_b          <= !((state_next == CalStart || state_next == CalShr || state_next == CalShs || state_next == CalBit || state_next == CalExit || state_next == LineReset));
       sel            <= 1'b1;
       shr            <= (state_next == CalShr || state_next == Shr);
       shs            <= (state_next == CalShs || state_next == LineShs);

@@ -1,7 +1,7 @@
-.subckt cds_amp hr br hs x out vref az xfer cal eq nbias vdd vss
+.subckt cds_amp hr br hs x xa out vref az xfer cal eq nbias vdd vss
 
 * AMPLIFIER
-xota vref x out cal_b eq nbias vdd vss ota
+xota vref xa out cal_b eq nbias vdd vss ota
 
 * FEEDBACK CAPACITOR
 xcf x cf cap_cmim w=31.5u l=31.5u
@@ -14,18 +14,23 @@ xcfr_p cf cal_b vref vdd sg13_lv_pmos w=16u l=0.5u ng=4
 
 * AZ T SWITCH
 * The middle node is held at vref while az is low, so the half on x sees almost no drain voltage.
-xazx_n x az mid vss sg13_lv_nmos w=8u l=1u ng=2
-xazx_p x az_b mid vdd sg13_lv_pmos w=8u l=0.5u ng=2
+* The half on x is NMOS only, because a PMOS there puts its n-well junction and gate leakage
+* from vdd onto the floating island (0.13 nA at fast_hot), and x never leaves vref by much.
+xazx_n x az mid vss sg13_lv_nmos w=1u l=0.13u
 xazo_n mid az out vss sg13_lv_nmos w=16u l=1u ng=4
 xazo_p mid az_b out vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xazr mid az_b vref vss sg13_lv_nmos w=1u l=1u
 
 * TRANSFER SWITCHES
 * Each has one side at x or vref, so a single NMOS is enough.
-xhs hs xfer x vss sg13_lv_nmos w=10u l=0.5u ng=2          ; gm/ID 10 at L=0.5u slow_cold gives Vov near 0.4 V
-xbrx br xfer x vss sg13_lv_nmos w=10u l=0.5u ng=2
+* The two on the island are kept small: with 0.9 V across the oxide at fast_hot, gate
+* tunnelling of the former 10u/0.5u pair put 6 nA onto x in compare mode.
+xhs hs xfer x vss sg13_lv_nmos w=2u l=0.13u               ; 3.3 kOhm at slow_cold, 0.07 nA gate current at fast_hot
+xbrx br xfer x vss sg13_lv_nmos w=2u l=0.13u
 xhr hr xfer vref vss sg13_lv_nmos w=10u l=0.5u ng=2
-xbrr br xfer_b vref vss sg13_lv_nmos w=10u l=0.5u ng=2
+* br joins the island at transfer, so the channel charge of its vref switch lands on x and
+* grows with the supply; it is kept as small as the island switches.
+xbrr br xfer_b vref vss sg13_lv_nmos w=2u l=0.13u
 
 * CONTROL INVERTERS
 xaz_n az_b az vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -36,7 +36,8 @@ xsink col nbias vss col_sink
 
 * SAMPLING AND SUBTRACTION
 xsamp col shr shs hr br hs vref vdd vss sampler
-xamp hr br hs x out vref az xfer cal eq nbias vdd vss cds_amp
+* x and xa join here; a loop-gain bench opens the loop between them
+xamp hr br hs x x out vref az xfer cal eq nbias vdd vss cds_amp
 xtrim x vref p0 p1 p2 p3 p4 p5 p6 p7 vdd vss trim_array
 
 * CALIBRATION READER

@@ -21,7 +21,7 @@ xsource out pbias vdd vdd sg13_lv_pmos w=104u l=1u ng=26  ; gm/ID 14 at L=1u tt:
 * The switch sits on n1 (about 0.45 V), and rzero with the switch puts the zero past the output pole.
 xcomp_n n1 comp nz vss sg13_lv_nmos w=16u l=1u ng=4
 xcomp_p n1 comp_b nz vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xzero nz nc vss rppd w=1u l=15u
+xzero nz nc vss rppd w=1u l=25u                            ; 15u left 47 deg in az at fast_hot
 xmiller nc out cap_cmim w=31.5u l=31.5u
 
 * EQUALIZER

@@ -5,7 +5,7 @@ XRESET col hr shr vdd vss bootswitch
 XSIGNAL col hs shs vdd vss bootswitch
 
 * RESET HOLD CAPACITOR
-XCRESET1 hr br cap_cmim w=15.76u l=15.76u
+XCRESET1 hr br cap_cmim w=15.76u l=15.76u  $ 375 fF with its perimeter, 4 units make 1.5 pF
 XCRESET2 hr br cap_cmim w=15.76u l=15.76u
 XCRESET3 hr br cap_cmim w=15.76u l=15.76u
 XCRESET4 hr br cap_cmim w=15.76u l=15.76u

@@ -103,6 +103,14 @@ def test_offset_keeps_its_sign_and_magnitude(offset):
     assert figures["cal_cycles"] == 10
 
 
+def test_skipped_lines_are_not_judged():
+    waves = column_waves([0.3, 0.0, 0.3], pixel_offset=1e-3)
+    waves["out"][waves["time"] < 4.3e-6] += 0.05
+    figures = measure.figures_cal(waves, VDD, step_out=0.57e-3, skip=1)
+    assert figures["offset_mv"] == pytest.approx(1.0, abs=0.02)
+    assert figures["gain"] == pytest.approx(0.85, abs=2e-3)
+
+
 def test_code_bits_are_read_in_order():
     waves = column_waves([0.0, 0.3], code=0b0000_0011)
     assert measure.figures_cal(waves, VDD, step_out=0.57e-3)["code"] == 3
@@ -169,6 +177,20 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "waves.txt"
     path.write_text("time out\n0 1\n1e-9 oops\n2e-9 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(path, ["out"])
+
+
+def test_repeated_time_keeps_the_later_sample(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time out\n0 1\n1e-9 2\n1e-9 3\n2e-9 4\n")
+    waves = measure.read_waves(path, ["out"])
+    assert list(waves["out"]) == [1, 3, 4]
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text("time out\n0 1\n2e-9 2\n1e-9 3\n3e-9 4\n")
     with pytest.raises(measure.MeasureError):
         measure.read_waves(path, ["out"])
 

@@ -1,15 +1,16 @@
 * Column under test with its bench sources and loads. The deck sets tline0 (first line
-* edge), tline (line period) and the photocurrent source iph from pd to vss.
+* edge), tline (line period), trst (rst_n release), the supply program (vdd_start, tramp,
+* vdd_step, tstep) and the photocurrent source iph from pd to vss.
 
 * SUPPLY AND REFERENCE
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 {vdd_start} {tramp} {vdd} {tstep} {vdd} {tstep+0.3u} {vdd+vdd_step})
 vref_source vref_s 0 0.4
 rref vref_s vref 100
 
 * CLOCK, RESET AND LINE
 vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 2.05u 0 2.051u {vdd})
+vrst rst_s 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrst rst_s rst_n 1k
 vline line_s 0 pulse(0 {vdd} {tline0} 1n 1n 200n {tline})
 rline line_s line 1k

@@ -44,6 +44,13 @@ module column_ctrl_tb;
   end
   always @(posedge eq) if (!cal && ready) fail("eq outside calibration");
 
+  // every sample window is three clock cycles
+  realtime shr_rise, shs_rise;
+  always @(posedge shr) shr_rise = $realtime;
+  always @(posedge shs) shs_rise = $realtime;
+  always @(negedge shr) if (rst_n && $realtime - shr_rise != 300.0) fail($sformatf("shr high for %0.1f ns", $realtime - shr_rise));
+  always @(negedge shs) if (rst_n && $realtime - shs_rise != 300.0) fail($sformatf("shs high for %0.1f ns", $realtime - shs_rise));
+
   // RESET TEST
   task automatic check_known(input string when);
     logic [16:0] outputs;

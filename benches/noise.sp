@@ -1,0 +1,129 @@
+column readout noise at the pixel node, estimated from .noise
+* ngspice has no periodic noise analysis, so each sampled term is the integrated noise of
+* the circuit held in the phase that samples it. Switch gates sit at static levels.
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+vdd vdd 0 {vdd}
+vref_source vref_s 0 0.4
+rref vref_s vref 100
+
+* FOLLOWER, SINK AND ROW SWITCH TRACKING ONTO A HOLD CAPACITOR
+* The sense node is held mid-swing by a noiseless source, as it floats during readout.
+vsn sn 0 {vdd-0.15} ac 1
+xbias_a nbias_a pbias_a vdd 0 bias
+xpix sn col vdd vdd vdd 0 pixel
+xsink col nbias_a 0 col_sink
+xhold1 col 0 cap_cmim w=15.76u l=15.76u
+xhold2 col 0 cap_cmim w=15.76u l=15.76u
+xhold3 col 0 cap_cmim w=15.76u l=15.76u
+xhold4 col 0 cap_cmim w=15.76u l=15.76u
+cw_col col 0 30f
+
+* READOUT: TRANSFER PHASE
+xbias_b nbias_b pbias_b vdd 0 bias
+xamp_b hr_b br_b hs_b x_b x_b out_b vref off vdd off off nbias_b vdd 0 cds_amp
+xcr_b1 hr_b br_b cap_cmim w=15.76u l=15.76u
+xcr_b2 hr_b br_b cap_cmim w=15.76u l=15.76u
+xcr_b3 hr_b br_b cap_cmim w=15.76u l=15.76u
+xcr_b4 hr_b br_b cap_cmim w=15.76u l=15.76u
+xcs_b1 hs_b vref cap_cmim w=15.76u l=15.76u
+xcs_b2 hs_b vref cap_cmim w=15.76u l=15.76u
+xcs_b3 hs_b vref cap_cmim w=15.76u l=15.76u
+xcs_b4 hs_b vref cap_cmim w=15.76u l=15.76u
+xtrim_b x_b vref off off off off off off off vdd vdd 0 trim_array
+* x floats in this phase; a noiseless 1 TOhm path sets its operating point only
+rdc_b x_b out_b 1t noisy=0
+cout_b out_b 0 1p
+cw_x_b x_b 0 15f
+voff off 0 0
+
+* SUMMING-NODE RESET: AZ PHASE
+xbias_c nbias_c pbias_c vdd 0 bias
+xamp_c hr_c br_c hs_c x_c x_c out_c vref vdd off off off nbias_c vdd 0 cds_amp
+xcr_c1 hr_c br_c cap_cmim w=15.76u l=15.76u
+xcr_c2 hr_c br_c cap_cmim w=15.76u l=15.76u
+xcr_c3 hr_c br_c cap_cmim w=15.76u l=15.76u
+xcr_c4 hr_c br_c cap_cmim w=15.76u l=15.76u
+xcs_c1 hs_c vref cap_cmim w=15.76u l=15.76u
+xcs_c2 hs_c vref cap_cmim w=15.76u l=15.76u
+xcs_c3 hs_c vref cap_cmim w=15.76u l=15.76u
+xcs_c4 hs_c vref cap_cmim w=15.76u l=15.76u
+xtrim_c x_c vref off off off off off off off vdd vdd 0 trim_array
+rhr_c hr_c vref 1g noisy=0
+rhs_c hs_c vref 1g noisy=0
+cout_c out_c 0 1p
+cw_x_c x_c 0 15f
+
+* HOLD CAPACITOR KT/C
+* A plain resistor charging one hold capacitor gives kT/C at the run's own temperature.
+rktc ktc 0 1k
+xkt1 ktc 0 cap_cmim w=15.76u l=15.76u
+xkt2 ktc 0 cap_cmim w=15.76u l=15.76u
+xkt3 ktc 0 cap_cmim w=15.76u l=15.76u
+xkt4 ktc 0 cap_cmim w=15.76u l=15.76u
+
+* CAPACITANCE PROBES
+vprobe_hold ph 0 dc 0 ac 1
+xph1 ph 0 cap_cmim w=15.76u l=15.76u
+xph2 ph 0 cap_cmim w=15.76u l=15.76u
+xph3 ph 0 cap_cmim w=15.76u l=15.76u
+xph4 ph 0 cap_cmim w=15.76u l=15.76u
+vprobe_trim pt 0 dc 0 ac 1
+xtrim_p pt vref off off off off off off off vdd vdd 0 trim_array
+
+.control
+set noaskquit
+ac lin 1 10k 10k
+let follower_gain = mag(v(col))
+let hold_c = mag(i(vprobe_hold)) / (2 * pi * 10k)
+let trim_c = mag(i(vprobe_trim)) / (2 * pi * 10k)
+
+noise v(col) vsn dec 20 100 10g
+noise v(out_b) vsn dec 20 100 10g
+noise v(x_c, out_c) vsn dec 20 100 10g
+noise v(x_c) vsn dec 20 100 10g
+noise v(ktc) vsn dec 20 100 10g
+
+* CORRELATED DOUBLE SAMPLING
+* Two samples 1.8 us apart (a 2.5 us line) filter the follower by 4 sin^2(pi f T), taken
+* here as its envelope mean 4x^2/(1+2x^2). The amplifier terms lose their low-frequency
+* part between az opening and readout, 0.5 us later, by 2x^2/(1+2x^2).
+setplot noise1
+let x = pi * frequency * 1.8u
+let power = integ(onoise_spectrum^2 * 4 * x^2 / (1 + 2 * x^2))
+let follower = sqrt(power[length(power) - 1])
+setplot noise3
+let x = pi * frequency * 0.5u
+let power = integ(onoise_spectrum^2 * 2 * x^2 / (1 + 2 * x^2))
+let readout = sqrt(power[length(power) - 1])
+setplot noise5
+let x = pi * frequency * 0.5u
+let power = integ(onoise_spectrum^2 * 2 * x^2 / (1 + 2 * x^2))
+let across = sqrt(power[length(power) - 1])
+setplot noise7
+let x = pi * frequency * 0.5u
+let power = integ(onoise_spectrum^2 * 2 * x^2 / (1 + 2 * x^2))
+let summing = sqrt(power[length(power) - 1])
+
+* REFERRED TO THE PIXEL NODE
+let gain = ac1.follower_gain
+let hold_ktc_uv = 1e6 * sqrt(2) * noise10.onoise_total / gain
+let follower_uv = 1e6 * noise1.follower / gain
+let readout_uv = 1e6 * noise3.readout / gain
+let reset_cf_uv = 1e6 * noise5.across / gain
+let reset_island_uv = 1e6 * noise7.summing * ac1.trim_c / ac1.hold_c / gain
+let reset_uv = sqrt(reset_cf_uv^2 + reset_island_uv^2)
+let vn_pix_uv = sqrt(hold_ktc_uv^2 + follower_uv^2 + readout_uv^2 + reset_uv^2)
+echo "follower_gain = $&gain"
+let hold_pf = 1e12 * ac1.hold_c
+echo "hold_pf = $&hold_pf"
+echo "hold_ktc_uv = $&hold_ktc_uv"
+echo "follower_uv = $&follower_uv"
+echo "readout_uv = $&readout_uv"
+echo "reset_cf_uv = $&reset_cf_uv"
+echo "reset_island_uv = $&reset_island_uv"
+echo "reset_uv = $&reset_uv"
+echo "vn_pix_uv = $&vn_pix_uv"
+shell sh $ROOT/benches/lib/cpu_time.sh
+.endc
+.end

@@ -1,0 +1,56 @@
+# goucdscolumn datasheet
+
+goucdscolumn reads one photodiode of a line-scan sensor with correlated double sampling. The pixel's reset level and its signal level after one integration are stored on two matched 1.5 pF cap_cmim hold capacitors by bootstrapped NMOS switches. A switched-capacitor subtractor around a two-stage Miller OTA then gives
+
+    out = vref + (C/CF) (V_rst - V_sig) x (follower gain) + residual offset
+
+so the output rises with light from the bench reference vref. The reset kT/C noise of the sense node and the follower offset cancel in the difference. The pixel-to-output gain is the follower gain, about 0.87. An 8-bit binary cap_cmim trim array on the summing node, set at start-up by a successive-approximation search on the open-loop OTA's sign, cancels the remaining offset.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| pd | analog | sense node; the photodiode's cathode connects here |
+| out | analog out | reset-minus-signal output above vref, for a load of up to 1 pF |
+| vref | analog in | reference, 0.40 V from a source of up to 100 Ohm |
+| clk | in | 10 MHz clock |
+| rst_n | in | active-low reset; calibration starts when it rises |
+| line | in | a rising edge starts one line |
+| valid | out | high while out holds a settled line |
+| ready | out | high once calibration has finished |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+## Operation
+
+A line starts on a rising edge of `line`, which is synchronised by two flip-flops. Edges that arrive while a line or the calibration is running are dropped, and a level held high through reset is not taken as an edge. A `line` input of any duty cycle therefore reads one line for each rising edge.
+
+The cycles below count from the clock edge on which the synchronised edge is seen (cycle 0).
+
+| Cycles | Phase | Switches |
+|---|---|---|
+| 0 to 2 | signal sample of the previous integration | shs and az closed |
+| 3 to 5 | transfer and settling | shs and az open, xfer closes half a cycle later |
+| 6 to 7 | output valid | valid high |
+| 8 to 9 | pixel reset | rst_b low |
+| 10 | reset released | |
+| 11 | gap | xfer opens half a cycle later |
+| 12 to 14 | reset sample of the next integration | shr and az closed |
+
+A line takes 15 cycles, and the next edge may come from cycle 15 on, so the shortest line period is 18 cycles (1.8 us) with the synchroniser. The integration time is the line period less 0.7 us. The output holds its value from the end of valid until cycle 11. Every benchmark figure below was made with a 2.5 us line period.
+
+## Calibration
+
+After rst_n rises the pixel stays in reset, so both samples see the same level. The controller takes a reset sample and a signal sample as for a line and then enters compare mode: xfer closes, CF's output plate moves from out to vref and the Miller capacitor is switched out, so the OTA compares the summing node with the zero of the closed loop. Each of the 8 trim bits, MSB first, takes 4 cycles, the first with the OTA's first stage equalized. A bit is kept when the gated NAND reader sees the open-loop output low. Calibration ends with the pixel reset released and a fresh reset sample, and ready rises 44 cycles after rst_n. One trim step is 0.57 mV at the output (0.66 mV at the pixel node), and the range is -128 to +127 steps about mid-scale.
+
+The bias must have started before the search. rst_n must therefore be held low for at least 20 us after the supply is within its range.
+
+## Performance
+
+PERFORMANCE_TABLE
+
+Figures are from the schematic. The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
+
+## Limits of use
+
+- The longest integration at 85 C for a stated photoresponse error is set by the sense-node leakage. The `pixel` bench measures the reset switch and follower gate currents at fast_hot, which bend a 0.3 V photoresponse by 0.18% over 2 us (schematic). The error grows in proportion to the integration time, so 0.5% is reached after about 5.5 us. The bench photodiode's own dark current (0.3 to 0.4 nA at fast_hot in the kit's diode model) is a property of the sensor and is not included.
+- The trim holds only at the supply where it was found. A supply step after calibration moves the offset (see the `supply_step` row), so calibration should be repeated after a supply change.
