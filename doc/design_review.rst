@@ -54,7 +54,7 @@ named in the README's table of results.
      - medium
      - az is a T switch with its middle node at vref while open.
      - ``hold`` bench at fast_hot (drift of x over the search); ``cal`` at fast_hot.
-     - met in the hold bench, open in calibration at fast_hot
+     - met in the hold bench (0.197 mV), open in calibration at fast_hot
    * - R6
      - Reset switch leakage bends the photoresponse at fast_hot.
      - medium
@@ -91,7 +91,7 @@ named in the README's table of results.
        and it was shrunk to the size of the island switches.
      - ``supply_step`` bench: trims at 1.08 V and reads after a step to 1.32 V, held to
        2 mV as a row of the project's own.
-     - fixed in part, open
+     - fixed
    * - S2
      - Calibration can finish before the bias has started and keep a wrong code.
      - medium

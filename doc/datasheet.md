@@ -40,17 +40,32 @@ A line takes 15 cycles, and the next edge may come from cycle 15 on, so the shor
 
 ## Calibration
 
-After rst_n rises the pixel stays in reset, so both samples see the same level. The controller takes a reset sample and a signal sample as for a line and then enters compare mode: xfer closes, CF's output plate moves from out to vref and the Miller capacitor is switched out, so the OTA compares the summing node with the zero of the closed loop. Each of the 8 trim bits, MSB first, takes 4 cycles, the first with the OTA's first stage equalized. A bit is kept when the gated NAND reader sees the open-loop output low. Calibration ends with the pixel reset released and a fresh reset sample, and ready rises 44 cycles after rst_n. One trim step is 0.57 mV at the output (0.66 mV at the pixel node), and the range is -128 to +127 steps about mid-scale.
+After rst_n rises the pixel stays in reset, so both samples see the same level. The controller takes a reset sample and a signal sample as for a line and then enters compare mode: xfer closes, CF's output plate moves from out to vref and the Miller capacitor is switched out, so the OTA compares the summing node with the zero of the closed loop. Each of the 8 trim bits, MSB first, takes 5 cycles, the first with the OTA's first stage equalized. A bit is kept when the gated NAND reader sees the open-loop output low. Calibration ends with the pixel reset released and a fresh reset sample, and ready rises 52 cycles after rst_n. One trim step is 0.57 mV at the output (0.66 mV at the pixel node), and the range is -128 to +127 steps about mid-scale.
 
 The bias must have started before the search. rst_n must therefore be held low for at least 20 us after the supply is within its range.
 
 ## Performance
 
-PERFORMANCE_TABLE
+| Parameter | Condition | Value | Source |
+|---|---|---|---|
+| Pixel-to-output gain | tt, slow_cold, fast_hot | 0.854 to 0.860 | schematic, `line` |
+| Output for a 0.29 V pixel swing | tt | 0.404 V dark, 0.647 V full scale | schematic, `line` |
+| Integral nonlinearity, 9 levels over the swing | worst corner (fast_hot) | 0.49% of full scale | schematic, `inl` |
+| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 319 / 437 / 312 uV rms | schematic, `noise` (estimate) |
+| Noise terms at fast_hot: hold kT/C, follower, readout, summing-node reset | 85 C | 101, 148, 117, 227 uV rms | schematic, `noise` (estimate) |
+| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.75 / 0.23 / 2.63 mV | schematic, `cal` |
+| Offset before trim, sigma of 10 samples | tt | 3.63 mV | schematic, `cal` |
+| Calibration time | from rst_n rising to ready | 52 cycles | schematic, `cal` |
+| Settling to 0.5 mV after the sample edge | slow_cold | 240 ns | schematic, `settle` |
+| Supply current at 10 MHz, 2.5 us lines | tt / slow_cold / fast_hot | 119 / 75 / 184 uA | schematic, `line` |
+| Bias start-up to 2% | worst corner (slow_cold) | 4.7 us | schematic, `startup` |
+| OTA phase margin, az and transfer | worst (fast_hot, az) | 57.8 deg | schematic, `loop` |
+
+The figures come from the CI run named in the README. The supply current of the controller is not included, because its gate-level netlist runs event-driven in Icarus, and the calibration with the controller in transistors did not finish. The offset after trim at fast_hot misses the specification's 2 mV.
 
 Figures are from the schematic. The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 
 ## Limits of use
 
 - The longest integration at 85 C for a stated photoresponse error is set by the sense-node leakage. The `pixel` bench measures the reset switch and follower gate currents at fast_hot, which bend a 0.3 V photoresponse by 0.18% over 2 us (schematic). The error grows in proportion to the integration time, so 0.5% is reached after about 5.5 us. The bench photodiode's own dark current (0.3 to 0.4 nA at fast_hot in the kit's diode model) is a property of the sensor and is not included.
-- The trim holds only at the supply where it was found. A supply step after calibration moves the offset (see the `supply_step` row), so calibration should be repeated after a supply change.
+- The trim is found at the supply of the calibration. A step from 1.08 to 1.32 V after calibration left 1.59 mV at the pixel node at slow_cold (`supply_step`, schematic), inside the 2 mV of the specification. The temperature can't be changed within one ngspice run, so a trim found at one temperature and read at another has not been simulated.

@@ -8,4 +8,4 @@ The controller's reset state was the reset-sample state itself. Its first cycle 
 
 ## Fix
 
-A one-cycle CalStart state now comes first, with the pixel held in reset, and the reset sample lasts three cycles like every other sample. The controller testbench checks that every shr and shs pulse is exactly 300 ns long, and it fails on the old RTL. Calibration now takes 44 cycles from rst_n to ready.
+A one-cycle CalStart state now comes first, with the pixel held in reset, and the reset sample lasts three cycles like every other sample. The controller testbench checks that every shr and shs pulse is exactly 300 ns long, and it fails on the old RTL. Calibration then took 44 cycles from rst_n to ready with four-cycle bits, and takes 52 with the five-cycle bits of the note on the trim residual.
