@@ -9,9 +9,6 @@ column readout: trim search, then dark and full-scale lines, controller in trans
 * The flip-flops in transistors leave no operating point to find, so the run starts from
 * zero with every supply on, and rst_n low resets them.
 tran 1n 11.2u uic
-set wr_singlescale
-set wr_vecnames
-wrdata waves.txt v(pd) v(out) v(vref) v(valid) v(ready) v(rst_n) i(vdd) v(xcol.shs) v(xcol.shr) v(xcol.p0) v(xcol.p1) v(xcol.p2) v(xcol.p3) v(xcol.p4) v(xcol.p5) v(xcol.p6) v(xcol.p7)
-shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
+.include benches/lib/column_waves.sp
 .end

@@ -11,9 +11,6 @@ iph pd 0 pwl(0 0 8.7u {iph_full*0/8} 8.701u {iph_full*1/8} 11.2u {iph_full*1/8} 
 
 .control
 tran 1n 29.4u
-set wr_singlescale
-set wr_vecnames
-wrdata waves.txt v(pd) v(out) v(vref) v(valid) v(ready) v(rst_n) i(vdd) v(xcol.shs) v(xcol.shr) v(xcol.p0) v(xcol.p1) v(xcol.p2) v(xcol.p3) v(xcol.p4) v(xcol.p5) v(xcol.p6) v(xcol.p7)
-shell sh $ROOT/benches/lib/cpu_time.sh
 .endc
+.include benches/lib/column_waves.sp
 .end
