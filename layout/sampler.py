@@ -129,7 +129,8 @@ RISERS = ["vss", "vdd", "clk", "clkb", "gate", "control"]
 
 # Metal2 tracks: below the NMOS row (their gates), between the rows, above the PMOS row (their gates)
 GATE_TRACKS = ["gate", "vdd", "clkb", "clk"]
-MIDDLE_TRACKS = ["vss", "clkb", "bottom", "mid", "gate", "control", "in", "out", "top", "vdd"]
+# The switch output lies between the two quiet supplies.
+MIDDLE_TRACKS = ["clkb", "bottom", "mid", "gate", "control", "in", "vss", "out", "vdd", "top"]
 PMOS_TRACKS = ["clk", "gate", "control"]
 
 # name, width, left strip, gate, right strip
@@ -168,7 +169,7 @@ HEIGHT = 16.0
 
 BOOST_X, BOOST_Y = 19.5, 2.0  # 12 um square
 BOTTOMCAP_X = BOOST_X + 16.0  # 6 um square
-IN_RISER, OUT_RISER = 16.6, 17.2
+IN_RISER, OUT_RISER = 13.4, 17.2
 
 
 def tracks(names, start):
@@ -250,10 +251,10 @@ def bootswitch(kit):
     place(cell, boost, BOOST_X, BOOST_Y)
     place(cell, bottomcap, BOTTOMCAP_X, BOOST_Y)
 
-    # top plate of the boost capacitor out to the left, down to the top track
-    top_x, top_y = BOOST_X - 1.5, middle["top"]
+    # top plate of the boost capacitor out to the right, away from the switch output
+    top_x, top_y = BOOST_X + 13.5, middle["top"]
     via(cell, top_x, top_y, METAL2, TOPMETAL1)
-    rect(cell, TOPMETAL1, top_x, top_y - 0.82, BOOST_X + 1.0, top_y + 0.82)
+    rect(cell, TOPMETAL1, BOOST_X + 11.0, top_y - 0.82, top_x, top_y + 0.82)
     use("middle", "top", top_x)
 
     # bottom plate of the boost capacitor, from below
@@ -266,7 +267,8 @@ def bootswitch(kit):
     via(cell, land_x, land_y, METAL5, TOPMETAL1)
     rect(cell, TOPMETAL1, land_x, land_y - 0.82, BOTTOMCAP_X + 1.0, land_y + 0.82)
 
-    # bottom plate of the bottom-plate capacitor to vss
+    # bottom plate of the bottom-plate capacitor to vss, by a tab above it
+    rect(cell, METAL5, BOTTOMCAP_X + 1.0, BOOST_Y + 6.0, BOTTOMCAP_X + 2.0, middle["vss"] + 0.35)
     via(cell, BOTTOMCAP_X + 1.5, middle["vss"], METAL2, METAL5)
     use("middle", "vss", BOTTOMCAP_X + 1.5)
 
@@ -299,56 +301,81 @@ def bootswitch(kit):
 
 # Row 0 below the channel reads A B B A, row 1 above it B A A B (A: C_R, B: C_S).
 PATTERN = ["ABBA", "BAAB"]
-ARRAY_X = 43.6  # first MIM's left edge
-COLUMN = 18.0
-CHANNEL = 12.0  # between the Metal5 plates of the two rows
+ARRAY_X = 46.2  # first MIM's left edge
+SHIELD = 1.9  # TopMetal1 line at vss on both sides of every column, wide enough for TopVia2
+COLUMN = UNIT + 2 * 1.35 + SHIELD
+CHANNEL = 16.0  # between the Metal5 plates of the two rows
 
-# y of the trunks in the channel; hr and hs lie symmetric about its centre line
-TRUNKS = {"br": 1.3, "hr": 4.0, "hs": 8.0, "vref": 10.7}
+# y of the trunks in the channel, symmetric about its centre line: hr and hs on TopMetal2, br and
+# vref on Metal3. TopMetal2 shields at vss lie between the trunks and between each trunk and the
+# row beside it, whose top plates belong to both nets.
+TRUNKS = {"br": 3.0, "hr": 4.0, "hs": 12.0, "vref": 13.0}
+SHIELDS = (0.0, 8.0, 16.0)
 TOP_NET = {"A": "hr", "B": "hs"}
 BOTTOM_NET = {"A": "br", "B": "vref"}
-# x of the tabs within a unit: top plate, bottom plate; row 1's sit beside row 0's
-TOP_TAB = (2.5, 6.5)
-BOTTOM_TAB = (10.5, 13.5)
+# x of the tabs within a unit for rows 0 and 1: top plate, bottom plate
+TOP_TAB = (2.5, 13.0)
+BOTTOM_TAB = (6.5, 9.5)
+# A top plate whose trunk lies beyond the other one dips to Metal2 from DIP[0] to DIP[1]
+# (row 0; row 1 mirrored), under a Metal4 shield tied to the bottom-plate trunk that it crosses.
+DIP = (0.6, 10.0)
+
+
+def mirrored(y, row):
+    return y if row == 0 else CHANNEL - y
 
 
 def hold_array(cell, kit):
     unit = kit.cell("cmim", w=f"{UNIT}u", l=f"{UNIT}u")
     for row, pattern in enumerate(PATTERN):
+        sign = 1 if row == 0 else -1
         for column, kind in enumerate(pattern):
             x = ARRAY_X + COLUMN * column
             if row == 0:
                 place(cell, unit, x, -0.6 - UNIT)
-                plate_top, plate_bottom = -0.6 - 0.32, 0.0  # Metal5 plate's edge on the channel
             else:
                 place(cell, unit, x, CHANNEL + 0.6 + UNIT, mirror=True)
-                plate_top, plate_bottom = CHANNEL + 0.6 + 0.32, CHANNEL
+            plate_top = mirrored(-0.6 - 0.32, row)  # TopMetal1 plate's edge on the channel
+            plate_bottom = mirrored(0.0, row)  # Metal5 plate's edge
 
             # top plate: TopMetal1 tab to its TopMetal2 trunk
             tab_x, trunk_y = x + TOP_TAB[row], TRUNKS[TOP_NET[kind]]
-            end = trunk_y + (0.95 if row == 0 else -0.95)
-            inside = plate_top + (-1.0 if row == 0 else 1.0)
-            rect(cell, TOPMETAL1, tab_x - 1.0, inside, tab_x + 1.0, end)
+            near = (trunk_y < CHANNEL / 2) == (row == 0)
+            if near:
+                rect(cell, TOPMETAL1, tab_x - 1.0, plate_top - sign, tab_x + 1.0, trunk_y + sign * 0.95)
+            else:
+                low, high = (mirrored(y, row) for y in DIP)
+                rect(cell, TOPMETAL1, tab_x - 1.0, plate_top - sign, tab_x + 1.0, low)
+                via(cell, tab_x, low, METAL2, TOPMETAL1)
+                rect(cell, METAL2, tab_x - 0.1, low, tab_x + 0.1, high)
+                via(cell, tab_x, high, METAL2, TOPMETAL1)
+                rect(cell, TOPMETAL1, tab_x - 1.0, high, tab_x + 1.0, trunk_y + sign * 0.95)
+                shield_y = TRUNKS[BOTTOM_NET["A" if kind == "B" else "B"]]
+                rect(cell, METAL4, tab_x - 3.0, low + sign * 0.5, tab_x + 3.0, high - sign * 0.5)
+                square(cell, VIA3, tab_x + 1.0, shield_y, CUTS[VIA3])
             square(cell, TOPVIA2, tab_x, trunk_y, CUTS[TOPVIA2])
 
-            # bottom plate: Metal5 tab to its Metal4 trunk
+            # bottom plate: Metal5 tab to its Metal3 trunk
             tab_x, trunk_y = x + BOTTOM_TAB[row], TRUNKS[BOTTOM_NET[kind]]
-            end = trunk_y + (0.5 if row == 0 else -0.5)
-            inside = plate_bottom + (-1.0 if row == 0 else 1.0)
-            rect(cell, METAL5, tab_x - 1.0, inside, tab_x + 1.0, end)
-            for dx in (-0.205, 0.205):
-                for dy in (-0.205, 0.205):
-                    square(cell, VIA4, tab_x + dx, trunk_y + dy, CUTS[VIA4])
+            rect(cell, METAL5, tab_x - 1.0, plate_bottom - sign, tab_x + 1.0, trunk_y + sign * 0.31)
+            via(cell, tab_x, trunk_y, METAL3, METAL5)
+
+    # The top plates of neighbouring units couple by their TopMetal1 edges, so every column
+    # has a shield on both sides. These join the TopMetal2 shield in the channel.
+    for column in range(5):
+        x = ARRAY_X - 1.35 - SHIELD / 2 + COLUMN * column
+        rect(cell, TOPMETAL1, x - SHIELD / 2, -1.0 - HEIGHT, x + SHIELD / 2, CHANNEL + 1.0 + HEIGHT)
+        for y in SHIELDS:
+            square(cell, TOPVIA2, x, y, CUTS[TOPVIA2])
 
     right = ARRAY_X + COLUMN * 3
     # hr and hs trunks have one length, from the switch outputs to past the last tab
     for net in ("hr", "hs"):
         rect(cell, TOPMETAL2, OUT_RISER - 1.0, TRUNKS[net] - 1.0, right + TOP_TAB[1] + 1.0, TRUNKS[net] + 1.0)
-    for net in ("br", "vref"):
-        rect(cell, METAL4, ARRAY_X - 1.6, TRUNKS[net] - 0.5, right + BOTTOM_TAB[1] + 1.0, TRUNKS[net] + 0.5)
-        label(cell, METAL4, net, ARRAY_X - 1.3, TRUNKS[net])
-    for net in ("hr", "hs"):
         label(cell, TOPMETAL2, net, ARRAY_X + 8.0, TRUNKS[net])
+    for net in ("br", "vref"):
+        rect(cell, METAL3, ARRAY_X - 1.6, TRUNKS[net] - 0.5, right + BOTTOM_TAB[1] + 1.0, TRUNKS[net] + 0.5)
+        label(cell, METAL3, net, ARRAY_X - 1.3, TRUNKS[net])
 
 
 # TOP CELL
@@ -368,6 +395,12 @@ def sampler(kit):
         y = TRUNKS[net]
         rect(top, METAL3, OUT_RISER - 0.1, start, OUT_RISER + 0.1, y + (0.145 if net == "hr" else -0.145))
         via(top, OUT_RISER, y, METAL3, TOPMETAL2)
+
+    # shields along the trunks, tied to vss where that crosses the channel
+    x = riser_x("vss")
+    for y in SHIELDS:
+        via(top, x, y, METAL3, TOPMETAL2)
+        rect(top, TOPMETAL2, x - 1.0, y - 1.0, ARRAY_X + COLUMN * 4 - 1.35 - SHIELD / 2 + 1.0, y + 1.0)
 
     # nets shared by both switches cross the channel on Metal3
     for net, x in (("col", IN_RISER), ("vss", riser_x("vss")), ("vdd", riser_x("vdd"))):
