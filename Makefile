@@ -6,9 +6,9 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
 
-.PHONY: all gmid logic test signoff demo records clean
+.PHONY: all gmid logic layout picture test signoff demo records clean
 
-all: gmid logic
+all: gmid logic layout
 
 # GM/ID TABLES
 gmid: build/gmid/nmos.csv
@@ -33,6 +33,25 @@ $(LOGIC)/sg13g2_stdcell_nospecify.v: $(CELLS)/verilog/sg13g2_stdcell.v
 
 $(LOGIC)/column_ctrl.vvp: benches/logic/column_ctrl_cosim.sv $(LOGIC)/column_ctrl.gates.v $(LOGIC)/sg13g2_stdcell_nospecify.v
 	iverilog -g2012 -s column_ctrl_cosim -o $@ $^ $(CELLS)/verilog/sg13g2_udp.v
+
+# SAMPLER LAYOUT
+# python3 reads the klayout module of the machine's tools and gdstk from requirements.txt.
+LAYOUT := build/layout
+
+layout: $(LAYOUT)/sampler.gds $(LAYOUT)/rules.log
+
+$(LAYOUT)/sampler.gds: layout/sampler.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/sampler.py --out $@
+
+# The rule script's report is kept only when it finds no violation.
+$(LAYOUT)/rules.log: $(LAYOUT)/sampler.gds layout/rules.py
+	$(PYTHON) layout/rules.py $< > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
+	cat $@.part
+	mv $@.part $@
+
+# Committed, so not part of all
+picture: $(LAYOUT)/sampler.gds
+	$(PYTHON) layout/picture.py $< doc/sampler_layout.png
 
 # CHECKS
 test:

@@ -33,6 +33,9 @@ xshs shs shsphase vdd 0 sg13g2_buf_1
 * DUT
 xsampler col shr shs hr br hs vref vdd 0 sampler
 
+* The held plates have no DC path with both switches open, so they start at the first column level.
+.ic v(hr)=1.05 v(hs)=1.05
+
 .save v(col) v(hr) v(br) v(hs) v(vref)
 
 .control

@@ -80,7 +80,10 @@ def label(cell, layer, text, x, y):
 def kit_library():
     base = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [str(base), str(base / "pycell4klayout-api/source/python")]
-    import klayout.db
+    try:
+        import klayout.db
+    except ImportError:
+        raise SystemExit("sampler: this python has no klayout module; the one of $PYTHON_EXE has it")
     import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     return klayout.db
 
