@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Measures the latch-up tie distance (LU.b) and the wide-metal spacing rules on a drawn GDS."""
 
 import argparse

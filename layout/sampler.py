@@ -1,3 +1,4 @@
+#!/usr/bin/env python3
 """Draws the sampler: two bootstrapped switches and the 4 + 4 hold units of C_R and C_S."""
 
 import argparse
@@ -10,7 +11,6 @@ import gdstk
 GRID = 0.005
 
 # KIT LAYERS (layer, datatype)
-ACTIV = (1, 0)
 POLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
@@ -19,7 +19,6 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
-MIM = (36, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
 VIA4 = (66, 0)
@@ -136,23 +135,23 @@ GATE_TRACKS = ["gate", "vdd", "clkb", "clk"]
 MIDDLE_TRACKS = ["clkb", "bottom", "mid", "gate", "control", "in", "vss", "out", "vdd", "top"]
 PMOS_TRACKS = ["clk", "gate", "control"]
 
-# name, width, left strip, gate, right strip
+# schematic name, width, left strip, gate, right strip
 NMOS = [
-    ("inverter", 0.5, "vss", "clk", "clkb"),
-    ("bottom", 1.0, "vss", "clkb", "bottom"),
-    ("discharge", 1.0, "vss", "clkb", "mid"),
-    ("protect", 1.0, "mid", "vdd", "gate"),
-    ("start", 1.0, "bottom", "clk", "control"),
-    ("follow", 0.5, "bottom", "gate", "control"),
-    ("input", 1.0, "bottom", "gate", "in"),
-    ("switch", 1.5, "in", "gate", "out"),
+    ("XNINV", 0.5, "vss", "clk", "clkb"),
+    ("XBOTTOM", 1.0, "vss", "clkb", "bottom"),
+    ("XDISCHARGE", 1.0, "vss", "clkb", "mid"),
+    ("XPROTECT", 1.0, "mid", "vdd", "gate"),
+    ("XSTART", 1.0, "bottom", "clk", "control"),
+    ("XFOLLOW", 0.5, "bottom", "gate", "control"),
+    ("XINPUT", 1.0, "bottom", "gate", "in"),
+    ("XSW", 1.5, "in", "gate", "out"),
 ]
-# slot, name, width, left strip, gate, right strip
+# slot, schematic name, width, left strip, gate, right strip
 PMOS = [
-    (1, "inverter", 1.0, "vdd", "clk", "clkb"),
-    (3, "charge", 1.0, "vdd", "gate", "top"),
-    (4, "transfer", 2.0, "top", "control", "gate"),
-    (5, "release", 0.5, "top", "gate", "control"),
+    (1, "XPINV", 1.0, "vdd", "clk", "clkb"),
+    (3, "XCHARGE", 1.0, "vdd", "gate", "top"),
+    (4, "XTRANSFER", 2.0, "top", "control", "gate"),
+    (5, "XRELEASE", 0.5, "top", "gate", "control"),
 ]
 # slot, well net
 NTAPS = [(0, "vdd"), (6, "top")]
@@ -284,11 +283,12 @@ def bootswitch(kit):
     # RISERS
     channels = {"gates": gates, "middle": middle, "upper": upper}
     for net in RISERS:
-        x = riser_x(net)
-        ys = [channels[channel][net] for channel in channels if net in channels[channel]]
-        for y in ys:
-            via(cell, x, y, METAL2, METAL3)
-            use(next(c for c in channels if channels[c].get(net) == y), net, x)
+        x, ys = riser_x(net), []
+        for channel, places in channels.items():
+            if net in places:
+                via(cell, x, places[net], METAL2, METAL3)
+                use(channel, net, x)
+                ys.append(places[net])
         low = Y_PTAP + 0.39 if net == "vss" else min(ys)
         high = HEIGHT if net in ("vss", "vdd") else max(ys)
         rect(cell, METAL3, x - 0.1, low - 0.145, x + 0.1, high + 0.145 * (high != HEIGHT))
