@@ -33,10 +33,6 @@ xshs shs shsphase vdd 0 sg13g2_buf_1
 * DUT
 xsampler col shr shs hr br hs vref vdd 0 sampler
 
-* estimated wire load
-cresetwire hr 0 20f
-csignalwire hs 0 20f
-
 .save v(colsource) v(col) v(hr) v(br) v(hs) v(vref)
 
 .control
