@@ -43,7 +43,7 @@ Wiring capacitance of the ports, summed over every coupling that Magic reports:
 | vref | 44.02 fF | 28.07 fF to vss, 7.44 fF to br, 6.42 fF to hs |
 | col | 5.35 fF | 2.95 fF to vss, 0.62 fF each to hr and hs |
 
-hr and hs differ by 0.06 fF. Most of their load is the vss shields, which add about 3% to each 1.5 pF hold capacitor. The column's schematic carries no estimated load on hr and hs, so its figures will move when the extracted sampler replaces the schematic. By how much has not been simulated.
+hr and hs differ by 0.06 fF. Most of their load is the vss shields, which add about 3% to each 1.5 pF hold capacitor. The column's configuration simulates this extraction in place of spice/sampler.sp in every bench, and the estimated 20 fF loads on hr and hs were removed from the `sampler` bench.
 
 ### Sampled step
 
@@ -81,6 +81,5 @@ On the drawn sampler (`make layout`, `build/layout/rules.log`) all 12 checks pas
 
 ## Not done
 
-- The extracted sampler is not yet used by the column's configuration, which still simulates spice/sampler.sp.
 - Wire resistance is not extracted, and antenna and density rules are not run.
 - Mismatch of the hold units is not simulated on the layout.
