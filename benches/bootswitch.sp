@@ -10,8 +10,10 @@ vclock phase 0 pulse(0 {vdd} 1u 0.1n 0.1n 1.1u 1.6u 2)
 xdriver clk phase vdd 0 sg13g2_buf_1
 
 * INPUT STAIRCASE
-vinput source 0 pwl(0 0.3 1.25u 0.3 1.26u 0.45 1.4u 0.45 1.41u 0.6 1.55u 0.6 1.56u 0.75
-+ 1.7u 0.75 1.71u 0.9 1.85u 0.9 1.86u 1.05)
+* 0.25 to 1.05 V spans the column from a full-scale signal sample at slow_cold to the reset level
+* at fast_hot, with margin at both ends.
+vinput source 0 pwl(0 0.25 1.25u 0.25 1.26u 0.41 1.4u 0.41 1.41u 0.57 1.55u 0.57 1.56u 0.73
++ 1.7u 0.73 1.71u 0.89 1.85u 0.89 1.86u 1.05)
 rinput source in 100
 
 * DUT

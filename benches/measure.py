@@ -14,6 +14,7 @@ CLOCK_PERIOD = 100e-9
 SETTLE_TOLERANCE = 0.5e-3
 MIN_SETTLED_SPAN = 20e-9
 TRIM_MID_SCALE = 128
+INL_LEVELS = 17
 
 
 class MeasureError(Exception):
@@ -242,8 +243,8 @@ def figures_cal(waves, vdd, step_out, skip=0):
 
 def figures_inl(waves, vdd):
     records = read_lines(waves, vdd)
-    if len(records) < 9:
-        raise MeasureError(f"linearity needs 9 levels, {len(records)} read")
+    if len(records) != INL_LEVELS:
+        raise MeasureError(f"linearity needs {INL_LEVELS} levels, {len(records)} read")
     pixel = [record.pixel_difference for record in records]
     output = [record.output_difference for record in records]
     return {

@@ -31,8 +31,11 @@ xcs_b2 hs_b vref cap_cmim w=15.76u l=15.76u
 xcs_b3 hs_b vref cap_cmim w=15.76u l=15.76u
 xcs_b4 hs_b vref cap_cmim w=15.76u l=15.76u
 xtrim_b x_b vref off off off off off off off vdd vdd 0 trim_array
-* x floats in this phase; a noiseless 1 TOhm path sets its operating point only
-rdc_b x_b out_b 1t noisy=0
+* x floats in this phase. A noiseless path across CF sets its operating point only. Junction
+* leakage onto x reaches tens of pA at 85 C, so 1 TOhm drove out to a rail and the operating
+* point failed. 100 MOhm holds out within a few mV, and its pole near 1 kHz lies far below
+* the double-sampling weight.
+rdc_b x_b out_b 100meg noisy=0
 cout_b out_b 0 1p
 cw_x_b x_b 0 15f
 voff off 0 0

@@ -48,24 +48,26 @@ VPROBE probe 0 0.6
 XSINKPROBE probe nbias vss col_sink
 
 .control
-save v(probe) v(sn) v(col) v(xpix.follow) i(VSN) i(VISINK) i(VPROBE) @n.xpix.xmreset.nsg13_hv_pmos[ids] @n.xpix.xmfollow.nsg13_lv_nmos[igs] @n.xpix.xmfollow.nsg13_lv_nmos[igd] @n.xpix.xmfollow.nsg13_lv_nmos[igb]
+save v(probe) v(sn) v(col) v(vdd) v(xpix.drain) i(VSN) i(VISINK) i(VPROBE) @n.xpix.xmreset.nsg13_hv_pmos[ids] @n.xpix.xmfollow.nsg13_lv_nmos[igs] @n.xpix.xmfollow.nsg13_lv_nmos[igd] @n.xpix.xmfollow.nsg13_lv_nmos[igb]
 
 * FOLLOWER SWEEP
-dc VSN 0 -0.3 -0.005
+* A full-scale line takes its reset sample about 0.07 V below the reset level and its signal
+* sample 0.30 V lower, so the signal end of the swing lies near sn = vdd - 0.37 V.
+dc VSN 0 -0.4 -0.005
 let gain = deriv(v(col))
-let vdssel = v(xpix.follow) - v(col)
+let vdssel = v(vdd) - v(xpix.drain)
 let ireset = abs(@n.xpix.xmreset.nsg13_hv_pmos[ids])
 let igate = abs(@n.xpix.xmfollow.nsg13_lv_nmos[igs] + @n.xpix.xmfollow.nsg13_lv_nmos[igd] + @n.xpix.xmfollow.nsg13_lv_nmos[igb])
 meas dc dcol_dsn_top find gain at=-0.01
-meas dc dcol_dsn_bottom find gain at=-0.29
+meas dc dcol_dsn_bottom find gain at=-0.36
 meas dc col_top_v find v(col) at=0
-meas dc col_bottom_v find v(col) at=-0.3
+meas dc col_bottom_v find v(col) at=-0.37
 meas dc vdssel_max max vdssel
 meas dc isink_top find i(VISINK) at=0
 
 * RESET LEAKAGE
 meas dc ireset_near find ireset at=-0.1
-meas dc ireset_far find ireset at=-0.3
+meas dc ireset_far find ireset at=-0.37
 meas dc igate_max max igate
 let vds_sel_max_mv = vdssel_max*1e3
 let isink_ua = isink_top*1e6

@@ -191,7 +191,8 @@ module column_ctrl (
       compare_early  <= 1'b0;
       plates_early   <= MidScale;
     end else begin
-      rst_b          <= !((state_next == CalStart || state_next == CalShr || state_next == CalShs || state_next == CalBit || state_next == CalExit || state_next == LineReset));
+      // A line holds the reset until shr closes, so the sense node falls for the three shr cycles alone before its reset sample.
+      rst_b          <= !((state_next == CalStart || state_next == CalShr || state_next == CalShs || state_next == CalBit || state_next == CalExit || state_next == LineReset || state_next == LineRelease || state_next == ShrGap));
       sel            <= 1'b1;
       shr            <= (state_next == CalShr || state_next == Shr);
       shs            <= (state_next == CalShs || state_next == LineShs);

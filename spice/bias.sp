@@ -12,7 +12,7 @@ XRDEGEN degen vss vss rppd w=0.5u l=36u  $ about 19 kOhm, 4 uA a branch at tt
 * a gate capacitor put its corner near 80 kHz, below the double-sampling corner of a 2.5 us line,
 * so what passes is cancelled by the two samples. nbias carries no DC current.
 XMRFILTER core vdd nbias vss sg13_lv_nmos w=0.15u l=20u  $ about 0.6 MOhm in triode
-XMFILTER vss nbias vss vss sg13_lv_nmos w=10u l=10u ng=4  $ gate capacitor, about 3 pF in inversion
+XMFILTER vss nbias vss vss sg13_lv_nmos w=20u l=10u ng=8  $ gate capacitor, about 6 pF in inversion
 
 * START-UP
 * The sense device copies the core current and holds detect low once the core runs. In the zero-current

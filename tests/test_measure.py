@@ -22,7 +22,14 @@ def column_waves(differences, line_gain=0.85, pixel_offset=0.0, tau=20e-9, code=
     step = 1e-9
     starts = [3e-6 + index * 2.5e-6 for index in range(len(differences))]
     end = starts[-1] + 2.5e-6
-    time = np.arange(0, end, step)
+    # edges fall on whole samples, so no line gains or loses a sample to rounding
+    sample = np.arange(round(end / step))
+    time = sample * step
+
+    def window(begin, finish=None):
+        inside = sample >= round(begin / step)
+        return inside if finish is None else inside & (sample < round(finish / step))
+
     waves = {name: np.zeros_like(time) for name in ("sn", "out", "vref", "valid", "shs", "shr", "ready", "rst_n", "idd")}
     waves["time"] = time
     waves["vref"][:] = VREF
@@ -35,21 +42,21 @@ def column_waves(differences, line_gain=0.85, pixel_offset=0.0, tau=20e-9, code=
         waves[f"p{bit}"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
     previous = VREF
     for index, (start, difference) in enumerate(zip(starts, differences)):
-        shr = (time >= start - 1.0e-6) & (time < start - 0.7e-6)
-        shs = (time >= start + 0.3e-6) & (time < start + 0.6e-6)
-        valid = (time >= start + 0.9e-6) & (time < start + 1.1e-6)
+        shr = window(start - 1.0e-6, start - 0.7e-6)
+        shs = window(start + 0.3e-6, start + 0.6e-6)
+        valid = window(start + 0.9e-6, start + 1.1e-6)
         waves["shr"][shr] = VDD
         waves["shs"][shs] = VDD
         waves["valid"][valid] = VDD
         # sense node falls from the end of shr to the end of shs, then resets
-        ramp = (time >= start - 0.7e-6) & (time < start + 0.6e-6)
+        ramp = window(start - 0.7e-6, start + 0.6e-6)
         fraction = (time[ramp] - (start - 0.7e-6)) / 1.3e-6
         waves["sn"][ramp] = RESET_LEVEL - difference * fraction
-        hold = (time >= start + 0.6e-6) & (time < start + 1.3e-6)
+        hold = window(start + 0.6e-6, start + 1.3e-6)
         waves["sn"][hold] = RESET_LEVEL - difference
         bow = 0.0 if bows is None else bows[index]
         final = VREF + line_gain * (difference + pixel_offset) + bow
-        after = time >= start + 0.6e-6
+        after = window(start + 0.6e-6)
         waves["out"][after] = final + (previous - final) * np.exp(-(time[after] - (start + 0.6e-6)) / tau)
         previous = final
     return waves
@@ -143,21 +150,48 @@ def test_unsettled_output_fails():
 
 
 # LINEARITY
+# the inl bench's levels in 32nds of full scale, symmetric about half scale
+INL_LEVELS = [0, 1, 2, 3, 4, 6, 8, 12, 16, 20, 24, 26, 28, 29, 30, 31, 32]
+
+
+def inl_waves(bows):
+    return column_waves([level / 32 * 0.3 for level in INL_LEVELS], bows=bows)
+
+
 def test_one_displaced_level_gives_its_known_nonlinearity():
-    differences = [index * 0.0375 for index in range(9)]
-    bows = [0.0] * 9
-    bows[4] = 1e-3
-    waves = column_waves(differences, bows=bows)
-    expected = (8 / 9) * 1e-3 / (0.85 * 0.3) * 100
-    assert measure.figures_inl(waves, VDD)["inl_pct"] == pytest.approx(expected, rel=0.02)
+    bows = [0.0] * 17
+    bows[8] = 1e-3
+    # a displaced point at the mean level leaves the slope alone and shifts the line by 1/17 of it
+    expected = (16 / 17) * 1e-3 / (0.85 * 0.3) * 100
+    assert measure.figures_inl(inl_waves(bows), VDD)["inl_pct"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, -0.4e-3), (-0.4e-3, 1e-3), (-1e-3, 0.4e-3), (0.4e-3, -1e-3)])
+def test_the_worse_of_two_displaced_levels_is_taken_in_either_order(first, second):
+    bows = [0.0] * 17
+    bows[4] = first
+    bows[12] = second
+    # levels 4/32 and 28/32 sit 12/32 either side of the mean; sum of squares 2340/1024
+    larger, smaller = max(first, second, key=abs), min(first, second, key=abs)
+    residual = larger - (first + second) / 17 - 144 / 2340 * (larger - smaller)
+    expected = abs(residual) / (0.85 * 0.3) * 100
+    assert measure.figures_inl(inl_waves(bows), VDD)["inl_pct"] == pytest.approx(expected, rel=0.01)
 
 
 def test_a_straight_line_has_no_nonlinearity():
     assert measure.integral_nonlinearity([0, 1, 2, 3], [1, 3, 5, 7]) == pytest.approx(0, abs=1e-9)
 
 
-def test_linearity_needs_nine_levels():
-    waves = column_waves([0.0, 0.1, 0.2])
+def test_swing_and_gain_of_the_ramp():
+    figures = measure.figures_inl(inl_waves([0.0] * 17), VDD)
+    assert figures["pixel_swing_mv"] == pytest.approx(300, abs=1)
+    assert figures["gain"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["inl_pct"] < 0.01
+
+
+@pytest.mark.parametrize("count", [9, 16, 18])
+def test_linearity_needs_every_level(count):
+    waves = column_waves([index / count * 0.3 for index in range(count)])
     with pytest.raises(measure.MeasureError):
         measure.figures_inl(waves, VDD)
 

@@ -1,6 +1,7 @@
 * Column under test with its bench sources and loads. The deck sets tline0 (first line
 * edge), tline (line period), trst (rst_n release), the supply program (vdd_start, tramp,
-* vdd_step, tstep) and the photocurrent source iph from pd to vss.
+* vdd_step, tstep) and the photocurrent, either through benches/lib/full_scale.sp or as its
+* own source iph from pd to vss.
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 pwl(0 {vdd_start} {tramp} {vdd} {tstep} {vdd} {tstep+0.3u} {vdd+vdd_step})
@@ -24,6 +25,13 @@ xcol pd out vref clk rst_n line valid ready vdd 0 column
 cout out 0 1p
 cvalid valid 0 10f
 cready ready 0 10f
+
+* OPERATING POINT
+* The controller starts with shr and shs low, so the top plates of both hold capacitors float at
+* the operating point, which then failed at slow_cold and fell back on a transient start. A
+* noiseless 1 TOhm path to vref moves a held sample by well under 1 uV within a line.
+rdc_hr xcol.hr vref 1t noisy=0
+rdc_hs xcol.hs vref 1t noisy=0
 
 .option method=gear reltol=1e-4
 .save v(pd) v(out) v(vref) v(valid) v(ready) v(rst_n) i(vdd) v(xcol.shs) v(xcol.shr)
