@@ -3,7 +3,8 @@ Design review of the column plan
 
 The plan was reviewed before design work by reviewers who had only the requirements and
 the plan. Findings R1 to R9 come from that review. S1 to S3 come from a second reading of
-the plan and the specification, in which nothing was simulated. Each finding names the
+the plan and the specification, in which nothing was simulated. Findings numbered F come
+from simulation runs of the schematic across corners and crossings. Each finding names the
 test or run that covers it. Figures are from the schematic; the run that made each one is
 named in the README's table of results.
 
@@ -108,3 +109,51 @@ named in the README's table of results.
      - ``logic`` bench: a one-cycle pulse, a 500-cycle pulse, a pulse spanning the end of
        busy and a level held through reset each read exactly one line or none.
      - fixed
+   * - F1
+     - The worst readout noise (437 uV at slow_cold and 85 C) came from an operating point
+       that ngspice reached only by its transient fallback, and the whole-column benches fell
+       back too. Where it did converge, the 1 TOhm path on the floating summing node held
+       the OTA at a rail, so the 115 uV readout term at tt was no figure either.
+     - high
+     - ``noise`` closes the summing node through 100 MOhm (noisy=0), and the column
+       benches tie both hold plates to vref through 1 TOhm (noisy=0). Noise at 85 C, all
+       terms with a biased OTA: 417 / 420 / 418 uV at tt / slow_cold / fast_hot, readout
+       term 297 to 322 uV (schematic, ``signoff sim`` of ``noise``).
+     - ``noise`` at the three corners and at ss 1.08 V 85 C, ff 1.08 V -20 C and ff 1.08 V
+       85 C, with no fallback in any log. ``line``, ``inl`` and ``cal`` at three corners,
+       ``settle`` and ``supply_step`` at slow_cold, also without it.
+     - fixed; the aim of 405 uV is missed, because the OTA's readout and reset terms alone
+       give about 390 uV
+   * - F2
+     - Linearity read 0.47 to 0.62 % on a 33-level ramp. The NMOS row select between the
+       follower and the column ran near weak inversion at the reset level and bent the gain
+       (0.81 there against 0.85 at the signal end).
+     - high
+     - PMOS select between vdd and the follower's drain, with an inverter in the pixel. Gain
+       0.854 to 0.858 at both ends of the swing. ``inl`` has 17 levels, 1/32 of full scale
+       apart in the first and last eighths, and reads 0.016 / 0.045 / 0.049 % at tt /
+       slow_cold / fast_hot (schematic).
+     - ``pixel`` bench at three corners; ``inl`` at three corners.
+     - fixed
+   * - F6
+     - The reset sample closed 0.5 us after the reset was released, so full scale took sn
+       about 0.40 V below its reset level and the column below the range of the switch
+       checks. A fixed photocurrent gave a swing that moved with the corner.
+     - medium
+     - The line holds the reset until shr closes (0.3 us before the reset sample ends).
+       Full scale in the benches comes from a probe of the corner's sense-node capacitance
+       and dark current, and reads 300.3 to 301.7 mV at the signal sample (``line``,
+       schematic). The column spans 0.285 to 0.904 V.
+     - ``logic`` bench (0 failures); ``line`` at three corners; ``bootswitch`` over 0.25
+       to 1.05 V (at most 1010 Ohm, 1.38 V stress); ``switches`` at slow_cold (1423 Ohm).
+     - fixed
+   * - F7
+     - With ss transistors at 1.08 V and 85 C and bcs passives the readout noise read
+       452 uV once its operating point converged (457 uV with the fallback).
+     - medium
+     - A 1.5 pF column capacitor in ``col_sink`` and a twice-wider nbias filter capacitor
+       bring the follower term from 144 to 103 uV. The crossing reads 440 uV (schematic).
+     - ``noise`` row of ``signoff/crossings.toml`` at that crossing, ff at 1.08 V (-20 and
+       85 C) and ff at 1.32 V and 85 C with wcs passives; ``startup`` (8.1 us at
+       slow_cold).
+     - fixed, with 10 uV of margin

@@ -4,7 +4,7 @@ goucdscolumn reads one photodiode of a line-scan sensor with correlated double s
 
     out = vref + (C/CF) (V_rst - V_sig) x (follower gain) + residual offset
 
-so the output rises with light from the bench reference vref. The reset kT/C noise of the sense node and the follower offset cancel in the difference. The pixel-to-output gain is the follower gain, about 0.87. An 8-bit binary cap_cmim trim array on the summing node, set at start-up by a successive-approximation search on the open-loop OTA's sign, cancels the remaining offset.
+so the output rises with light from the bench reference vref. The reset kT/C noise of the sense node and the follower offset cancel in the difference. The pixel-to-output gain is the follower gain, about 0.86. The row select is a PMOS in the follower's drain, so the column follows the follower's source directly. An 8-bit binary cap_cmim trim array on the summing node, set at start-up by a successive-approximation search on the open-loop OTA's sign, cancels the remaining offset.
 
 ## Pins
 
@@ -31,12 +31,13 @@ The cycles below count from the clock edge on which the synchronised edge is see
 | 0 to 2 | signal sample of the previous integration | shs and az closed |
 | 3 to 5 | transfer and settling | shs and az open, xfer closes half a cycle later |
 | 6 to 7 | output valid | valid high |
-| 8 to 9 | pixel reset | rst_b low |
-| 10 | reset released | |
-| 11 | gap | xfer opens half a cycle later |
-| 12 to 14 | reset sample of the next integration | shr and az closed |
+| 8 to 10 | pixel reset | rst_b low |
+| 11 | pixel reset, gap | rst_b low, xfer opens half a cycle later |
+| 12 to 14 | reset released, reset sample of the next integration | rst_b high, shr and az closed |
 
-A line takes 15 cycles, and the next edge may come from cycle 15 on, so the shortest line period is 18 cycles (1.8 us) with the synchroniser. The integration time is the line period less 0.7 us. The output holds its value from the end of valid until cycle 11. Every benchmark figure below was made with a 2.5 us line period.
+A line takes 15 cycles, and the next edge may come from cycle 15 on, so the shortest line period is 18 cycles (1.8 us) with the synchroniser. The reset is released on the edge that closes shr, so the pixel integrates for only 0.3 us before its reset sample ends. The integration time, from the end of shr to the end of the next line's shs, is the line period less 1.2 us (1.3 us for a 2.5 us line). The output holds its value from the end of valid until cycle 11. Every benchmark figure below was made with a 2.5 us line period.
+
+Full scale is the photocurrent that puts sn 0.30 V below its reset level at the signal sample. At full scale sn falls about 70 mV from its level after the reset before the reset sample ends, so the signal sample lies about 0.37 V below that level. The column then spans 0.285 V (slow_cold, full-scale signal sample) to 0.904 V (fast_hot, reset level), inside the 0.25 to 1.05 V over which the bootstrapped switches are checked.
 
 ## Calibration
 
@@ -48,24 +49,25 @@ The bias must have started before the search. rst_n must therefore be held low f
 
 | Parameter | Condition | Value | Source |
 |---|---|---|---|
-| Pixel-to-output gain | tt, slow_cold, fast_hot | 0.854 to 0.860 | schematic, `line` |
-| Output for a 0.29 V pixel swing | tt | 0.404 V dark, 0.647 V full scale | schematic, `line` |
-| Integral nonlinearity, 9 levels over the swing | worst corner (fast_hot) | 0.49% of full scale | schematic, `inl` |
-| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 319 / 437 / 312 uV rms | schematic, `noise` (estimate) |
-| Noise terms at fast_hot: hold kT/C, follower, readout, summing-node reset | 85 C | 101, 148, 117, 227 uV rms | schematic, `noise` (estimate) |
-| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.75 / 0.23 / 2.63 mV | schematic, `cal` |
+| Pixel-to-output gain | tt, slow_cold, fast_hot | 0.859 to 0.863 | schematic, `line` |
+| Output for a 0.30 V pixel swing | tt | 0.404 V dark, 0.659 V full scale | schematic, `line` |
+| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.016 / 0.045 / 0.049% of full scale | schematic, `inl` |
+| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 417 / 420 / 418 uV rms | schematic, `noise` (estimate) |
+| Noise terms at fast_hot: hold kT/C, follower, readout, summing-node reset | 85 C | 100, 106, 322, 224 uV rms | schematic, `noise` (estimate) |
+| Readout noise at crossings, 85 C | ss at 1.08 V with bcs passives / ff at 1.08 V | 440 / 430 uV rms | schematic, `noise` (estimate) |
+| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.78 / 0.01 / 1.39 mV | schematic, `cal` |
 | Offset before trim, sigma of 10 samples | tt | 3.63 mV | schematic, `cal` |
 | Calibration time | from rst_n rising to ready | 52 cycles | schematic, `cal` |
 | Settling to 0.5 mV after the sample edge | slow_cold | 240 ns | schematic, `settle` |
 | Supply current at 10 MHz, 2.5 us lines | tt / slow_cold / fast_hot | 119 / 75 / 184 uA | schematic, `line` |
-| Bias start-up to 2% | worst corner (slow_cold) | 4.7 us | schematic, `startup` |
+| Bias start-up to 2% | worst corner (slow_cold) | 8.1 us | schematic, `startup` |
 | OTA phase margin, az and transfer | worst (fast_hot, az) | 57.8 deg | schematic, `loop` |
 
-The figures come from the CI run named in the README. The supply current of the controller is not included, because its gate-level netlist runs event-driven in Icarus, and the calibration with the controller in transistors did not finish. The offset after trim at fast_hot misses the specification's 2 mV.
+The figures come from `signoff sim` runs of `signoff/column.toml`, one bench at a time at the corners named, and the crossings from `signoff/crossings.toml`. The offset sigma comes from the CI run named in the README and was not repeated after the pixel, the column capacitor and the bias filter changed. In that CI run the offset after trim under mismatch at fast_hot (1.35 to 2.85 mV) missed the specification's 2 mV, and it has not been run since. The supply current of the controller is not included, because its gate-level netlist runs event-driven in Icarus, and the calibration with the controller in transistors did not finish.
 
 Figures are from the schematic. The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 
 ## Limits of use
 
 - The longest integration at 85 C for a stated photoresponse error is set by the sense-node leakage. The `pixel` bench measures the reset switch and follower gate currents at fast_hot, which bend a 0.3 V photoresponse by 0.18% over 2 us (schematic). The error grows in proportion to the integration time, so 0.5% is reached after about 5.5 us. The bench photodiode's own dark current (0.3 to 0.4 nA at fast_hot in the kit's diode model) is a property of the sensor and is not included.
-- The trim is found at the supply of the calibration. A step from 1.08 to 1.32 V after calibration left 1.59 mV at the pixel node at slow_cold (`supply_step`, schematic), inside the 2 mV of the specification. The temperature can't be changed within one ngspice run, so a trim found at one temperature and read at another has not been simulated.
+- The trim is found at the supply of the calibration. A step from 1.08 to 1.32 V after calibration left 1.45 mV at the pixel node at slow_cold (`supply_step`, schematic), inside the 2 mV of the specification. The temperature can't be changed within one ngspice run, so a trim found at one temperature and read at another has not been simulated.

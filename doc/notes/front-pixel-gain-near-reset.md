@@ -1,0 +1,13 @@
+# Column gain bending near the reset level
+
+A 33-level ramp, run upwards and downwards, read 0.47 to 0.58 % integral nonlinearity at tt and 0.62 % at fast_hot, against 0.5 % allowed. The bend sat in the first eighth of full scale, where the dark output lay 1.0 to 1.4 mV above the fitted line. The 9-level `inl` bench had a single interval there and read 0.46 to 0.49 %. The `pixel` bench gave d(col)/d(sn) of 0.81 near the reset level and 0.85 at the signal end (schematic, three corners).
+
+## Cause
+
+The NMOS row select (W=32u L=1u) sat between the follower's source and the column. With sel at vdd and the column near its reset level (0.75 V at tt), the select had only 0.45 V of gate-source voltage and ran near weak inversion. Its resistance fell from 930 Ohm at the reset level to 470 Ohm 0.1 V lower (operating point at tt), so the 6 uA of the sink dropped 1.8 mV more across it in the first 50 mV of the swing. That is the 4 % of gain lost at the top. The follower itself predicts 0.855 at both ends from its gm, gmb and gds and those of the sink.
+
+## Fix
+
+- The select is now a PMOS (W=2u L=0.13u) between vdd and the follower's drain, driven from an inverter in the pixel on the same sel pin. At vgs = -vdd it is deep in triode and drops 5 to 7 mV. The column now follows the follower's source directly, and the current through the select is set by the sink, so the follower's drain does not move with the signal.
+- d(col)/d(sn) is now 0.854 to 0.858 near the reset level and 0.857 to 0.858 at the signal end (`pixel`, schematic, three corners).
+- The `inl` bench now has 17 levels, in steps of 1/32 of full scale in the first and last eighths. It reads 0.02 % at tt and 0.06 % at fast_hot (schematic).
