@@ -55,7 +55,7 @@ The bias must have started before the search. rst_n must therefore be held low f
 | Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 417 / 420 / 418 uV rms | schematic, `noise` (estimate) |
 | Noise terms at fast_hot: hold kT/C, follower, readout, summing-node reset | 85 C | 100, 106, 322, 224 uV rms | schematic, `noise` (estimate) |
 | Readout noise at crossings, 85 C | ss at 1.08 V with bcs passives / ff at 1.08 V | 440 / 430 uV rms | schematic, `noise` (estimate) |
-| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.78 / 0.01 / 1.39 mV | schematic, `cal` |
+| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.77 / 0.01 / 1.38 mV | schematic, `cal` |
 | Offset before trim, sigma of 10 samples | tt | 3.63 mV | schematic, `cal` |
 | Calibration time | from rst_n rising to ready | 52 cycles | schematic, `cal` |
 | Settling to 0.5 mV after the sample edge | slow_cold | 240 ns | schematic, `settle` |

@@ -10,4 +10,4 @@ The NMOS row select (W=32u L=1u) sat between the follower's source and the colum
 
 - The select is now a PMOS (W=2u L=0.13u) between vdd and the follower's drain, driven from an inverter in the pixel on the same sel pin. At vgs = -vdd it is deep in triode and drops 5 to 7 mV. The column now follows the follower's source directly, and the current through the select is set by the sink, so the follower's drain does not move with the signal.
 - d(col)/d(sn) is now 0.854 to 0.858 near the reset level and 0.857 to 0.858 at the signal end (`pixel`, schematic, three corners).
-- The `inl` bench now has 17 levels, in steps of 1/32 of full scale in the first and last eighths. It reads 0.02 % at tt and 0.06 % at fast_hot (schematic).
+- The `inl` bench now has 17 levels, in steps of 1/32 of full scale in the first and last eighths. It reads 0.016 %, 0.045 % and 0.049 % at tt, slow_cold and fast_hot (schematic), with the column capacitor and bias filter of the note on the passives crossing in place.
