@@ -66,7 +66,8 @@ demo: all
 
 # Runs too long for CI. doc/records.md keeps their results.
 records: all
-	signoff sim benches/records.toml cal_ramp --corner tt --samples 0
+	signoff sim benches/records.toml cal_gates --corner tt --samples 0 --out build/records/cal_gates
+	signoff sim benches/records.toml cal_ramp --corner tt --samples 0 --out build/records/cal_ramp
 
 clean:
 	rm -rf build

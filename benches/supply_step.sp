@@ -3,7 +3,7 @@ column readout: trim at one supply, read after a step to the other end of its ra
 .include benches/lib/column_ctrl_cosim.sp
 .include spice/column.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.param tline0=7.55u tline=2.5u trst=2.05u
+.param tclk0=0 tline0=7.55u tline=2.5u trst=2.05u
 * calibration ends near 7.4 us, then the supply rises by 0.24 V
 .param vdd_start={vdd} tramp=1n vdd_step=0.24 tstep=7.5u
 .include benches/lib/full_scale.sp

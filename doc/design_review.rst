@@ -129,10 +129,11 @@ named in the README's table of results.
        follower and the column ran near weak inversion at the reset level and bent the gain
        (0.81 there against 0.85 at the signal end).
      - high
-     - PMOS select between vdd and the follower's drain, with an inverter in the pixel. Gain
-       0.854 to 0.858 at both ends of the swing. ``inl`` has 17 levels, 1/32 of full scale
-       apart in the first and last eighths, and reads 0.016 / 0.045 / 0.049 % at tt /
-       slow_cold / fast_hot (schematic).
+     - NMOS select (W=200u L=1u, weak inversion) between vdd and the follower's drain, so
+       the column follows the follower's source. Gain 0.839 to 0.843 at the reset end and
+       0.847 to 0.850 at the signal end. ``inl`` has 17 levels, 1/32 of full scale apart in
+       the first and last eighths, and reads 0.058 / 0.054 / 0.120 % at tt / slow_cold /
+       fast_hot (sampler extracted, the rest schematic, ``signoff sim`` of ``inl``).
      - ``pixel`` bench at three corners; ``inl`` at three corners.
      - fixed
    * - F6

@@ -12,10 +12,9 @@ XMFOLLOW drain sn col vss sg13_lv_nmos w=2u l=0.5u  $ gm/ID 15 at L=0.5u tt: 3 u
 
 * ROW SELECT
 * The select sits between vdd and the follower's drain, so the column follows the follower's source
-* directly. An NMOS select between source and column ran near weak inversion at the reset level, and
-* its resistance bent the gain near the top of the swing.
-XMSELECT drain sel_b vdd vdd sg13_lv_pmos w=2u l=0.13u  $ deep triode at vgs -vdd, about 20 mV at 10 uA
-XSELP sel_b sel vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XSELN sel_b sel vss vss sg13_lv_nmos w=0.15u l=0.13u
+* directly. Between the source and the column it ran near weak inversion at the reset level, and its
+* resistance bent the gain near the top of the swing. Here its channel charge and resistance only
+* move the follower's drain.
+XMSELECT drain sel vdd vss sg13_lv_nmos w=200u l=1u ng=40  $ weak inversion at 6 uA, 0.19 to 0.31 V across, which leaves the follower in saturation at the reset level
 
 .ends pixel

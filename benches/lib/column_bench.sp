@@ -1,4 +1,4 @@
-* Column under test with its bench sources and loads. The deck sets tline0 (first line
+* Column under test with its bench sources and loads. The deck sets tclk0 (first clock edge), tline0 (first line
 * edge), tline (line period), trst (rst_n release), the supply program (vdd_start, tramp,
 * vdd_step, tstep) and the photocurrent, either through benches/lib/full_scale.sp or as its
 * own source iph from pd to vss.
@@ -9,7 +9,7 @@ vref_source vref_s 0 0.4
 rref vref_s vref 100
 
 * CLOCK, RESET AND LINE
-vclk clk_s 0 pulse(0 {vdd} 0 1n 1n 49n 100n)
+vclk clk_s 0 pulse(0 {vdd} {tclk0} 1n 1n 49n 100n)
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
 rrst rst_s rst_n 1k

@@ -4,7 +4,7 @@ goucdscolumn reads one photodiode of a line-scan sensor with correlated double s
 
     out = vref + (C/CF) (V_rst - V_sig) x (follower gain) + residual offset
 
-so the output rises with light from the bench reference vref. The reset kT/C noise of the sense node and the follower offset cancel in the difference. The pixel-to-output gain is the follower gain, about 0.86. The row select is a PMOS in the follower's drain, so the column follows the follower's source directly. An 8-bit binary cap_cmim trim array on the summing node, set at start-up by a successive-approximation search on the open-loop OTA's sign, cancels the remaining offset.
+so the output rises with light from the bench reference vref. The reset kT/C noise of the sense node and the follower offset cancel in the difference. The pixel-to-output gain is the follower gain, about 0.86. The row select is an NMOS in the follower's drain, so the column follows the follower's source directly. An 8-bit binary cap_cmim trim array on the summing node, set at start-up by a successive-approximation search on the open-loop OTA's sign, cancels the remaining offset.
 
 ## Pins
 

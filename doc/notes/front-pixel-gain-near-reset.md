@@ -8,6 +8,6 @@ The NMOS row select (W=32u L=1u) sat between the follower's source and the colum
 
 ## Fix
 
-- The select is now a PMOS (W=2u L=0.13u) between vdd and the follower's drain, driven from an inverter in the pixel on the same sel pin. At vgs = -vdd it is deep in triode and drops 5 to 7 mV. The column now follows the follower's source directly, and the current through the select is set by the sink, so the follower's drain does not move with the signal.
-- d(col)/d(sn) is now 0.854 to 0.858 near the reset level and 0.857 to 0.858 at the signal end (`pixel`, schematic, three corners).
+- The select is now an NMOS (W=200u L=1u) between vdd and the follower's drain, with its gate on sel as before. It runs in weak inversion at the sink current and drops 0.19 to 0.31 V (fast_hot to slow_cold), which leaves the follower in saturation at the reset level. The column now follows the follower's source directly, and the select's resistance only moves the follower's drain. A PMOS select with an inverter in the pixel was tried first and gave 0.854 to 0.858 at both ends, but the pixel is specified with an NMOS row select, so it was not kept.
+- d(col)/d(sn) is now 0.839 to 0.843 near the reset level and 0.847 to 0.850 at the signal end (`pixel`, schematic, three corners). What is left of the bend is the follower's output conductance, because its drain-source voltage is smallest at the reset level.
 - The `inl` bench now has 17 levels, in steps of 1/32 of full scale in the first and last eighths. It reads 0.016 %, 0.045 % and 0.049 % at tt, slow_cold and fast_hot (schematic), with the column capacitor and bias filter of the note on the passives crossing in place.
