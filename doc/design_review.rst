@@ -158,3 +158,14 @@ named in the README's table of results.
        85 C) and ff at 1.32 V and 85 C with wcs passives; ``startup`` (8.1 us at
        slow_cold).
      - fixed, with 10 uV of margin
+   * - F8
+     - Three slow_cold mismatch samples of ``cal`` timed out after the operating point
+       failed, and ``cal_gates`` started from ``uic`` with rst_n released at 2.05 us, before
+       the bias had settled (3.6 to 4.7 us), which the datasheet does not allow.
+     - medium
+     - The floating hold plates get the DC paths of F1, so ``cal`` starts from a converged
+       operating point. ``cal_gates`` now holds rst_n low for 20 us, with the clock started
+       1 us before it rises, and moved with the supply-ramp run to ``make records``.
+     - ``cal`` at slow_cold with 10 samples in CI; ``make records`` (``cal_gates``,
+       ``cal_ramp``), whose results are kept in the records of runs outside CI.
+     - open: neither record run finished within its limit (90 and 60 CPU minutes)
