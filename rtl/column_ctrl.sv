@@ -60,6 +60,16 @@ module column_ctrl (
 
   assign line_start = line_sync[1] & ~line_sync[2];
 
+  // COMPARATOR SAMPLE
+  // cmp may still be moving at a close decision, so it enters this flop alone and every
+  // decision reads the flop. A split between trial, plates and code is then impossible.
+  // The falling edge leaves half a cycle to resolve and keeps the bit at five cycles.
+  logic cmp_held;
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) cmp_held <= 1'b1;
+    else cmp_held <= cmp;
+
   // NEXT STATE
   always_comb begin
     state_next     = state;
@@ -90,7 +100,7 @@ module column_ctrl (
         if (count == BitLast) begin
           count_next = '0;
           // cmp high means the open-loop output is below the zero, so the bit stays
-          if (!cmp) trial_next[bit_index] = 1'b0;
+          if (!cmp_held) trial_next[bit_index] = 1'b0;
           if (bit_index == 3'd0) begin
             code_next  = trial_next;
             state_next = CalExit;

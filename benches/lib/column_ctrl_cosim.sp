@@ -2,13 +2,18 @@
 * Icarus through d_cosim, with the same ports as build/logic/column_ctrl.gates.sp.
 .subckt column_ctrl clk rst_n line cmp rst_b sel shr shs az xfer cal eq
 + p0 p1 p2 p3 p4 p5 p6 p7 valid ready vdd vss
-ain [clk rst_n line cmp] [clk_d rst_n_d line_d cmp_d] to_logic
+ain [clk rst_n line] [clk_d rst_n_d line_d] to_logic
+acmp [cmp] [cmp_d] to_logic_cmp
 actl [clk_d rst_n_d line_d cmp_d]
 + [rst_b_d sel_d shr_d shs_d az_d xfer_d cal_d eq_d p0_d p1_d p2_d p3_d p4_d p5_d p6_d p7_d valid_d ready_d]
 + controller
 aout [rst_b_d sel_d shr_d shs_d az_d xfer_d cal_d eq_d p0_d p1_d p2_d p3_d p4_d p5_d p6_d p7_d valid_d ready_d]
 + [rst_b sel shr shs az xfer cal eq p0 p1 p2 p3 p4 p5 p6 p7 valid ready] to_cells
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
+* cmp alone has a dead band, so that a cmp still between the rails at a clock edge reaches
+* the logic as unknown instead of as a clean level. Clock and reset edges would pass
+* through the band as unknown and corrupt every flop.
+.model to_logic_cmp adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_ctrl.vvp"]
 .model to_cells dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 .ends column_ctrl

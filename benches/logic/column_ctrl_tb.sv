@@ -3,7 +3,8 @@
 module column_ctrl_tb;
 
   // COMPARATOR MODEL
-  // Closed-loop output error in mV for a trim code; cmp is high while it is below zero.
+  // Closed-loop output error in mV for a trim code. Compare mode decides half a step
+  // lower, and cmp is high while that is below zero.
   real offset_mv;
   real step_mv = 0.57;
   real error_mv;
@@ -16,9 +17,20 @@ module column_ctrl_tb;
 
   always #50 clk = ~clk;
 
+  // cmp_edge replaces the model while set. It moves on clock edges in the same time step as
+  // the edge, so each flop that samples cmp races against it, and it skips one edge in seven
+  // so that the bits see both values.
+  bit racing = 1'b0;
+  logic cmp_edge = 1'b0;
+  int racing_edges = 0;
+  always @(clk) if (racing) begin
+    racing_edges++;
+    if (racing_edges % 7 != 3) cmp_edge = ~cmp_edge;
+  end
+
   always @* begin
     error_mv = offset_mv + (real'(p) - 128.0) * step_mv;
-    cmp = !(cal && error_mv > 0.0);
+    cmp = racing ? cmp_edge : !(cal && error_mv - step_mv / 2 > 0.0);
   end
 
   // CHECKS
@@ -93,14 +105,52 @@ module column_ctrl_tb;
     if (!ready) fail("calibration never finished");
     if (cycles > 64) fail($sformatf("calibration took %0d cycles", cycles));
 
-    // the kept code leaves the residual error between -1 and 0 steps
-    expected = 128 - $rtoi($ceil(offset / step_mv));
+    // the kept code leaves the residual error within half a step
+    expected = 128 - $rtoi($ceil(offset / step_mv - 0.5));
     if (expected > 255) expected = 255;
     if (expected < 0) expected = 0;
     read_code(code);
     if (code !== 8'(expected))
       fail($sformatf("offset %0.2f mV: code %0d, expected %0d", offset, code, expected));
     $display("offset %0.2f mV: code %0d after %0d cycles", offset, code, cycles);
+  endtask
+
+  // DECISIONS AT THE SAMPLING EDGE
+  // The plates of each bit show the decisions taken so far. They are read in the middle of
+  // the bit, and every later bit and the kept code must carry the same decisions.
+  logic [7:0] plates[8];
+  int bit_seen;
+
+  always @(negedge eq) if (!ready && bit_seen < 8) begin
+    @(negedge clk);
+    plates[7-bit_seen] = p;
+    bit_seen++;
+  end
+
+  task automatic calibrate_racing();
+    logic [7:0] code;
+    int cycles = 0;
+    bit_seen = 0;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk);
+    #7 rst_n = 1'b1;
+    racing = 1'b1;
+    while (!ready && cycles < 200) begin
+      @(posedge clk);
+      cycles++;
+    end
+    racing = 1'b0;
+    if (!ready) fail("racing calibration never finished");
+    if (bit_seen != 8) fail($sformatf("racing calibration: %0d bits seen", bit_seen));
+    read_code(code);
+    if ($isunknown(code)) fail("racing calibration: unknown code");
+    for (int index = 7; index >= 0; index--) begin
+      if (plates[index][index] !== 1'b1 || (index > 0 && plates[index] << (8 - index) !== 8'd0))
+        fail($sformatf("racing calibration: bit %0d tried with plates %b", index, plates[index]));
+      if (index < 7 && (plates[index] >> (index + 1)) !== (code >> (index + 1)))
+        fail($sformatf("racing calibration: plates %b of bit %0d disagree with code %b", plates[index], index, code));
+    end
+    $display("racing calibration: code %b", code);
   endtask
 
   // LINES
@@ -126,7 +176,10 @@ module column_ctrl_tb;
     calibrate(71.9, cycles);
     calibrate(-72.9, cycles);
     calibrate(200.0, cycles);
+    calibrate(0.28, cycles);
+    calibrate(-0.29, cycles);
     $display("cal_cycles = %0d", cycles);
+    calibrate_racing();
 
     // a one-cycle line pulse reads one line
     lines_read = 0;
