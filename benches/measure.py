@@ -234,6 +234,7 @@ def figures_cal(waves, vdd, step_out, skip=0):
         "offset_mv": abs(offset) * 1e3,
         "offset_signed_mv": offset * 1e3,
         "offset_untrimmed_mv": untrimmed * 1e3,
+        "residual_steps": offset * line_gain / step_out,
         "cal_cycles": cycles_between(float(start[0]), float(ready[0])),
         "code": dark.code,
         "gain": line_gain,

@@ -101,6 +101,8 @@ def test_offset_keeps_its_sign_and_magnitude(offset):
     expected_untrimmed = offset * 1e3 - 12 * 0.57 / 0.85
     assert figures["offset_untrimmed_mv"] == pytest.approx(expected_untrimmed, abs=0.05)
     assert figures["cal_cycles"] == 10
+    # 1.5 mV at the pixel is 1.275 mV at the output, 2.24 steps of 0.57 mV
+    assert figures["residual_steps"] == pytest.approx(math.copysign(2.237, offset), abs=0.01)
 
 
 def test_skipped_lines_are_not_judged():
