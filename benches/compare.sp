@@ -1,4 +1,4 @@
-compare-mode threshold and decision time after an opposite full-scale decision
+compare-mode decision point and decision time after an opposite full-scale decision
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
@@ -24,15 +24,14 @@ cload out vss 1p
 cw_x x vss 15f      ; estimated wire load
 cw_out out vss 20f  ; estimated wire load
 cstep step x 100f
-xreader cmp out cal vdd vss sg13g2_nand2_1
+xreader out az cal lo cmp vdd vss reader
 ccmp cmp vss 5f     ; estimated wire load
 .ends stage
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd nbias 1u
-xbias nbias nbias vss vss sg13_lv_nmos w=1u l=2u
+xbias nbias pbias vdd vss bias
 
 * CONTROLS
 * az until 300 ns, compare mode from 350 ns, eq for the cycle from 1000 to 1100 ns,
@@ -66,82 +65,194 @@ rdown step_down_s step_down 1k
 xup az xfer cal eq p0 p7 lo nbias vdd vss step_up_s x_up stage
 xdown az xfer cal eq p0 p7 lo nbias vdd vss step_down_s x_down stage
 
-* THRESHOLD COPY
-* Held in compare mode with x driven, for the static threshold of the OTA and reader.
-vforce x_force 0 0.4
-xforce lo hi hi lo lo p7 lo nbias vdd vss 0 x_force stage
+* LINE COPY
+* The same stage in a line with no signal, for the code of the closed loop's zero. Its
+* trim bit 0 rises at 1500 ns with the others, for one step at out.
+xline az xfer lo lo p0 p7 lo nbias vdd vss 0 x_line stage
+
+* DECISION POINT COPIES
+* Five copies take the eq cycle from a quiet start, with charge added at x in quarters of
+* a trim step around the code where the search should change its decision. The decision
+* point is interpolated between the two neighbours that read differently 350 ns after eq
+* falls, when the controller samples cmp.
+.param grid0=0 grid1=0 grid2=0 grid3=0 grid4=0
+vgrid0 grid0 0 pwl(0 0 1000n 0 1010n {grid0})
+vgrid1 grid1 0 pwl(0 0 1000n 0 1010n {grid1})
+vgrid2 grid2 0 pwl(0 0 1000n 0 1010n {grid2})
+vgrid3 grid3 0 pwl(0 0 1000n 0 1010n {grid3})
+vgrid4 grid4 0 pwl(0 0 1000n 0 1010n {grid4})
+xgrid0 az xfer cal eq lo p7 lo nbias vdd vss grid0 x_grid0 stage
+xgrid1 az xfer cal eq lo p7 lo nbias vdd vss grid1 x_grid1 stage
+xgrid2 az xfer cal eq lo p7 lo nbias vdd vss grid2 x_grid2 stage
+xgrid3 az xfer cal eq lo p7 lo nbias vdd vss grid3 x_grid3 stage
+xgrid4 az xfer cal eq lo p7 lo nbias vdd vss grid4 x_grid4 stage
+
+* READER ALONE
+* Zeroed at 0.4 V, then out ramps 40 mV across that level in each direction, for the
+* reader's own error at out.
+vreader_up out_up 0 pwl(0 0.4 300n 0.4 400n 0.38 1400n 0.42)
+vreader_down out_down 0 pwl(0 0.4 300n 0.4 400n 0.42 1400n 0.38)
+xreader_up out_up az cal lo cmp_up vdd vss reader
+xreader_down out_down az cal lo cmp_down vdd vss reader
 
 .ic v(xup.hs)=0.8 v(xup.hr)=0.8 v(xdown.hs)=0.8 v(xdown.hr)=0.8
+.ic v(xline.hs)=0.8 v(xline.hr)=0.8
+.ic v(xgrid0.hs)=0.8 v(xgrid0.hr)=0.8
+.ic v(xgrid1.hs)=0.8 v(xgrid1.hr)=0.8
+.ic v(xgrid2.hs)=0.8 v(xgrid2.hr)=0.8
+.ic v(xgrid3.hs)=0.8 v(xgrid3.hr)=0.8
+.ic v(xgrid4.hs)=0.8 v(xgrid4.hr)=0.8
 
 .control
 set noaskquit
 
-* STATIC THRESHOLD
-dc vforce 0.36 0.44 0.5m
-let th_coarse = -1
-meas dc th_coarse when v(xforce.cmp)=v(half) rise=1
-if th_coarse < 0
-  echo "compare: no threshold in the coarse sweep"
-  quit
-end
-let lo_end = th_coarse - 0.5m
-let hi_end = th_coarse + 0.5m
-dc vforce $&lo_end $&hi_end 5u
-let threshold = -1
-meas dc threshold when v(xforce.cmp)=v(half) rise=1
-if threshold < 0
-  echo "compare: no threshold in the fine sweep"
-  quit
-end
-set threshold_v = "$&threshold"
-
-* COUPLING AND TRIM STEP
-save v(half) v(x_up) v(x_down) v(xup.cmp) v(xdown.cmp)
+* COUPLING, TRIM STEP, LINE ZERO AND READER ERROR
+save v(half) v(x_up) v(x_down) v(xup.cmp) v(xdown.cmp) v(cmp_up) v(cmp_down) v(xline.out)
++ v(xgrid0.cmp) v(xgrid1.cmp) v(xgrid2.cmp) v(xgrid3.cmp) v(xgrid4.cmp)
 tran 0.2n 1600n
-let threshold = $threshold_v
 let x_balance = -1
 let x_up_rest = -1
 let x_up_full = -1
 let x_up_trim = -1
+let line_pre = -1
+let line_trim = -1
 meas tran x_balance find v(x_up) at=290n
 meas tran x_up_rest find v(x_up) at=390n
 meas tran x_up_full find v(x_up) at=990n
 meas tran x_dn_rest find v(x_down) at=390n
 meas tran x_dn_full find v(x_down) at=990n
-meas tran x_up_eq find v(x_up) at=1099n
-meas tran x_dn_eq find v(x_down) at=1099n
 meas tran x_up_pre find v(x_up) at=1490n
 meas tran x_up_trim find v(x_up) at=1590n
+meas tran line_pre find v(xline.out) at=1490n
+meas tran line_trim find v(xline.out) at=1590n
+let t_reader_up = -1
+let t_reader_down = -1
+meas tran t_reader_up when v(cmp_up)=v(half) fall=1 from=400n
+meas tran t_reader_down when v(cmp_down)=v(half) rise=1 from=400n
+if t_reader_up < 0
+  echo "compare: the reader did not switch on the rising ramp"
+  quit
+end
+if t_reader_down < 0
+  echo "compare: the reader did not switch on the falling ramp"
+  quit
+end
+* ramps of 40 mV/us that cross 0.4 V at 900 ns
+let reader_up_mv = (t_reader_up - 900n)*4e7
+let reader_down_mv = (900n - t_reader_down)*4e7
 let coupling_up = (x_up_full - x_up_rest)/(-0.8)
 let coupling_dn = (x_dn_full - x_dn_rest)/0.8
 let trim_step = abs(x_up_trim - x_up_pre)
-let threshold_offset_mv = (threshold - x_balance)*1000
 let trim_step_mv = trim_step*1000
+let step_out = line_trim - line_pre
+if step_out < 0.1m
+  echo "compare: trim bit 0 did not raise the line output"
+  quit
+end
+* code, counted from mid-scale, at which the line reads its reference
+let line_zero = -(line_pre - 0.4)/step_out
+let step_out_mv = step_out*1000
 echo "x_balance_v = $&x_balance"
-echo "threshold_v = $&threshold"
-echo "threshold_offset_mv = $&threshold_offset_mv"
+echo "reader_up_mv = $&reader_up_mv"
+echo "reader_down_mv = $&reader_down_mv"
 echo "trim_step_x_mv = $&trim_step_mv"
+echo "trim_step_out_mv = $&step_out_mv"
+echo "line_zero_codes = $&line_zero"
 
-* HALF A STEP EACH SIDE OF THE THRESHOLD
-* Placed from x at the end of the eq cycle in the first run, because eq and the swing of
-* out move x by a few tenths of a millivolt against its level before the step.
-let up_level = (threshold + trim_step/2 - x_up_eq)/coupling_up
-let down_level = (threshold - trim_step/2 - x_dn_eq)/coupling_dn
+* PLACEMENT
+* Charge at x is counted in codes: a code lowers x by one trim step, a bench step of V
+* raises it by coupling*V. With the half-step offset of compare mode the search should
+* change its decision half a code above the line's zero. The decision copies sit half a
+* code each side of that point, the grid copies from half a code below to half above.
+let centre = line_zero + 0.5
+let up_level = (centre - 0.5)*trim_step/coupling_up*(-1)
+let down_level = (centre + 0.5)*trim_step/coupling_dn*(-1)
+set centre_v = "$&centre"
 alterparam up_final = $&up_level
 alterparam down_final = $&down_level
+let grid_level = (centre + -0.5)*trim_step/coupling_up*(-1)
+alterparam grid0 = $&grid_level
+let grid_level = (centre + -0.25)*trim_step/coupling_up*(-1)
+alterparam grid1 = $&grid_level
+let grid_level = (centre + 0.0)*trim_step/coupling_up*(-1)
+alterparam grid2 = $&grid_level
+let grid_level = (centre + 0.25)*trim_step/coupling_up*(-1)
+alterparam grid3 = $&grid_level
+let grid_level = (centre + 0.5)*trim_step/coupling_up*(-1)
+alterparam grid4 = $&grid_level
 reset
 tran 0.2n 1500n
-let threshold = $threshold_v
-meas tran x_up_set find v(x_up) at=1099n
-meas tran x_dn_set find v(x_down) at=1099n
-let up_margin_mv = (x_up_set - threshold)*1000
-let down_margin_mv = (x_dn_set - threshold)*1000
-echo "up_margin_mv = $&up_margin_mv"
-echo "down_margin_mv = $&down_margin_mv"
+let centre = $centre_v
+
+* DECISION POINT
+* cmp high keeps a bit. Along the grid the code rises and x falls, so cmp changes once,
+* from high to low; the point between those two copies, against the centre, is the figure.
+let decision_found = 0
+let previous_high = 1
+meas tran grid_cmp find v(xgrid0.cmp) at=1450n
+let grid_high = grid_cmp gt v(half)[0]
+if grid_high < previous_high
+  let decision_offset_steps = -0.625
+  let decision_found = decision_found + 1
+end
+if grid_high > previous_high
+  let decision_found = decision_found + 10
+end
+let previous_high = grid_high
+meas tran grid_cmp find v(xgrid1.cmp) at=1450n
+let grid_high = grid_cmp gt v(half)[0]
+if grid_high < previous_high
+  let decision_offset_steps = -0.375
+  let decision_found = decision_found + 1
+end
+if grid_high > previous_high
+  let decision_found = decision_found + 10
+end
+let previous_high = grid_high
+meas tran grid_cmp find v(xgrid2.cmp) at=1450n
+let grid_high = grid_cmp gt v(half)[0]
+if grid_high < previous_high
+  let decision_offset_steps = -0.125
+  let decision_found = decision_found + 1
+end
+if grid_high > previous_high
+  let decision_found = decision_found + 10
+end
+let previous_high = grid_high
+meas tran grid_cmp find v(xgrid3.cmp) at=1450n
+let grid_high = grid_cmp gt v(half)[0]
+if grid_high < previous_high
+  let decision_offset_steps = 0.125
+  let decision_found = decision_found + 1
+end
+if grid_high > previous_high
+  let decision_found = decision_found + 10
+end
+let previous_high = grid_high
+meas tran grid_cmp find v(xgrid4.cmp) at=1450n
+let grid_high = grid_cmp gt v(half)[0]
+if grid_high < previous_high
+  let decision_offset_steps = 0.375
+  let decision_found = decision_found + 1
+end
+if grid_high > previous_high
+  let decision_found = decision_found + 10
+end
+let previous_high = grid_high
+* exactly one change along the grid, inside it, or no figure
+if decision_found eq 1
+  if decision_offset_steps > -0.5
+    echo "decision_offset_steps = $&decision_offset_steps"
+  else
+    echo "compare: the grid read low from its first copy on"
+  end
+else
+  echo "compare: the grid gave no single decision point within half a step"
+end
 
 * DECISION TIME
-* x above the threshold reads as out low and cmp high, below it as cmp low. The time is
-* that of the last crossing after eq falls, zero when cmp is already right by then.
+* The up copy should read high (keep) and the down copy low. The time is that of the last
+* crossing after eq falls and before cmp is sampled, zero when cmp is already right.
 let cmp_up = v(xup.cmp) - v(half)
 let cmp_down = v(xdown.cmp) - v(half)
 let t_up = 1100n
@@ -149,29 +260,32 @@ let t_down = 1100n
 let k = 1
 while k < length(time)
   if time[k] > 1100n
-    if cmp_up[k]*cmp_up[k-1] < 0
-      let t_up = time[k]
-    end
-    if cmp_down[k]*cmp_down[k-1] < 0
-      let t_down = time[k]
+    if time[k] < 1450n
+      if cmp_up[k]*cmp_up[k-1] < 0
+        let t_up = time[k]
+      end
+      if cmp_down[k]*cmp_down[k-1] < 0
+        let t_down = time[k]
+      end
     end
   end
   let k = k + 1
 end
-let last = length(time) - 1
-let up_ok = cmp_up[last] gt 0
-let down_ok = cmp_down[last] lt 0
+meas tran cmp_up_end find cmp_up at=1450n
+meas tran cmp_down_end find cmp_down at=1450n
+let up_ok = cmp_up_end gt 0
+let down_ok = cmp_down_end lt 0
 let t_up_ns = (t_up - 1100n)*1e9
 let t_down_ns = (t_down - 1100n)*1e9
 if up_ok > 0
   echo "t_up_ns = $&t_up_ns"
 else
-  echo "compare: upward half step gave no valid cmp by 1500 ns"
+  echo "compare: the upward half step gave no valid cmp by 1450 ns"
 end
 if down_ok > 0
   echo "t_down_ns = $&t_down_ns"
 else
-  echo "compare: downward half step gave no valid cmp by 1500 ns"
+  echo "compare: the downward half step gave no valid cmp by 1450 ns"
 end
 if up_ok*down_ok > 0
   let t_valid_ns = t_up_ns

@@ -16,15 +16,14 @@ xcs hs vref cap_cmim w=31.5u l=31.5u
 xtrim x vref lo lo lo lo lo lo lo p7 vdd vss trim_array
 cload out vss 1p
 cstep step x 100f
-xreader cmp out cal vdd vss sg13g2_nand2_1
+xreader out az cal lo cmp vdd vss reader
 ccmp cmp vss 5f    ; estimated wire load
 .ends stage
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd nbias 1u
-xbias nbias nbias vss vss sg13_lv_nmos w=1u l=2u
+xbias nbias pbias vdd vss bias
 
 * CONTROLS
 * az until 300 ns, compare mode from 350 ns

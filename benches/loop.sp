@@ -10,8 +10,7 @@ vlo lo_in 0 0
 
 * AZ COPY
 * Own bias, reference and drivers, so the two copies share no node but the supply.
-ibias_az vdd nbias_az 1u
-xbias_az nbias_az nbias_az vss vss sg13_lv_nmos w=1u l=2u
+xbias_az nbias_az pbias_az vdd vss bias
 vref_src_az vref_src_az 0 0.4
 rref_az vref_src_az vref_az 1k
 cref_az vref_az 0 10p
@@ -22,7 +21,7 @@ xbxfer_az xfer_az lo_in vdd vss sg13g2_buf_1
 
 xamp_az hr_az br_az hs_az x_az xa_az out_az vref_az az_az xfer_az lo_az lo_az nbias_az vdd vss cds_amp
 xtrim_az x_az vref_az lo_az lo_az lo_az lo_az lo_az lo_az lo_az hi_az vdd vss trim_array
-xread_az cmp_az out_az lo_az vdd vss sg13g2_nand2_1
+xread_az out_az az_az lo_az lo_az cmp_az vdd vss reader
 cload_az out_az 0 1p
 cw_x_az x_az 0 15f    ; estimated wire load
 cw_out_az out_az 0 20f    ; estimated wire load
@@ -44,8 +43,7 @@ iinj_az 0 x_az dc 0 ac 0
 
 * XFER COPY
 * Own bias, reference and drivers, so the two copies share no node but the supply.
-ibias_xfer vdd nbias_xfer 1u
-xbias_xfer nbias_xfer nbias_xfer vss vss sg13_lv_nmos w=1u l=2u
+xbias_xfer nbias_xfer pbias_xfer vdd vss bias
 vref_src_xfer vref_src_xfer 0 0.4
 rref_xfer vref_src_xfer vref_xfer 1k
 cref_xfer vref_xfer 0 10p
@@ -56,7 +54,7 @@ xbxfer_xfer xfer_xfer hi_in vdd vss sg13g2_buf_1
 
 xamp_xfer hr_xfer br_xfer hs_xfer x_xfer xa_xfer out_xfer vref_xfer az_xfer xfer_xfer lo_xfer lo_xfer nbias_xfer vdd vss cds_amp
 xtrim_xfer x_xfer vref_xfer lo_xfer lo_xfer lo_xfer lo_xfer lo_xfer lo_xfer lo_xfer hi_xfer vdd vss trim_array
-xread_xfer cmp_xfer out_xfer lo_xfer vdd vss sg13g2_nand2_1
+xread_xfer out_xfer az_xfer lo_xfer lo_xfer cmp_xfer vdd vss reader
 cload_xfer out_xfer 0 1p
 cw_x_xfer x_xfer 0 15f    ; estimated wire load
 cw_out_xfer out_xfer 0 20f    ; estimated wire load

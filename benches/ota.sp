@@ -3,10 +3,11 @@ open-loop ota gain, gbw, supply current and output swing
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLY AND BIAS
+* The bias block has its own supply, so idd_ua counts one amplifier.
 vdd vdd 0 {vdd}
 vss vss 0 0
-ibias vdd nbias 1u
-xbias nbias nbias vss vss sg13_lv_nmos w=1u l=2u
+vdd_bias vdd_bias 0 {vdd}
+xbias nbias pbias vdd_bias vss bias
 
 * REFERENCE
 vref vref_src 0 0.4
@@ -39,7 +40,7 @@ cload_dc out_dc 0 1p
 .control
 set noaskquit
 op
-let idd_ua = -i(vdd)*1e6 - 1
+let idd_ua = -i(vdd)*1e6
 let vout_op = v(out)
 echo "idd_ua = $&idd_ua"
 echo "vout_op_v = $&vout_op"

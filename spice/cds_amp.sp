@@ -32,6 +32,16 @@ xhr hr xfer vref vss sg13_lv_nmos w=10u l=0.5u ng=2
 * grows with the supply; it is kept as small as the island switches.
 xbrr br xfer_b vref vss sg13_lv_nmos w=2u l=0.13u
 
+* HALF-STEP OFFSET
+* Two trim units in series from x to a plate that cal moves from vss to vref. Compare mode
+* then decides half a step above the zero of a line, so the kept code leaves a residual of
+* at most half a step either way instead of up to one step on one side.
+xhalf_x x half_mid cap_cmim w=1.14u l=1.14u
+xhalf_p half_mid half_plate cap_cmim w=1.14u l=1.14u
+xhalf_reset half_mid az vss vss sg13_lv_nmos w=0.15u l=0.13u   ; middle node at vss, no leakage while open
+xhalf_low half_plate cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xhalf_ref half_plate cal vref vss sg13_lv_nmos w=0.5u l=0.13u
+
 * CONTROL INVERTERS
 xaz_n az_b az vss vss sg13_lv_nmos w=0.5u l=0.13u
 xaz_p az_b az vdd vdd sg13_lv_pmos w=1u l=0.13u

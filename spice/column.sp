@@ -41,8 +41,7 @@ xamp hr br hs x x out vref az xfer cal eq nbias vdd vss cds_amp
 xtrim x vref p0 p1 p2 p3 p4 p5 p6 p7 vdd vss trim_array
 
 * CALIBRATION READER
-* Gated by cal, so the NAND draws no crowbar current while out sits mid-supply.
-xread cmp out cal vdd vss sg13g2_nand2_1
+xread out az cal ready_d cmp vdd vss reader
 
 * ESTIMATED WIRE LOADS
 cw_col col vss 30f
