@@ -5,8 +5,9 @@ xbias_n pbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=4   ; four copies of the 1
 xbias_p pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2   ; gm/ID 16 at L=1u tt: 0.39 uA/um
 
 * BIAS BYPASS
-* out swings rail to rail in compare mode and couples through the wide source device into
-* pbias. The tail current then moved the tail, which kicked x through the input gate.
+* out swings rail to rail in compare mode and couples into pbias and ncas through the wide
+* devices on it. Any move of the tail current moves the tail, which reaches the floating x
+* through the input gate.
 xbypass_p vdd pbias vdd vdd sg13_lv_pmos w=20u l=10u ng=2    ; about 2.5 pF
 xbypass_n vss ncas vss vss sg13_lv_nmos w=10u l=10u ng=2     ; about 1.2 pF
 
@@ -25,15 +26,16 @@ xin2 nd inn tail tail sg13_lv_pmos w=40u l=1u ng=8
 * CASCODED MIRROR LOAD
 * The bare NMOS mirror held the first stage to 33 dB. Short L raises the threshold, so nd
 * leaves room for the cascode above the bottom device at fast_hot.
-xload1 n1b nd vss vss sg13_lv_nmos w=6u l=0.5u ng=2
+xload1 n1b nd vss vss sg13_lv_nmos w=6u l=0.5u ng=2       ; 2.5 uA/um at tt
 xload2 ndb nd vss vss sg13_lv_nmos w=6u l=0.5u ng=2
 xlcasc1 n1 ncas n1b vss sg13_lv_nmos w=9u l=0.5u          ; cascode density
 xlcasc2 nd ncas ndb vss sg13_lv_nmos w=9u l=0.5u
 
 * SECOND STAGE
-* n1 is the driver's gate-source voltage, and the load cascode above n1b needs it high, so
-* the driver is short for its higher threshold.
-xdrive n2 n1 vss vss sg13_lv_nmos w=26u l=0.5u ng=8
+* The driver has the load's length and current density, so n1 sits on nd at balance and eq
+* leaves out near its az level. A 0.35u driver put n1 21 mV above nd at fast_hot, and out
+* then started every bit from the upper rail.
+xdrive n2 n1 vss vss sg13_lv_nmos w=26u l=0.5u ng=8       ; 104/48 of the tail, at the load's density
 xcasc out ncas n2 vss sg13_lv_nmos w=40u l=0.5u ng=8      ; 1.6 uA/um at tt, out down to 0.3 V
 xsource out pbias vdd vdd sg13_lv_pmos w=104u l=1u ng=26  ; gm/ID 14 at L=1u tt: 0.57 uA/um, 60 uA
 
@@ -41,7 +43,7 @@ xsource out pbias vdd vdd sg13_lv_pmos w=104u l=1u ng=26  ; gm/ID 14 at L=1u tt:
 * The switch sits on n1 (about 0.45 V), and rzero with the switch puts the zero past the output pole.
 xcomp_n n1 comp nz vss sg13_lv_nmos w=16u l=1u ng=4
 xcomp_p n1 comp_b nz vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xzero nz nc vss rppd w=1u l=20u                            ; 8u left 49 deg in az at fast_hot
+xzero nz nc vss rppd w=1u l=20u                            ; 16u and 22u both left 54.6 deg at fast_hot
 xmiller nc out cap_cmim w=25u l=25u                        ; 0.94 pF: 1.5 pF settled in 270 ns at slow_cold
 
 * EQUALIZER
