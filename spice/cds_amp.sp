@@ -38,9 +38,12 @@ xbrr br xfer_b vref vss sg13_lv_nmos w=2u l=0.13u
 * at most half a step either way instead of up to one step on one side.
 xhalf_x x half_mid cap_cmim w=1.14u l=1.14u
 xhalf_p half_mid half_plate cap_cmim w=1.14u l=1.14u
-xhalf_reset half_mid az vss vss sg13_lv_nmos w=0.15u l=0.13u   ; middle node at vss, no leakage while open
+* The middle node is held at vss outside compare mode, which also gives it a DC path when
+* the operating point is found. Held by az alone, it floated there and the whole-column
+* operating point failed at tt.
+xhalf_reset half_mid cal_b vss vss sg13_lv_nmos w=0.15u l=0.13u
 xhalf_low half_plate cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhalf_ref half_plate cal vref vss sg13_lv_nmos w=0.5u l=0.13u
+xhalf_ref half_plate cal vref vss sg13_lv_nmos w=0.15u l=2u      ; slow, so the plate moves after the reset has opened
 
 * CONTROL INVERTERS
 xaz_n az_b az vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -4,13 +4,6 @@
 xbias_n pbias nbias vss vss sg13_lv_nmos w=4u l=2u ng=4   ; four copies of the 1 uA diode
 xbias_p pbias pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2   ; gm/ID 16 at L=1u tt: 0.39 uA/um
 
-* BIAS BYPASS
-* out swings rail to rail in compare mode and couples into pbias and ncas through the wide
-* devices on it. Any move of the tail current moves the tail, which reaches the floating x
-* through the input gate.
-xbypass_p vdd pbias vdd vdd sg13_lv_pmos w=20u l=10u ng=2    ; about 2.5 pF
-xbypass_n vss ncas vss vss sg13_lv_nmos w=10u l=10u ng=2     ; about 1.2 pF
-
 * CASCODE BIAS
 * Replica of a cascode over its bottom device, so the bottom devices sit just above their
 * saturation voltage at every corner; a plain diode left them in triode at fast_hot.

@@ -1,6 +1,6 @@
 # Phase margin in az below 50 degrees at fast_hot
 
-The `loop` bench opens the loop between x and the OTA inverting input xa of one cds_amp with its real loads: both hold capacitors as the sampler's cap_cmim units, the trim array, 1 pF and the wire load on out, the reader NAND, and kit buffers on every control pin. It breaks the loop by Middlebrook's double injection. In transfer a 1 GH choke from out to x sets the DC level and carries the island leakage. With the Miller zero resistor at 15 um the az configuration had 47.4 degrees at fast_hot (schematic).
+The `loop` bench opens the loop between x and the OTA inverting input xa of one cds_amp with its real loads: both hold capacitors as the sampler's cap_cmim units, the trim array, 1 pF and the wire load on out, the calibration reader, and kit buffers on every control pin. It breaks the loop by Middlebrook's double injection. In transfer a 1 GH choke from out to x sets the DC level and carries the island leakage. With the Miller zero resistor at 15 um the az configuration had 47.4 degrees at fast_hot (schematic).
 
 ## Cause
 
@@ -17,3 +17,15 @@ The zero resistor xzero is 25 um long. The margins are now as follows (schematic
 | fast_hot | 57.9 | 78.6 | 19.4 | 6.98 | 49.8 |
 
 The transfer margin above 90 degrees at slow_cold shows the zero now lying below the unity-gain frequency. The `settle` bench must confirm that the doublet leaves no slow tail.
+
+## Bias from the bias block
+
+The block benches (`ota`, `loop`, `compare`, `hold`) fed the OTA from an ideal 1 uA source into a diode, so the OTA ran at its typical current at every corner, while the bias block gives about 0.6 times that at slow_cold and 1.5 times at fast_hot. They now include the bias block with its filter, each copy of the `loop` bench with its own. With the cascoded OTA (see the note on the OTA gain) and the bias block the margins are as follows (schematic, `loop` bench).
+
+| corner | pm_az_deg | pm_xfer_deg | ugf_az_mhz | ugf_xfer_mhz | loop_gain_db |
+|---|---|---|---|---|---|
+| tt | 65.6 | 85.1 | 37.0 | 14.1 | 69.9 |
+| slow_cold | 78.2 | 92.4 | 23.7 | 10.7 | 72.4 |
+| fast_hot | 56.0 | 80.3 | 48.5 | 18.1 | 64.7 |
+
+The az margin at fast_hot is the lowest, and the zero resistor sits at its best length there: 16 um and 22 um both gave 54.6 degrees. The planted fault, the resistor a tenth as long, gives 38.6, 49.0 and 33.4 degrees at tt, slow_cold and fast_hot.

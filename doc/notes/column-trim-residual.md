@@ -1,13 +1,33 @@
 # Trimmed offset at fast_hot above 2 mV
 
-After the island leakage and the br switch were fixed, the `cal` bench (schematic, 5 cycles a bit) leaves +0.75 mV at tt, +0.23 mV at slow_cold and +2.63 mV at fast_hot at the pixel node. The code ends one step above mid-scale at tt and fast_hot, although the untrimmed offset there is +0.08 and +1.96 mV, so the search keeps a bit that raises an output that is already high.
+After the island leakage and the br switch were fixed, the `cal` bench (schematic, 5 cycles a bit) left +0.75 mV at tt, +0.23 mV at slow_cold and +2.63 mV at fast_hot at the pixel node. The code ended one step above mid-scale at tt and fast_hot, although the untrimmed offset there was +0.08 and +1.96 mV, so the search kept a bit that raised an output that was already high. Ten mismatch samples at fast_hot read +1.35 to +2.85 mV.
 
 ## Cause
 
-The search keeps a bit while the open-loop output is below the NAND reader's threshold. The closed-loop zero puts out at vref (0.4 V), while the reader switches at 0.55 to 0.66 V, so the decision point lies (V_T - 0.4 V)/A below the balance of x. With an open-loop gain of 60 to 62 dB and a noise gain of 3.45 this is 0.55 mV at the output at tt and about 0.9 mV at fast_hot. The search ends up to one step below that point, so the residual is biased upwards. At fast_hot the drift of x during the search (0.19 mV in 4 us, `hold` bench) adds to it.
+Three terms added up, all of one sign.
 
-Four cycles a bit were first used, as planned. The `compare` bench measured 355 ns, then 301 ns, for the downward decision after the equalized cycle at slow_cold against 300 ns available, so the controller now gives each bit five cycles (calibration 52 cycles from rst_n to ready). The longer bits changed the trimmed offsets by less than 0.1 mV, which confirms that the residual is a static offset of the decision point and not a slow decision.
+- The search kept a bit while the open-loop output was below the NAND reader's threshold. The closed-loop zero puts out at vref (0.4 V), while the reader switched at 0.55 to 0.66 V, so the decision point lay (V_T - 0.4 V)/A below the balance of x. With an open-loop gain of 60 to 62 dB and a noise gain of 3.45 this was 0.55 mV at the output at tt and about 0.9 mV at fast_hot.
+- A binary search that keeps a bit while the error is below zero ends up to one step below zero, so the residual lay between 0 and one step (0.66 mV at the pixel node) on one side.
+- x rises during the 4 us search at fast_hot (0.19 mV at x in the `hold` bench), so the late bits are decided on a higher x than a line sees.
+
+Four cycles a bit were first used, as planned. The `compare` bench measured 355 ns, then 301 ns, for the downward decision after the equalized cycle at slow_cold against 300 ns available, so the controller gives each bit five cycles (calibration 52 cycles from rst_n to ready). The longer bits changed the trimmed offsets by less than 0.1 mV, which confirmed that the residual was a static offset of the decision point and not a slow decision.
 
 ## Fix
 
-Open. A higher open-loop gain (towards the plan's 70 dB) shrinks the term in proportion, and a reader threshold nearer the closed-loop output level would remove it.
+- The first term is removed by the auto-zeroed reader and the higher OTA gain (see the notes on the compare-mode decision and on the OTA gain). The `compare` bench places the decision point within a quarter step of its target at every corner.
+- The second term is centred. Two trim units in series from x to a plate that `cal` moves from vss to vref (in `cds_amp`) raise x by half a step in compare mode only. The search then changes its decision half a code above the line's zero, and the kept code leaves between -0.5 and +0.5 steps. The middle node of the pair is held at vss while az is high, so it carries no charge from one calibration to the next and leaks nothing while it floats.
+- The third term is reduced, not removed. The `hold` bench now gives 0.14 mV over 4 us at fast_hot. Halving the width of the two transfer switches on the island halved that figure, but it moved settling at slow_cold from 162 ns to 215 ns and did not lower the trimmed offset at fast_hot (+0.78 mV against +0.70 mV), so they stay at 2 um. In the whole column the leakage of the sampler into hs also reaches the island during the search.
+
+## Results
+
+Schematic, `cal` bench, controller event-driven, bias block. `residual_steps` is the trimmed offset in trim steps at the output.
+
+| corner | offset_signed_mv | residual_steps | code | offset_untrimmed_mv | cal_cycles |
+|---|---|---|---|---|---|
+| tt | TT_OFF | TT_RES | TT_CODE | TT_UN | 52 |
+| slow_cold | SC_OFF | SC_RES | SC_CODE | SC_UN | 52 |
+| fast_hot | +0.70 | +1.05 | 125 | +2.70 | 52 |
+
+MISMATCH
+
+At fast_hot the residual still lies about half a step above the window, which we attribute to the rise of x during the search. With decisions now valid within 82 ns at slow_cold, a bit could be shortened, which would shorten the search and this term with it.
