@@ -3,7 +3,8 @@ Design review of the column plan
 
 The plan was reviewed before design work by reviewers who had only the requirements and
 the plan. Findings R1 to R9 come from that review. S1 to S3 come from a second reading of
-the plan and the specification, in which nothing was simulated. Each finding names the
+the plan and the specification, in which nothing was simulated. F3 to F5 come from a
+reading of the first schematic results. Each finding names the
 test or run that covers it. Figures are from the schematic; the run that made each one is
 named in the README's table of results.
 
@@ -40,7 +41,7 @@ named in the README's table of results.
        downward decision at 301 to 355 ns, so a bit now has five cycles.
      - ``compare`` bench at slow_cold (time to a valid cmp after an opposite decision);
        ``cal`` rows.
-     - open
+     - met: 97 ns upwards and 36 ns downwards at slow_cold against 350 ns (F3, F4)
    * - R4
      - The first line after calibration has no reset sample.
      - high
@@ -54,7 +55,7 @@ named in the README's table of results.
      - medium
      - az is a T switch with its middle node at vref while open.
      - ``hold`` bench at fast_hot (drift of x over the search); ``cal`` at fast_hot.
-     - met in the hold bench (0.197 mV), open in calibration at fast_hot
+     - met in the hold bench (0.174 mV), open in calibration at fast_hot (F3)
    * - R6
      - Reset switch leakage bends the photoresponse at fast_hot.
      - medium
@@ -81,7 +82,7 @@ named in the README's table of results.
      - low
      - 8 bits of about 0.57 mV at the output.
      - ``cal`` prints the final code and the trimmed offset in every run.
-     - open at fast_hot
+     - open, see F3
    * - S1
      - The parasitic capacitance of hs is charged to the signal level, so a trim found at
        one supply leaves an offset at another.
@@ -107,4 +108,41 @@ named in the README's table of results.
        while busy are dropped, and a level held through reset is no edge.
      - ``logic`` bench: a one-cycle pulse, a 500-cycle pulse, a pulse spanning the end of
        busy and a level held through reset each read exactly one line or none.
+     - fixed
+   * - F3
+     - The trimmed offset is systematic at fast_hot: +2.63 mV nominal and +1.35 to
+       +2.85 mV in every mismatch sample. The NAND reader switched 0.15 to 0.25 V above the
+       closed-loop zero with an open-loop gain of 60 dB, the search residual lay up to one
+       step on one side, and x drifts during the search.
+     - high
+     - Cascoded OTA at 75 to 84 dB, auto-zeroed reader that switches at out's az level,
+       driver matched to the mirror load so that eq leaves out near that level, and a
+       half-step offset of compare mode so that the residual lies within half a step
+       either way.
+     - ``ota`` gain at least 70 dB and ``compare`` decision point within a quarter step,
+       both own rows at three corners; ``cal`` at three corners and mismatch samples at
+       fast_hot. Schematic (tt, slow_cold, fast_hot): gain 80.8, 83.8 and 75.3 dB;
+       decision point +0.125, -0.375 steps and no figure; trimmed offset -0.06, -0.36
+       and +0.70 mV; three mismatch samples at fast_hot +0.20 to +1.33 mV.
+     - gain met; decision point met at tt, open at slow_cold and fast_hot; residual
+       still one-sided at fast_hot
+   * - F4
+     - ``cmp`` entered the trial, plate and code flip-flops through eight gates without a
+       synchroniser, so an unresolved ``cmp`` at a bit edge could split them. The
+       single-threshold bridge hid it from every bench.
+     - high
+     - ``cmp`` enters one flip-flop on the falling edge in the last cycle of a bit and
+       every decision reads that flop. A bit keeps five cycles, calibration 52 cycles.
+     - ``logic`` bench: a calibration with ``cmp`` moving on every clock edge checks plates
+       against the kept code, 0 failures and 0 unknown outputs on RTL and gates; a test
+       requires that ``cmp`` reach exactly one flip-flop of the synthesised netlist; the
+       ``cmp`` bridge has a dead band in every whole-column bench.
+     - fixed
+   * - F5
+     - Block benches biased the OTA from an ideal 1 uA, so it ran at the typical current
+       at every corner while the bias block gives 0.6 to 1.5 times that.
+     - medium
+     - ``ota``, ``loop``, ``compare`` and ``hold`` include the bias block with its filter.
+     - ``loop`` at three corners (schematic): worst phase margin in az at fast_hot
+       (55.1 deg), 65.0 at tt, 77.7 at slow_cold; ``settle`` at slow_cold 160 ns.
      - fixed

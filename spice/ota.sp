@@ -36,7 +36,7 @@ xsource out pbias vdd vdd sg13_lv_pmos w=104u l=1u ng=26  ; gm/ID 14 at L=1u tt:
 * The switch sits on n1 (about 0.45 V), and rzero with the switch puts the zero past the output pole.
 xcomp_n n1 comp nz vss sg13_lv_nmos w=16u l=1u ng=4
 xcomp_p n1 comp_b nz vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xzero nz nc vss rppd w=1u l=20u                            ; 16u and 22u both left 54.6 deg at fast_hot
+xzero nz nc vss rppd w=1u l=20u                            ; 16u and 22u both lower in az at fast_hot
 xmiller nc out cap_cmim w=25u l=25u                        ; 0.94 pF: 1.5 pF settled in 270 ns at slow_cold
 
 * EQUALIZER

@@ -29,11 +29,16 @@ The `compare` bench now works in charge. A copy of the stage in a line with no s
 
 ## Results
 
-Schematic, `compare` bench, bias block.
+Schematic, `compare` bench, bias block, final circuit.
 
 | corner | decision_offset_steps | t_up_ns | t_down_ns | trim_step_x_mv | line_zero_codes |
 |---|---|---|---|---|---|
-| slow_cold | -0.125 | 81.6 | 37.8 | 0.174 | 0.13 |
-| fast_hot | -0.125 | 44.2 | 0 | 0.164 | -6.65 |
+| tt | +0.125 | 66.3 | 11.1 | 0.181 | -2.56 |
+| slow_cold | -0.375 | 97.4 | 35.5 | 0.182 | +0.15 |
+| fast_hot | none | none | 0 | 0.155 | -6.64 |
 
 A decision time of 0 means that `cmp` was already right when eq fell.
+
+## Open at slow_cold and fast_hot
+
+At slow_cold the decision point lies between a half and a quarter step below its target (-0.375), which misses the row, and the `cal` bench agrees: the code stays at mid-scale and leaves -0.55 steps. At fast_hot every grid copy, and the upward decision copy, read low 350 ns after eq, so the decision point lies more than half a step below its target and the bench prints no figure. An earlier circuit with MOS bypass capacitors on `pbias` and `ncas`, and with the half-step middle node held by az, gave -0.125 steps at slow_cold and at fast_hot (44 ns there). The bypass capacitors made the whole-column operating point fail at tt and were removed, and the middle node is now held by `cal_b`. The `cal` bench at fast_hot gives +1.05 steps both before and after these changes, on the other side of the window, so the bench and the whole column disagree at this corner. Both the grid and the decision copies depend on the state that out and the input pair carry into the eq cycle. We take this as a sign that eq does not yet reset the compare-mode OTA completely at fast_hot, and the next step is to record n1, nd, the tail and x of the grid copies around eq at both corners. The earlier result suggests that the kick of out's swing through the bias lines matters, so the bypass capacitors should come back once the operating point of the whole column is made robust, for example with a nodeset in the benches.

@@ -24,8 +24,8 @@ The block benches (`ota`, `loop`, `compare`, `hold`) fed the OTA from an ideal 1
 
 | corner | pm_az_deg | pm_xfer_deg | ugf_az_mhz | ugf_xfer_mhz | loop_gain_db |
 |---|---|---|---|---|---|
-| tt | 65.6 | 85.1 | 37.0 | 14.1 | 69.9 |
-| slow_cold | 78.2 | 92.4 | 23.7 | 10.7 | 72.4 |
-| fast_hot | 56.0 | 80.3 | 48.5 | 18.1 | 64.7 |
+| tt | 65.0 | 84.5 | 36.6 | 13.9 | 69.9 |
+| slow_cold | 77.7 | 91.6 | 23.4 | 10.5 | 72.4 |
+| fast_hot | 55.1 | 79.6 | 47.8 | 17.9 | 64.7 |
 
-The az margin at fast_hot is the lowest, and the zero resistor sits at its best length there: 16 um and 22 um both gave 54.6 degrees. The planted fault, the resistor a tenth as long, gives 38.6, 49.0 and 33.4 degrees at tt, slow_cold and fast_hot.
+The az margin at fast_hot is the lowest, and the zero resistor sits near its best length there: 16 um and 22 um both gave 54.6 degrees against 56.0 at 20 um in a run with bias bypass capacitors, which were later removed. The planted fault, the resistor a tenth as long, gives 38.6, 49.0 and 33.4 degrees at tt, slow_cold and fast_hot.

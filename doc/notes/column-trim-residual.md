@@ -14,9 +14,9 @@ Four cycles a bit were first used, as planned. The `compare` bench measured 355 
 
 ## Fix
 
-- The first term is removed by the auto-zeroed reader and the higher OTA gain (see the notes on the compare-mode decision and on the OTA gain). The `compare` bench places the decision point within a quarter step of its target at every corner.
+- The first term is removed by the auto-zeroed reader and the higher OTA gain (see the notes on the compare-mode decision and on the OTA gain). The `compare` bench places the decision point within a quarter step of its target at tt (+0.125 steps). At slow_cold (-0.375) and fast_hot (no figure) it is open (see that note).
 - The second term is centred. Two trim units in series from x to a plate that `cal` moves from vss to vref (in `cds_amp`) raise x by half a step in compare mode only. The search then changes its decision half a code above the line's zero, and the kept code leaves between -0.5 and +0.5 steps. The middle node of the pair is held at vss while az is high, so it carries no charge from one calibration to the next and leaks nothing while it floats.
-- The third term is reduced, not removed. The `hold` bench now gives 0.14 mV over 4 us at fast_hot. Halving the width of the two transfer switches on the island halved that figure, but it moved settling at slow_cold from 162 ns to 215 ns and did not lower the trimmed offset at fast_hot (+0.78 mV against +0.70 mV), so they stay at 2 um. In the whole column the leakage of the sampler into hs also reaches the island during the search.
+- The third term is reduced, not removed. The `hold` bench now gives 0.17 mV over 4 us at fast_hot. Halving the width of the two transfer switches on the island halved that figure, but it moved settling at slow_cold from 162 ns to 215 ns and did not lower the trimmed offset at fast_hot (+0.78 mV against +0.70 mV), so they stay at 2 um. In the whole column the leakage of the sampler into hs also reaches the island during the search.
 
 ## Results
 
@@ -24,10 +24,10 @@ Schematic, `cal` bench, controller event-driven, bias block. `residual_steps` is
 
 | corner | offset_signed_mv | residual_steps | code | offset_untrimmed_mv | cal_cycles |
 |---|---|---|---|---|---|
-| tt | TT_OFF | TT_RES | TT_CODE | TT_UN | 52 |
-| slow_cold | SC_OFF | SC_RES | SC_CODE | SC_UN | 52 |
-| fast_hot | +0.70 | +1.05 | 125 | +2.70 | 52 |
+| tt | -0.06 | -0.08 | 126 | +1.27 | 52 |
+| slow_cold | -0.36 | -0.55 | 128 | -0.36 | 52 |
+| fast_hot | +0.70 | +1.05 | 125 | +2.69 | 52 |
 
-MISMATCH
+Three mismatch samples at fast_hot (`--samples 3`, seed 1) read +0.20, +0.67 and +1.33 mV (+0.30, +1.00 and +2.01 steps, codes 112, 137 and 119), all within the 2 mV row but still on one side. The other corners were not run with mismatch.
 
-At fast_hot the residual still lies about half a step above the window, which we attribute to the rise of x during the search. With decisions now valid within 82 ns at slow_cold, a bit could be shortened, which would shorten the search and this term with it.
+At slow_cold the code stays at mid-scale and the residual lies 0.05 steps outside the window. At fast_hot the residual lies about half a step above the window, which we attribute to the rise of x during the search, while the `compare` bench at that corner places the decision point on the other side. With decisions now valid within 82 ns at slow_cold, a bit could be shortened, which would shorten the search and this term with it.
