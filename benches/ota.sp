@@ -22,10 +22,12 @@ xeq eq eq_in vdd vss sg13g2_buf_1
 
 * AMPLIFIER UNDER TEST
 * The inverting input sees the source, so phase starts at 180 deg and the margin is the phase at gbw.
-* A 1 GOhm path closes the loop at DC only, and vshift places out at 0.55 V, the middle of its range.
+* A 10 MOhm path closes the loop at DC only, and vshift places out at 0.55 V, the middle of its range.
+* Through 1 GOhm the input pair's gate current (0.16 nA at fast_hot) moved out to 0.39 V, so the
+* path is lower and the gain is printed only when out lies within 10 mV of 0.55 V.
 xota vref inn out comp eq nbias vdd vss ota
 vshift out shifted 0.15
-rfb shifted inn 1g
+rfb shifted inn 10meg noisy=0
 cfb inn vin 1
 vin vin 0 dc 0 ac 1
 cload out 0 1p
@@ -44,16 +46,25 @@ let idd_ua = -i(vdd)*1e6
 let vout_op = v(out)
 echo "idd_ua = $&idd_ua"
 echo "vout_op_v = $&vout_op"
+let out_error = abs(vout_op - 0.55)
+set out_ok = 0
+if out_error < 0.01
+  set out_ok = 1
+end
 
 ac dec 40 10 1g
 let gain = db(v(out))
-meas ac gain_db find gain at=100
+meas ac gain_low find gain at=100
 meas ac gbw_hz when gain=0
 let gbw_mhz = gbw_hz/1e6
 let phase = 180/pi*cph(v(out))
 meas ac phase_gbw find phase at=gbw_hz
 let pm_open_deg = phase_gbw
-echo "gain_db = $&gain_db"
+if $out_ok
+  echo "gain_db = $&gain_low"
+else
+  echo "ota: out rests away from 0.55 V, so no gain is printed"
+end
 echo "gbw_mhz = $&gbw_mhz"
 echo "pm_open_deg = $&pm_open_deg"
 

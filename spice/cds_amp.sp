@@ -41,9 +41,12 @@ xhalf_p half_mid half_plate cap_cmim w=1.14u l=1.14u
 * The middle node is held at vss outside compare mode, which also gives it a DC path when
 * the operating point is found. Held by az alone, it floated there and the whole-column
 * operating point failed at tt.
-xhalf_reset half_mid cal_b vss vss sg13_lv_nmos w=0.15u l=0.13u
+* The middle node floats through the search, so its reset is thick oxide: a thin-oxide one let
+* 0.2 nA off at fast_hot and the half step drained away within 4 us.
+xhalf_reset half_mid cal_b vss vss sg13_hv_nmos w=0.3u l=0.45u
 xhalf_low half_plate cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhalf_ref half_plate cal vref vss sg13_lv_nmos w=0.15u l=2u      ; slow, so the plate moves after the reset has opened
+* The plate moves on cal delayed by two inverters, after the reset has opened.
+xhalf_ref half_plate cal_late vref vss sg13_lv_nmos w=0.15u l=2u
 
 * CONTROL INVERTERS
 xaz_n az_b az vss vss sg13_lv_nmos w=0.5u l=0.13u
@@ -52,5 +55,7 @@ xxfer_n xfer_b xfer vss vss sg13_lv_nmos w=0.5u l=0.13u
 xxfer_p xfer_b xfer vdd vdd sg13_lv_pmos w=1u l=0.13u
 xcal_n cal_b cal vss vss sg13_lv_nmos w=0.5u l=0.13u
 xcal_p cal_b cal vdd vdd sg13_lv_pmos w=1u l=0.13u
+xlate_n cal_late cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xlate_p cal_late cal_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 .ends cds_amp
