@@ -4,9 +4,11 @@ Design review of the column plan
 The plan was reviewed before design work by reviewers who had only the requirements and
 the plan. Findings R1 to R9 come from that review. S1 to S3 come from a second reading of
 the plan and the specification, in which nothing was simulated. Findings numbered F come
-from simulation runs of the schematic across corners and crossings. Each finding names the
-test or run that covers it. Figures are from the schematic; the run that made each one is
-named in the README's table of results.
+from simulation runs of the schematic across corners and crossings. Findings numbered V come
+from an independent review of the changed OTA, reader, half-step network, cmp flip-flop and
+pixel select against the specification. Each finding names the test or run that covers it.
+Figures are from the schematic, with the drawn sampler extracted where a whole-column bench
+made them.
 
 .. list-table::
    :header-rows: 1
@@ -151,8 +153,10 @@ named in the README's table of results.
        fast_hot. Schematic (tt, slow_cold, fast_hot): gain 80.8, 83.8 and 75.3 dB;
        decision point +0.125, -0.375 steps and no figure; trimmed offset -0.06, -0.36
        and +0.70 mV; three mismatch samples at fast_hot +0.20 to +1.33 mV.
-     - gain met; decision point met at tt, open at slow_cold and fast_hot; residual
-       still one-sided at fast_hot
+     - gain met; offset met at every corner and sample (tt 0.40 to 0.85 mV, fast_hot 0.07
+       to 0.67 mV after the V1 and V2 fixes); decision point met at tt and slow_cold,
+       open at fast_hot (-0.375 step); the residual is now one-sided downwards (-1.31 to
+       -0.62 steps at tt)
    * - F4
      - ``cmp`` entered the trial, plate and code flip-flops through eight gates without a
        synchroniser, so an unresolved ``cmp`` at a bit edge could split them. The
@@ -206,3 +210,33 @@ named in the README's table of results.
      - ``cal`` at slow_cold with 10 samples in CI; ``make records`` (``cal_gates``,
        ``cal_ramp``), whose results are kept in the records of runs outside CI.
      - open: neither record run finished within its limit (90 and 60 CPU minutes)
+   * - V1
+     - The OTA's first stage was doubled with its input pair 80u/1u for noise. The gate
+       current of the inverting input onto the floating summing node doubled with its area
+       (160 pA at fast_hot), and ``hold`` read 0.239 mV against 0.2 mV.
+     - high
+     - Input pair 40u/0.5u, 20 um2 of gate on x, at twice the first cut's current.
+       ``hold`` reads 0.189 mV at fast_hot, ``noise`` 395 / 402 / 395 uV at tt /
+       slow_cold / fast_hot (schematic, ``signoff sim``).
+     - ``hold`` at fast_hot; ``noise`` at three corners; ``cal`` with mismatch samples.
+     - fixed
+   * - V2
+     - The half-step network's middle node was reset by a thin-oxide NMOS whose 0.2 nA off
+       current at fast_hot drained the half step within 4 us, so the late bits were
+       one-sided again. Its plate also started to move before the reset had opened.
+     - high
+     - Thick-oxide reset (sg13_hv_nmos) and the plate switched by cal delayed through two
+       inverters. ``cal`` reads 0.92 / 0.49 / 0.14 mV at tt / slow_cold / fast_hot
+       (residual -1.42, -0.75 and -0.21 steps).
+     - ``cal`` at three corners; ``compare`` decision point. A bench that holds compare
+       mode for 4 us and reads the half step at its start and end was not built.
+     - fixed in the circuit; its own bench open
+   * - V3
+     - The ``ota`` bench closed its DC loop through 1 GOhm, which also carried the input
+       gate current, so at fast_hot out rested at 0.39 V instead of 0.55 V and the gain
+       was measured near the az level.
+     - low
+     - The loop closes through 10 MOhm (noisy=0), and the gain is printed only when out
+       lies within 10 mV of 0.55 V. out rests at 0.549 to 0.550 V.
+     - ``ota`` at three corners; a copy with the shift moved to 0.3 V prints no gain.
+     - fixed

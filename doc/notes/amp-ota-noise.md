@@ -8,6 +8,7 @@ The readout term rose from about 300 to 378 to 397 uV. The OTA's integrated outp
 
 ## Fix
 
-- The first stage carries twice the current (tail 96u, input pair 80u, load and its cascodes twice as wide, at the same densities), and the Miller capacitor is 1.95 pF. The bandwidth stays about the same, and the readout term falls to 271 to 295 uV.
+- The first stage carries twice the current (tail 96u, load and its cascodes twice as wide, at the same densities), and the Miller capacitor is 1.95 pF, so the bandwidth stays about the same.
+- The input pair is 40u/0.5u. An 80u/1u pair read 383 to 389 uV, but its gate current onto the floating summing node doubled with its area and the `hold` row failed at fast_hot (0.239 mV). At 20 um2 of gate it reads 0.189 mV.
 - The zero resistor is twice as wide (half the resistance), which took about 30 uV off the readout term. Four times as wide left 53 deg of phase margin in az at fast_hot, so it was not kept.
-- `noise` now reads 391, 394 and 396 uV at tt, slow_cold and fast_hot, and `loop` at least 61 deg (schematic, `signoff sim` of `noise`, `ota` and `loop` at each corner). The OTA draws 134 uA at tt in the `ota` bench.
+- `noise` now reads 395, 402 and 395 uV at tt, slow_cold and fast_hot, `loop` at least 69.7 deg, `ota` at least 73.4 dB and `settle` 162 ns at slow_cold (schematic, `signoff sim` of each bench at each corner). The column draws 154 uA at tt (`line`, with an earlier 80u pair; the pair's current is the same).
