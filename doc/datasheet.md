@@ -41,7 +41,7 @@ Full scale is the photocurrent that puts sn 0.30 V below its reset level at the 
 
 ## Calibration
 
-After rst_n rises the pixel stays in reset, so both samples see the same level. The controller takes a reset sample and a signal sample as for a line and then enters compare mode: xfer closes, CF's output plate moves from out to vref and the Miller capacitor is switched out, so the OTA compares the summing node with the zero of the closed loop. Each of the 8 trim bits, MSB first, takes 5 cycles, the first with the OTA's first stage equalized. A bit is kept when the gated NAND reader sees the open-loop output low. Calibration ends with the pixel reset released and a fresh reset sample, and ready rises 52 cycles after rst_n. One trim step is 0.57 mV at the output (0.66 mV at the pixel node), and the range is -128 to +127 steps about mid-scale.
+After rst_n rises the pixel stays in reset, so both samples see the same level. The controller takes a reset sample and a signal sample as for a line and then enters compare mode: xfer closes, CF's output plate moves from out to vref and the Miller capacitor is switched out, so the OTA compares the summing node with the zero of the closed loop. Each of the 8 trim bits, MSB first, takes 5 cycles, the first with the OTA's first stage equalized. A half-step capacitor moves the decision point of compare mode by half a trim step. A bit is kept when the reader sees the open-loop output below its az level. The reader is an inverter stage shorted across itself during az, coupled to out by a capacitor, so it switches where out returns to the level it had in az, and it is switched off once ready rises. Calibration ends with the pixel reset released and a fresh reset sample, and ready rises 52 cycles after rst_n. One trim step is 0.57 mV at the output (0.66 mV at the pixel node), and the range is -128 to +127 steps about mid-scale.
 
 The bias must have started before the search. rst_n must therefore be held low for at least 20 us after the supply is within its range.
 
@@ -49,25 +49,26 @@ The bias must have started before the search. rst_n must therefore be held low f
 
 | Parameter | Condition | Value | Source |
 |---|---|---|---|
-| Pixel-to-output gain | tt, slow_cold, fast_hot | 0.859 to 0.863 | schematic, `line` |
-| Output for a 0.30 V pixel swing | tt | 0.404 V dark, 0.659 V full scale | schematic, `line` |
-| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.016 / 0.045 / 0.049% of full scale | schematic, `inl` |
-| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 417 / 420 / 418 uV rms | schematic, `noise` (estimate) |
-| Noise terms at fast_hot: hold kT/C, follower, readout, summing-node reset | 85 C | 100, 106, 322, 224 uV rms | schematic, `noise` (estimate) |
-| Readout noise at crossings, 85 C | ss at 1.08 V with bcs passives / ff at 1.08 V | 440 / 430 uV rms | schematic, `noise` (estimate) |
-| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.77 / 0.01 / 1.38 mV | schematic, `cal` |
-| Offset before trim, sigma of 10 samples | tt | 3.63 mV | schematic, `cal` |
-| Calibration time | from rst_n rising to ready | 52 cycles | schematic, `cal` |
-| Settling to 0.5 mV after the sample edge | slow_cold | 240 ns | schematic, `settle` |
-| Supply current at 10 MHz, 2.5 us lines | tt / slow_cold / fast_hot | 119 / 75 / 184 uA | schematic, `line` |
+| Pixel-to-output gain | tt | 0.880 | sampler extracted, `line` |
+| Output for a 0.30 V pixel swing | tt | 0.403 V dark, 0.666 V full scale | sampler extracted, `line` |
+| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.058 / 0.054 / 0.120% of full scale | sampler extracted, `inl` (before the last OTA change) |
+| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 395 / 402 / 395 uV rms | schematic, `noise` (estimate) |
+| Noise terms at fast_hot: hold kT/C, follower, readout | 85 C | 101, 106, 289 uV rms | schematic, `noise` (estimate) |
+| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.92 / 0.49 / 0.14 mV | sampler extracted, `cal` |
+| Offset after trim, 10 mismatch samples | tt / fast_hot | 0.40 to 0.85 / 0.07 to 0.67 mV | sampler extracted, `cal` |
+| Offset before trim, sigma of 10 samples | tt | 4.45 mV | sampler extracted, `cal` |
+| Calibration time | from rst_n rising to ready | 52 cycles | sampler extracted, `cal` |
+| Settling to 0.5 mV after the sample edge | slow_cold | 162 ns | sampler extracted, `settle` |
+| Supply current at 10 MHz, 2.5 us lines | tt | 154 uA | sampler extracted, `line` |
 | Bias start-up to 2% | worst corner (slow_cold) | 8.1 us | schematic, `startup` |
-| OTA phase margin, az and transfer | worst (fast_hot, az) | 57.8 deg | schematic, `loop` |
+| OTA open-loop gain | worst (fast_hot) | 73.5 dB | schematic, `ota` |
+| OTA phase margin, az and transfer | worst (fast_hot, az) | 69.7 deg | schematic, `loop` |
 
-The figures come from `signoff sim` runs of `signoff/column.toml`, one bench at a time at the corners named, and the crossings from `signoff/crossings.toml`. The offset sigma comes from the CI run named in the README and was not repeated after the pixel, the column capacitor and the bias filter changed. In that CI run the offset after trim under mismatch at fast_hot (1.35 to 2.85 mV) missed the specification's 2 mV, and it has not been run since. The supply current of the controller is not included, because its gate-level netlist runs event-driven in Icarus, and the calibration with the controller in transistors did not finish.
+The figures come from `signoff sim` runs of `signoff/column.toml`, one bench at a time at the corners named. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The supply current of the controller is not included, because its gate-level netlist runs event-driven in Icarus, and the calibration with the controller in transistors did not finish (see the records of runs outside CI).
 
-Figures are from the schematic. The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
+The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 
 ## Limits of use
 
 - The longest integration at 85 C for a stated photoresponse error is set by the sense-node leakage. The `pixel` bench measures the reset switch and follower gate currents at fast_hot, which bend a 0.3 V photoresponse by 0.18% over 2 us (schematic). The error grows in proportion to the integration time, so 0.5% is reached after about 5.5 us. The bench photodiode's own dark current (0.3 to 0.4 nA at fast_hot in the kit's diode model) is a property of the sensor and is not included.
-- The trim is found at the supply of the calibration. A step from 1.08 to 1.32 V after calibration left 1.45 mV at the pixel node at slow_cold (`supply_step`, schematic), inside the 2 mV of the specification. The temperature can't be changed within one ngspice run, so a trim found at one temperature and read at another has not been simulated.
+- The trim is found at the supply of the calibration. A step from 1.08 to 1.32 V after calibration leaves 5.19 mV at the pixel node at slow_cold (`supply_step`, sampler extracted), outside the 2 mV of the specification, so the column must be calibrated again after a large supply change. The temperature can't be changed within one ngspice run, so a trim found at one temperature and read at another has not been simulated.
