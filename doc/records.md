@@ -6,3 +6,23 @@ Runs that are too long for CI are make targets. Their results, failures too, are
 |---|---|---|---|
 | `make records` | `cal_gates` (controller as kit-cell transistors; supply on from the start, rst_n released at 20.05 us, clock from 19 us, calibration, dark and full-scale lines) | tt | Not finished. The run was stopped by its 90-minute limit without a figure. Before this, the bench started from an operating point, which ngspice could not find for the transistor flip-flops (gmin and source stepping and the transient start all failed), and before that from `uic` with rst_n released at 2.05 us, before the bias had settled, which the datasheet does not allow; that version did not finish within 30 CPU minutes. The row offset_after_trim_gates of benches/records.toml is unmet for want of a figure, and the case stays open on the pending list as `cal_gates`. |
 | `make records` | `cal_ramp` (supply ramp from 0 V in 2 us, rst_n released 20 us after the ramp, calibration, dark and full-scale lines, controller event-driven) | tt | Not finished. Stopped by its 60-minute limit without a figure (now 90 minutes). Earlier attempts with a 10 us ramp and a 2 us ramp were stopped after 13 and 21 CPU minutes. The operating point at 0 V also fails and falls back on a transient start. The case stays open on the pending list as `cal_ramp`. |
+
+## Crossings
+
+Each block's shortest bench and `line`, `cal` and `noise` were run once at five crossings with `signoff sim` of a copy of `signoff/column.toml` with the crossings added as corners (`--samples 0`). The whole-column benches simulate the extracted sampler, and the rest is schematic. The crossings are ss at 1.08 V and 85 C (wcs passives), ff at 1.08 V at -20 C and at 85 C (bcs passives), and the passives against the transistors: ss at 1.08 V and -20 C with bcs passives, and ff at 1.32 V and 85 C with wcs passives. `compare`, `settle`, `inl` and `supply_step` were not run there.
+
+| Bench | Worst at the crossings | Where | Row |
+|---|---|---|---|
+| `noise` (85 C) | 422 uV (374 to 422) | ss, 1.08 V, bcs passives | met (450) |
+| `cal` | 0.87 mV after trim, 52 cycles | ss, 1.08 V, 85 C | met (2 mV, 64) |
+| `line` | gain 0.865 to 0.889; supply current 121 to 204 uA | ff, 1.08 V, 85 C for the current | gain met; the current row applies at tt alone |
+| `loop` | 69.8 deg | ff, 1.08 V, 85 C | met (50) |
+| `ota` | 72.3 dB, out at 0.549 V | ff, 1.08 V, 85 C | met (70) |
+| `hold` | 0.151 mV | ff, 1.32 V, 85 C, wcs passives | met (0.2) |
+| `startup` | 10.5 us | ss, 1.08 V, 85 C | met (20) |
+| `pixel` | 0.830 at the reset end, 0.834 at the signal end | ss, 1.08 V, 85 C | met (0.75) |
+| `bootswitch` | 1070 Ohm, 1.39 V stress | ss with bcs passives; ff at 1.32 V | met (2 kOhm, 1.65 V) |
+| `switches` | 1423 Ohm | ss with bcs passives | met (2 kOhm) |
+| `sampler` | hold match -0.23 mV, droop -0.08 mV | ff, 1.08 V | no row |
+
+No block stopped working at a crossing. The supply current at ff, 1.08 V and 85 C (204 uA) lies above the 200 uA that the specification sets at the typical corner. The noise row at the four crossings of `signoff/crossings.toml` is part of CI.
