@@ -17,18 +17,18 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 ## Results
 
-The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's synthesised gate-level netlist runs event-driven in Icarus through d_cosim. The figures below were made by `signoff sim` of each bench at each corner on the final circuit, one bench at a time. The CI run of `.ci/run` judges the same rows, with 10 mismatch samples a corner for the offset, and writes its report to `build/signoff/column/report.json`.
+The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's synthesised gate-level netlist runs event-driven in Icarus through d_cosim. The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). The run took 17 minutes on 8 cores. The crossings outside CI are kept in `doc/records.md`.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
 | Readout noise at the pixel node, 85 C (`noise`, estimate from `.noise`) | at most 450 uV | 395 / 402 / 395 uV at tt / slow_cold / fast_hot | schematic | met |
 | Readout noise, stretch row | at most 300 uV | 402 uV | schematic | missed (stretch) |
 | Offset after trim (`cal`) | at most 2 mV | 0.92 / 0.49 / 0.14 mV | sampler extracted | met |
-| Offset after trim, 10 mismatch samples a corner | at most 2 mV | tt 0.40 to 0.85 mV, fast_hot 0.07 to 0.67 mV, slow_cold 0.002 to 0.45 mV (slow_cold before the last OTA change) | sampler extracted | met |
+| Offset after trim, 10 mismatch samples a corner | at most 2 mV | 0.85 mV worst (tt sample 10), 0.07 mV least | sampler extracted | met |
 | Offset before trim, sigma of 10 samples | reported | 4.45 mV at tt | sampler extracted | reported |
 | Calibration cycles | at most 64 | 52 | sampler extracted | met |
 | Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | 162 ns | sampler extracted | met |
-| Integral nonlinearity, 17 levels (`inl`) | at most 0.5% | 0.058 / 0.054 / 0.120% (before the last OTA change) | sampler extracted | met |
+| Integral nonlinearity, 17 levels (`inl`) | at most 0.5% | 0.137% worst (fast_hot), 0.037% least | sampler extracted | met |
 | Supply current at tt (`line`) | at most 200 uA | 154 uA | sampler extracted | met |
 | Pixel-to-output gain (`line`) | 0.7 to 1.0 | 0.880 at tt | sampler extracted | met |
 | Phase margin, az and transfer (`loop`) | at least 50 deg | 69.7 deg at fast_hot (az) | schematic | met |
@@ -42,7 +42,7 @@ The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulate
 | Summing-node drift in compare mode, fast_hot (`hold`, own row) | at most 0.2 mV | 0.189 mV | schematic | met |
 | Pixel gain at both ends of the swing (`pixel`, own rows) | at least 0.75 | 0.839 (reset end, fast_hot) | schematic | met |
 | Bootstrapped switch, mid-supply switches (own rows) | 2 kOhm, 1.65 V | 1010 Ohm, 1.38 V, 1423 Ohm | schematic | met |
-| Readout noise at four crossings (`signoff/crossings.toml`) | at most 450 uV | 440 uV worst before the last OTA change | schematic | met |
+| Readout noise at four crossings (`signoff/crossings.toml`) | at most 450 uV | 422 uV (ss at 1.08 V and 85 C with bcs passives) | schematic | met |
 | Sampler step error (`signoff/sampler.toml`) | within 0.5 mV | -0.342 mV worst (fast_hot) | extracted | met; DRC clean, LVS matched |
 
 Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors and the calibration from a supply ramp are make targets (`make records`); neither has finished within its limit (see `doc/records.md`).

@@ -51,7 +51,7 @@ The bias must have started before the search. rst_n must therefore be held low f
 |---|---|---|---|
 | Pixel-to-output gain | tt | 0.880 | sampler extracted, `line` |
 | Output for a 0.30 V pixel swing | tt | 0.403 V dark, 0.666 V full scale | sampler extracted, `line` |
-| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.058 / 0.054 / 0.120% of full scale | sampler extracted, `inl` (before the last OTA change) |
+| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.037 to 0.137% of full scale, worst at fast_hot | sampler extracted, `inl` (CI run) |
 | Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 395 / 402 / 395 uV rms | schematic, `noise` (estimate) |
 | Noise terms at fast_hot: hold kT/C, follower, readout | 85 C | 101, 106, 289 uV rms | schematic, `noise` (estimate) |
 | Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.92 / 0.49 / 0.14 mV | sampler extracted, `cal` |
