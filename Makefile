@@ -12,7 +12,7 @@ all: gmid logic layout
 
 # GM/ID TABLES
 gmid: build/gmid/nmos.csv
-build/gmid/nmos.csv: sizing/gmid.py
+build/gmid/nmos.csv: sizing/gmid.py build/requirements.stamp
 	$(PYTHON) sizing/gmid.py --out build/gmid
 
 # CONTROLLER
@@ -34,13 +34,19 @@ $(LOGIC)/sg13g2_stdcell_nospecify.v: $(CELLS)/verilog/sg13g2_stdcell.v
 $(LOGIC)/column_ctrl.vvp: benches/logic/column_ctrl_cosim.sv $(LOGIC)/column_ctrl.gates.v $(LOGIC)/sg13g2_stdcell_nospecify.v
 	iverilog -g2012 -s column_ctrl_cosim -o $@ $^ $(CELLS)/verilog/sg13g2_udp.v
 
+# PYTHON PACKAGES
+# python3 reads the klayout module of the machine's tools, and gdstk and numpy from requirements.txt.
+build/requirements.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # SAMPLER LAYOUT
-# python3 reads the klayout module of the machine's tools and gdstk from requirements.txt.
 LAYOUT := build/layout
 
 layout: $(LAYOUT)/sampler.gds $(LAYOUT)/rules.log
 
-$(LAYOUT)/sampler.gds: layout/sampler.py
+$(LAYOUT)/sampler.gds: layout/sampler.py build/requirements.stamp
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/sampler.py --out $@
 
 # The rule script's report is kept only when it finds no violation.
@@ -54,8 +60,7 @@ picture: $(LAYOUT)/sampler.gds
 	$(PYTHON) layout/picture.py $< doc/sampler_layout.png
 
 # CHECKS
-test:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
