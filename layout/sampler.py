@@ -323,6 +323,12 @@ BOTTOM_TAB = (6.5, 9.5)
 # (row 0; row 1 mirrored), under a Metal4 shield tied to the bottom-plate trunk that it crosses.
 DIP = (0.6, 10.0)
 
+# At transfer hs joins x with its load to fixed nodes, while hr is driven and reaches x only through
+# br. This MIM from hr to br, beyond the last column, gives C_R the same extra load.
+MATCH = 4.9
+MATCH_X = ARRAY_X + COLUMN * 4 - 1.35 + 2.0  # MIM's left edge, 2 um from the last TopMetal1 shield
+FAR_END = MATCH_X + MATCH + 2.6
+
 
 def mirrored(y, row):
     return y if row == 0 else CHANNEL - y
@@ -380,6 +386,17 @@ def hold_array(cell, kit):
         rect(cell, METAL3, ARRAY_X - 1.6, TRUNKS[net] - 0.5, right + BOTTOM_TAB[1] + 1.0, TRUNKS[net] + 0.5)
         label(cell, METAL3, net, ARRAY_X - 1.3, TRUNKS[net])
 
+    # MATCHING CAPACITOR
+    # hr lands on the top plate from its trunk, br on a Metal5 tab on the far side
+    place(cell, kit.cell("cmim", w=f"{MATCH}u", l=f"{MATCH}u"), MATCH_X, TRUNKS["hr"] - MATCH / 2)
+    centre = MATCH_X + MATCH / 2
+    rect(cell, TOPMETAL2, right + TOP_TAB[1], TRUNKS["hr"] - 1.0, centre + 1.0, TRUNKS["hr"] + 1.0)
+    square(cell, TOPVIA2, centre, TRUNKS["hr"], CUTS[TOPVIA2])
+    land = MATCH_X + MATCH + 1.5
+    rect(cell, METAL5, MATCH_X + MATCH, TRUNKS["br"] - 0.5, land + 0.31, TRUNKS["br"] + 0.5)
+    via(cell, land, TRUNKS["br"], METAL3, METAL5)
+    rect(cell, METAL3, right + BOTTOM_TAB[1], TRUNKS["br"] - 0.5, land + 0.5, TRUNKS["br"] + 0.5)
+
 
 # TOP CELL
 
@@ -403,7 +420,7 @@ def sampler(kit):
     x = riser_x("vss")
     for y in SHIELDS:
         via(top, x, y, METAL3, TOPMETAL2)
-        rect(top, TOPMETAL2, x - 1.0, y - 1.0, ARRAY_X + COLUMN * 4 - 1.35 - SHIELD / 2 + 1.0, y + 1.0)
+        rect(top, TOPMETAL2, x - 1.0, y - 1.0, FAR_END, y + 1.0)
 
     # nets shared by both switches cross the channel on Metal3
     for net, x in (("col", IN_RISER), ("vss", riser_x("vss")), ("vdd", riser_x("vdd"))):

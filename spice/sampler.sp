@@ -9,6 +9,7 @@ XCRESET1 hr br cap_cmim w=15.76u l=15.76u  $ 375 fF with its perimeter, 4 units 
 XCRESET2 hr br cap_cmim w=15.76u l=15.76u
 XCRESET3 hr br cap_cmim w=15.76u l=15.76u
 XCRESET4 hr br cap_cmim w=15.76u l=15.76u
+XCRESETPAR hr br cap_cmim w=4.9u l=4.9u  $ 36.8 fF, with the hr-br wiring it matches the 43.6 fF that hs brings from fixed nodes onto x at transfer
 
 * SIGNAL HOLD CAPACITOR
 XCSIGNAL1 hs vref cap_cmim w=15.76u l=15.76u
