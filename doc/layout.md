@@ -1,6 +1,6 @@
 # Sampler layout
 
-The sampler is the first drawn block of the column: both bootstrapped switches and the 4 + 4 hold units of C_R and C_S. It is drawn by `layout/sampler.py`, a gdstk script that places the kit's PCells (nmos, pmos, cmim, ptap1, ntap1, each drawn alone by the klayout module) and wires them with explicit rectangles. `make layout` writes `build/layout/sampler.gds`, which is never committed, and runs our rule script on it. Its configuration of kind analog, `signoff/sampler.toml`, judges DRC, LVS and one row on the extracted sampler.
+The sampler is the first drawn block of the column: both bootstrapped switches, the 4 + 4 hold units of C_R and C_S, and a small capacitor that matches the load of the two hold nodes at transfer. It is drawn by `layout/sampler.py`, a gdstk script that places the kit's PCells (nmos, pmos, cmim, ptap1, ntap1, each drawn alone by the klayout module) and wires them with explicit rectangles. `make layout` writes `build/layout/sampler.gds`, which is never committed, and runs our rule script on it. Its configuration of kind analog, `signoff/sampler.toml`, judges DRC, LVS and one row on the extracted sampler.
 
 ![Sampler layout](sampler_layout.png)
 
@@ -21,29 +21,38 @@ The channel holds the routing of the hold nodes:
 
 The shields and the dips were added after the first cut coupled hr to hs by 11 fF (see the engineering note "Hold nodes coupled in the first sampler layout").
 
+A cap_cmim of 4.9 um square (XCRESETPAR, 36.8 fF) from hr to br lies beyond the last column, 2 um from its TopMetal1 shield. The hr trunk runs on over it and lands on its top plate by a TopVia2, and the br trunk runs on under it to a Metal5 tab on its far side. It sits in the half of the channel that belongs to hr and br, between the TopMetal2 shields at 0 and 8 um, which are drawn out past it, so hs, vref and col do not see it. At transfer hs joins the summing node with its whole load to fixed nodes, while hr is driven to vref and reaches the node only through its coupling to br. The capacitor gives hr to br the same load (see the engineering note "Hold load mismatch at transfer").
+
 ## Results
 
-All figures come from the extracted layout (Magic, capacitance only) unless a row says otherwise. They were made by `signoff run signoff/sampler.toml` (signoff 1.6c), which ended SIGNOFF PASS in 10 s, and by `signoff extract signoff/sampler.toml sampler`.
+All figures come from the extracted layout (Magic, capacitance only) unless a row says otherwise. They were made by `signoff run signoff/sampler.toml` (signoff 1.6c), which ended SIGNOFF PASS in 9 s, and by `signoff extract signoff/sampler.toml sampler`.
 
 | Item | Result |
 |---|---|
-| Size | 130.09 x 50.06 um, 6,512 um2 |
+| Size | 139.54 x 50.06 um, 6,985 um2 |
 | DRC, kit KLayout deck and maximal rule set, one thread | no violation |
 | LVS against spice/sampler.sp and spice/bootswitch.sp | matched |
-| Wiring capacitance of the whole sampler | 243 fF |
+| Wiring capacitance of the whole sampler | 248 fF |
 | Planted fault (the far via of each dip dropped) | caught by LVS: 4 hold units left off their trunks |
 
 Wiring capacitance of the ports, summed over every coupling that Magic reports:
 
 | Net | Total | Largest parts |
 |---|---|---|
-| hr | 47.08 fF | 36.82 fF to vss, 6.52 fF to br, 2.09 fF to vref, 0.69 fF to hs, 0.62 fF to col |
+| hr | 49.55 fF | 38.95 fF to vss, 6.85 fF to br, 2.09 fF to vref, 0.69 fF to hs, 0.62 fF to col |
 | hs | 47.02 fF | 36.85 fF to vss, 6.42 fF to vref, 2.10 fF to br, 0.69 fF to hr, 0.62 fF to col |
-| br | 44.15 fF | 28.09 fF to vss, 7.44 fF to vref, 6.52 fF to hr |
+| br | 47.10 fF | 30.71 fF to vss, 7.44 fF to vref, 6.85 fF to hr |
 | vref | 44.02 fF | 28.07 fF to vss, 7.44 fF to br, 6.42 fF to hs |
 | col | 5.35 fF | 2.95 fF to vss, 0.62 fF each to hr and hs |
 
-hr and hs differ by 0.06 fF. Most of their load is the vss shields, which add about 3% to each 1.5 pF hold capacitor. The column's configuration simulates this extraction in place of spice/sampler.sp in every bench, and the estimated 20 fF loads on hr and hs were removed from the `sampler` bench.
+Most of the load of hr and hs is the vss shields, which add about 3% to each 1.5 pF hold capacitor. The loads that matter at transfer are matched:
+
+| Load | Extracted |
+|---|---|
+| hs to fixed nodes (36.85 fF to vss, 6.42 fF to vref, 0.35 fF to the signal switch) | 43.61 fF |
+| hr to br (36.80 fF of XCRESETPAR, 6.85 fF of wiring) | 43.65 fF |
+
+The capacitor's value is the kit's model for its drawn size (1.5 fF/um2 and 0.04 fF/um of perimeter). It was sized by extraction, and it also adds 2.1 fF from hr to vss, where it does no harm, because hr is driven at transfer. Note that it follows the kit's MIM corner (10% up at wcs, down at bcs) while the wiring does not, so the match holds exactly only for the nominal MIM. With the capacitor, the column's `supply_step` bench reads +1.11 mV at slow_cold, against -5.19 mV before (`signoff sim signoff/column.toml supply_step --corner slow_cold`, schematic column with the extracted sampler). The column's configuration simulates this extraction in place of spice/sampler.sp in every bench, and the estimated 20 fF loads on hr and hs were removed from the `sampler` bench.
 
 ### Sampled step
 
@@ -51,9 +60,9 @@ The row of the sampler's own configuration, `step_error`, comes from `benches/sa
 
 | Corner | Extracted, worst | Extracted, four lines (mV) | Schematic, worst |
 |---|---|---|---|
-| tt | -0.318 mV | -0.318, 0.116, -0.260, 0.119 | -0.108 mV |
-| slow_cold | -0.298 mV | -0.298, 0.104, -0.271, 0.107 | -0.103 mV |
-| fast_hot | -0.342 mV | -0.342, 0.129, -0.180, 0.135 | 0.192 mV |
+| tt | -0.281 mV | -0.281, 0.145, -0.228, 0.143 | -0.076 mV |
+| slow_cold | -0.267 mV | -0.267, 0.129, -0.245, 0.125 | -0.076 mV |
+| fast_hot | -0.297 mV | -0.297, 0.164, -0.140, 0.165 | 0.224 mV |
 
 The lines are, in order: bright and dark at the top, bright and dark at the bottom. The schematic column comes from `signoff sim signoff/sampler.toml sampler_match --schematic` at each corner. On a bright line the held reset sample follows the column and hs down through 0.62 fF and 0.69 fF, and a dark line after a bright one sees hs come back up. The rest is the level dependence of the charge that each switch injects, which the schematic shows too.
 
