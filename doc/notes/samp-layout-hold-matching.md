@@ -36,4 +36,4 @@ A cap_cmim of 4.9 um square (XCRESETPAR, 36.8 fF) from hr to br was added to spi
 
 The capacitor adds 2.1 fF from hr to vss and 2.6 fF from br to vss, and leaves hs, vref and col as they were. The sampler still passes DRC, LVS and `step_error` (worst -0.297 mV, fast_hot, extracted). The `supply_step` bench now reads +1.11 mV at slow_cold (`signoff sim signoff/column.toml supply_step --corner slow_cold --samples 0 -j 1`, schematic column with the extracted sampler), against -5.19 mV before.
 
-The residual is mostly the capacitor's corner. slow_cold takes the kit's wcs capacitors, whose MIM is 10% above nominal, so XCRESETPAR is 40.4 fF there while the extracted wiring stays as it is. hr to br then exceeds the load of hs by about 3.6 fF, which the slope of the test above (0.155 mV/fF) puts at +0.56 mV. At the bcs corner the same capacitor falls short by about the same amount.
+About half of the residual is the capacitor's corner. slow_cold takes the kit's wcs capacitors, whose MIM is 10% above nominal, so XCRESETPAR is 40.4 fF there while the extracted wiring stays as it is. hr to br then exceeds the load of hs by about 3.6 fF, which the slope of the test above (0.155 mV/fF) puts at +0.56 mV. At the bcs corner the same capacitor falls short by about the same amount. The other half was already in the test, whose offset crosses zero near 33.5 fF of added capacitance rather than the 37.1 fF that matches the loads.
