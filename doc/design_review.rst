@@ -89,12 +89,15 @@ made them.
      - The parasitic capacitance of hs is charged to the signal level, so a trim found at
        one supply leaves an offset at another.
      - medium
-     - The parasitic of hs proved small. The switch that returns br to vref was the
-       cause, because its channel charge reaches the island and grows with the supply,
-       and it was shrunk to the size of the island switches.
+     - On the schematic the parasitic of hs proved small, and the switch that returns br
+       to vref was the cause, because its channel charge reaches the island and grows with
+       the supply. It was shrunk to the size of the island switches. The drawn sampler
+       brought the case back: hs carries 43.6 fF to fixed nodes onto x at transfer against
+       6.5 fF from hr to br, and the bench read -5.19 mV. A 36.8 fF capacitor from hr to br
+       in the sampler now matches the two loads.
      - ``supply_step`` bench: trims at 1.08 V and reads after a step to 1.32 V, held to
-       2 mV as a row of the project's own.
-     - fixed
+       2 mV as a row of the project's own; extraction of the sampler for the loads.
+     - fixed: +1.11 mV at slow_cold with the sampler extracted
    * - S2
      - Calibration can finish before the bias has started and keep a wrong code.
      - medium

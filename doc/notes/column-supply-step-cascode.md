@@ -4,8 +4,8 @@ The `supply_step` bench trims at 1.08 V at slow_cold, steps the supply to 1.32 V
 
 ## Cause
 
-Not found yet. The untrimmed offset at 1.08 V is -7.0 mV, so the trim itself is found correctly, and the lines before the step read within half a step. What moves is the charge that lands on the summing node in a line at the higher supply. The candidates are the cascode bias of the OTA, which follows the supply, and the switch gates that swing to the supply next to the summing node.
+The untrimmed offset at 1.08 V is -7.0 mV, so the trim itself is found correctly, and the lines before the step read within half a step. A run with 18 dark lines, four before the step and fourteen after it, showed that the offset settles within one line after the step and then stays at -5.2 mV, so the bias filter is not the cause. The same bench with the schematic sampler (`--schematic`) read +1.12 mV. The difference is the extracted load of hs, which reaches the summing node at transfer while that of hr does not, and the column's common-mode level follows vdd. The cascoded OTA, the reader and the half-step network only coincided with it, because the extracted sampler entered the column benches in the same round of changes. The note "Hold load mismatch at transfer" gives the extracted loads and a test with a capacitor from hr to br.
 
 ## Fix
 
-Open. The row stays on the pending list with its figure.
+A 36.8 fF capacitor from hr to br in the sampler matches the two loads. `supply_step` reads +1.11 mV at slow_cold (schematic column with the extracted sampler).

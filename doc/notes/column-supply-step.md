@@ -4,7 +4,7 @@ The `supply_step` bench calibrates at 1.08 V, steps the supply to 1.32 V and rea
 
 ## Cause
 
-The switch that holds br at vref during sampling (10u/0.5u, two fingers) opens at the transfer edge, just as br joins the summing node. Its channel charge grows with the supply, and about half of it landed on the island. The first guess, the parasitic of hs carrying the absolute signal level, was tested by making C_R 10.6 fF larger than C_S, and it made no difference (-21.6 mV), so that change was taken out again.
+The switch that holds br at vref during sampling (10u/0.5u, two fingers) opens at the transfer edge, just as br joins the summing node. Its channel charge grows with the supply, and about half of it landed on the island. The first guess, the parasitic of hs carrying the absolute signal level, was tested by making C_R 10.6 fF larger than C_S, and it made no difference (-21.6 mV), so that change was taken out again. With the slope measured later on the extracted sampler (0.155 mV/fF at slow_cold, see the note "Hold load mismatch at transfer"), 10.6 fF should have moved the offset by about 1.6 mV. That run was not repeated, so it remains unexplained why it showed no change.
 
 ## Fix
 
