@@ -33,11 +33,19 @@ xhr hr xfer vref vss sg13_lv_nmos w=10u l=0.5u ng=2
 xbrr br xfer_b vref vss sg13_lv_nmos w=2u l=0.13u
 
 * HALF-STEP OFFSET
-* Two trim units in series from x to a plate that cal moves from vss to vref. Compare mode
-* then decides half a step above the zero of a line, so the kept code leaves a residual of
-* at most half a step either way instead of up to one step on one side.
+* One trim unit from x to a middle node, three from there to a plate that cal moves from vss
+* to vref, and two from it to vss: 1*3/(1+3+2) puts half a step on x in compare mode only.
+* The search then changes its decision half a code above the zero of a line, so the kept code
+* leaves a residual of at most half a step either way instead of up to one step on one side.
+* The reset below puts its channel charge on the middle node when it opens. With two units in
+* series it cut the half step to 0.37 steps at fast_hot; the six units of this node take a
+* third of that error.
 xhalf_x x half_mid cap_cmim w=1.14u l=1.14u
-xhalf_p half_mid half_plate cap_cmim w=1.14u l=1.14u
+xhalf_p1 half_mid half_plate cap_cmim w=1.14u l=1.14u
+xhalf_p2 half_mid half_plate cap_cmim w=1.14u l=1.14u
+xhalf_p3 half_mid half_plate cap_cmim w=1.14u l=1.14u
+xhalf_g1 half_mid vss cap_cmim w=1.14u l=1.14u
+xhalf_g2 half_mid vss cap_cmim w=1.14u l=1.14u
 * The middle node is held at vss outside compare mode, which also gives it a DC path when
 * the operating point is found. Held by az alone, it floated there and the whole-column
 * operating point failed at tt.

@@ -34,7 +34,11 @@ xsource out pbias vdd vdd sg13_lv_pmos w=104u l=1u ng=26  ; gm/ID 14 at L=1u tt:
 
 * MILLER BRANCH
 * The switch sits on n1 (about 0.45 V), and rzero with the switch puts the zero past the output pole.
-xcomp_n n1 comp nz vss sg13_lv_nmos w=16u l=1u ng=4
+* Its NMOS half is on in az with its gate at vdd, and its gate current flows into n1. At 16u/1u
+* that was 16 nA at fast_hot, which moved the az balance about 30 uV from the compare-mode
+* threshold, where the device is off. The 8u/0.5u device has a quarter of the gate area and
+* nearly the same on-resistance.
+xcomp_n n1 comp nz vss sg13_lv_nmos w=8u l=0.5u ng=2
 xcomp_p n1 comp_b nz vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xzero nz nc vss rppd w=2u l=20u                            ; half the resistance of 1u, for its noise; 4u left 53 deg in az at fast_hot
 xmiller nc out cap_cmim w=36u l=36u                        ; 1.95 pF with twice the first-stage gm: 0.94 pF let the readout noise reach 475 uV
