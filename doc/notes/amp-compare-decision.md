@@ -27,18 +27,46 @@ The NAND switched at 0.55 to 0.66 V while the closed loop holds out at vref (0.4
 
 The `compare` bench now works in charge. A copy of the stage in a line with no signal gives the code at which a line reads vref (`line_zero_codes`) and, with trim bit 0 raised, one step at the output. Charge at x is then counted in codes, from the trim step measured at x in compare mode and the coupling of the bench step. Five copies take the eq cycle with charge in quarter codes around the point where the search should change its decision, half a code above the line's zero, and are read 350 ns after eq falls, when the controller samples `cmp`. `decision_offset_steps` is the point between the two copies that read differently, less that target, to a quarter step. The own row `compare_decision_point` holds it within a quarter step at every corner. The two decision-time copies start from an opposite full-scale decision and sit half a code on each side of the target.
 
+## Decision point at fast_hot
+
+With the reader, the OTA gain and the half step in place, the `compare` bench read -0.375 steps at fast_hot and -0.125 at tt and slow_cold (schematic). A copy of the deck with the grid in eighths of a step put the point where out crosses its az level, 350 ns after eq, at -0.43 steps at fast_hot. The figures below come from copies of the deck at fast_hot and tt with added stages and probes (schematic), and from single devices at their bias.
+
+- The half step was short. Two copies in compare mode, with and without the half-step network, differed at x by 0.37 steps at fast_hot and 0.48 at tt. With a 1 TOhm resistor in place of the reset device the network gave 0.51 steps at fast_hot. The reset puts its channel charge on the middle node when cal_b falls. This left the node 53 mV low at fast_hot and 9 mV low at tt, because the thick-oxide device has far more gate overdrive at ff and 1.32 V than at tt.
+- The Miller switch moved the OTA balance between az and compare mode. Its NMOS half (16u/1u) is on in az with its gate at vdd and n1 near 0.31 V, and its gate current into n1 is 15.8 nA at fast_hot (40 pA at slow_cold, single device at its az bias). In compare mode it is off. An ideal switch in its place moved the az balance of x by 28 uV and the decision point up by about 0.06 steps.
+- Taken one at a time, these two estimates add up to about 0.15 steps. The rest depends at least in part on how the bench counts codes (see the open points below).
+
+Leakage onto x, the first suspect, does not explain the miss. The line copy and the grid copies collect it over the same time from az to the read, and the bench counts both in codes, so it cancels to first order. Its sign is also wrong: the line output fell by 70 uV between 990 and 1450 ns (0.27 codes/us), which is charge that raises x, and a higher x makes the grid read high, while the grid read low.
+
+## Fix for fast_hot
+
+- The half-step network is now one unit from x to the middle node, three from the middle node to the plate and two from the middle node to vss. The unit on x in series with the six on the middle node, three of which move, still gives half a unit, and the reset's charge now weighs a third of what it did with two units.
+- The NMOS half of the Miller switch is 8u/0.5u, a quarter of the gate area, with 4.1 nA of gate current at fast_hot. Its on-resistance is 310 Ohm at fast_hot and 684 Ohm at slow_cold (292 and 525 Ohm for the 16u/1u device).
+
+The fine grid then put the decision point at -0.13 steps at fast_hot, 0.30 steps higher than before and more than the two estimates above.
+
 ## Results
 
-Schematic, `compare` bench, bias block, final circuit.
+Schematic, bias block, `signoff sim signoff/column.toml BENCH --corner CORNER --samples 0`, final circuit. The previous circuit is given for the runs that were repeated with it.
 
-| corner | decision_offset_steps | t_up_ns | t_down_ns | trim_step_x_mv | line_zero_codes |
-|---|---|---|---|---|---|
-| tt | +0.125 | 66.3 | 11.1 | 0.181 | -2.56 |
-| slow_cold | -0.375 | 97.4 | 35.5 | 0.182 | +0.15 |
-| fast_hot | none | none | 0 | 0.155 | -6.64 |
+| bench | corner | figure | final circuit | previous circuit |
+|---|---|---|---|---|
+| compare | tt | decision_offset_steps | +0.125 | |
+| compare | slow_cold | decision_offset_steps | -0.125 | |
+| compare | fast_hot | decision_offset_steps | -0.125 | -0.375 |
+| compare | tt / slow_cold / fast_hot | t_valid_ns | 67.8 / 77.1 / 54.4 | |
+| compare | tt / slow_cold / fast_hot | line_zero_codes | -2.49 / +0.10 / -6.31 | |
+| compare | tt / slow_cold / fast_hot | trim_step_x_mv | 0.163 / 0.210 / 0.158 | |
+| hold | fast_hot | x_drift_mv | 0.190 | |
+| ota | fast_hot | gain_db | 73.6 | |
+| loop | fast_hot | pm_deg | 75.1 | |
+| loop | slow_cold | pm_deg | 87.5 | 83.1 |
+| cal | fast_hot | offset_signed_mv (residual_steps, code) | -0.075 (-0.12, 151) | -0.138 (-0.21, 151) |
+| cal | tt | offset_signed_mv (residual_steps, code) | -0.920 (-1.42, 144) | -0.922 (-1.42, 144) |
 
-A decision time of 0 means that `cmp` was already right when eq fell.
+The untrimmed offset the `cal` bench derives is -14.9 mV at fast_hot and -11.3 mV at tt, the same for both circuits.
 
-## Open at slow_cold and fast_hot
+## Open
 
-At slow_cold the decision point lies between a half and a quarter step below its target (-0.375), which misses the row, and the `cal` bench agrees: the code stays at mid-scale and leaves -0.55 steps. At fast_hot every grid copy, and the upward decision copy, read low 350 ns after eq, so the decision point lies more than half a step below its target and the bench prints no figure. An earlier circuit with MOS bypass capacitors on `pbias` and `ncas`, and with the half-step middle node held by az, gave -0.125 steps at slow_cold and at fast_hot (44 ns there). The bypass capacitors made the whole-column operating point fail at tt and were removed, and the middle node is now held by `cal_b`. The `cal` bench at fast_hot gives +1.05 steps both before and after these changes, on the other side of the window, so the bench and the whole column disagree at this corner. Both the grid and the decision copies depend on the state that out and the input pair carry into the eq cycle. We take this as a sign that eq does not yet reset the compare-mode OTA completely at fast_hot, and the next step is to record n1, nd, the tail and x of the grid copies around eq at both corners. The earlier result suggests that the kick of out's swing through the bias lines matters, so the bypass capacitors should come back once the operating point of the whole column is made robust, for example with a nodeset in the benches.
+- The grid copies receive their charge through the 100 fF bench capacitor, scaled by the trim step at x and the coupling of the bench step. At fast_hot this is about 43 mV for the six codes of the line's zero. In one run of the previous circuit, copies that took the integer part of that code from the trim array at cal, as the search does, decided 0.31 steps higher than copies placed through the bench capacitor. In closed loop, moves across mid-scale (code 128 to 122 or 123) came out 4% larger per code than bit 0 (0.60 against 0.573 mV at out), and they moved by about 2% with the number of copies on the bench's shared control buffers, whose edges slow as the load grows. The figure at fast_hot can therefore carry a few tenths of a step from where the bench counts codes. A grid that sets the integer code with the trim array and reads the line's zero at that code would follow the search more closely. The deck is unchanged.
+- In the whole column leakage onto x does not cancel in this way, because the late bits are decided up to 4 us after az, while the line that is trimmed starts from a fresh az. The `hold` figure (0.19 mV over 4 us at x) is about one step. The `cal` bench at fast_hot nevertheless ends within a quarter step, so this term is not separated here.
+- At tt the `cal` bench ends 1.42 steps below zero with both circuits, although the `compare` bench places the decision point within a quarter step there. The difference lies in the whole column and is not explained here.

@@ -15,7 +15,7 @@ Four cycles a bit were first used, as planned. The `compare` bench measured 355 
 ## Fix
 
 - The first term is removed by the auto-zeroed reader and the higher OTA gain (see the notes on the compare-mode decision and on the OTA gain). The `compare` bench places the decision point within a quarter step of its target at tt (+0.125 steps). At slow_cold (-0.375) and fast_hot (no figure) it is open (see that note).
-- The second term is centred. Two trim units in series from x to a plate that `cal` moves from vss to vref (in `cds_amp`) raise x by half a step in compare mode only. The search then changes its decision half a code above the line's zero, and the kept code leaves between -0.5 and +0.5 steps. The middle node of the pair is held at vss while az is high, so it carries no charge from one calibration to the next and leaks nothing while it floats.
+- The second term is centred. A network of trim units from x to a plate that `cal` moves from vss to vref (in `cds_amp`) raises x by half a step in compare mode only. One unit joins x to a middle node, which has three units to the plate and two to vss. The search then changes its decision half a code above the line's zero, and the kept code leaves between -0.5 and +0.5 steps. The middle node is held at vss outside compare mode, so it carries no charge from one calibration to the next. Its six units make the charge of the reset, when it opens, a third as large at x as it was with two units in series (see the note on the compare-mode decision).
 - The third term is reduced, not removed. The `hold` bench now gives 0.17 mV over 4 us at fast_hot. Halving the width of the two transfer switches on the island halved that figure, but it moved settling at slow_cold from 162 ns to 215 ns and did not lower the trimmed offset at fast_hot (+0.78 mV against +0.70 mV), so they stay at 2 um. In the whole column the leakage of the sampler into hs also reaches the island during the search.
 
 ## Results
@@ -27,6 +27,8 @@ Schematic, `cal` bench, controller event-driven, bias block. `residual_steps` is
 | tt | -0.06 | -0.08 | 126 | +1.27 | 52 |
 | slow_cold | -0.36 | -0.55 | 128 | -0.36 | 52 |
 | fast_hot | +0.70 | +1.05 | 125 | +2.69 | 52 |
+
+With the six-unit half-step network and the smaller Miller switch, the same bench (schematic, `signoff sim`, no mismatch) gives -0.92 mV at tt (-1.42 steps, code 144) and -0.08 mV at fast_hot (-0.12 steps, code 151). The previous circuit gave -0.92 mV and -0.14 mV in the same runs, so the figures in the table above belong to an earlier state of the column.
 
 Three mismatch samples at fast_hot (`--samples 3`, seed 1) read +0.20, +0.67 and +1.33 mV (+0.30, +1.00 and +2.01 steps, codes 112, 137 and 119), all within the 2 mV row but still on one side. The other corners were not run with mismatch.
 
