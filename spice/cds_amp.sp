@@ -46,11 +46,9 @@ xhalf_p2 half_mid half_plate cap_cmim w=1.14u l=1.14u
 xhalf_p3 half_mid half_plate cap_cmim w=1.14u l=1.14u
 xhalf_g1 half_mid vss cap_cmim w=1.14u l=1.14u
 xhalf_g2 half_mid vss cap_cmim w=1.14u l=1.14u
-* The middle node is held at vss outside compare mode, which also gives it a DC path when
-* the operating point is found. Held by az alone, it floated there and the whole-column
-* operating point failed at tt.
-* The middle node floats through the search, so its reset is thick oxide: a thin-oxide one let
-* 0.2 nA off at fast_hot and the half step drained away within 4 us.
+* The middle node is held at vss outside compare mode, which also gives it the DC path that
+* the whole-column operating point needed at tt. It floats through the search, so the reset is
+* thick oxide: a thin-oxide one let 0.2 nA off at fast_hot and the half step drained within 4 us.
 xhalf_reset half_mid cal_b vss vss sg13_hv_nmos w=0.3u l=0.45u
 xhalf_low half_plate cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 * The plate moves on cal delayed by two inverters, after the reset has opened.
