@@ -60,13 +60,14 @@ Schematic, bias block, `signoff sim signoff/column.toml BENCH --corner CORNER --
 | ota | fast_hot | gain_db | 73.6 | |
 | loop | fast_hot | pm_deg | 75.1 | |
 | loop | slow_cold | pm_deg | 87.5 | 83.1 |
-| cal | fast_hot | offset_signed_mv (residual_steps, code) | -0.075 (-0.12, 151) | -0.138 (-0.21, 151) |
-| cal | tt | offset_signed_mv (residual_steps, code) | -0.920 (-1.42, 144) | -0.922 (-1.42, 144) |
+| cal | tt | offset_signed_mv (residual_steps, code) | -0.051 (-0.08, 130) | -0.922 (-1.42, 144) |
+| cal | slow_cold | offset_signed_mv (residual_steps, code) | -0.181 (-0.28, 130) | -0.486 (-0.75, 138) |
+| cal | fast_hot | offset_signed_mv (residual_steps, code) | +0.324 (+0.50, 130) | -0.138 (-0.21, 151) |
 
-The untrimmed offset the `cal` bench derives is -14.9 mV at fast_hot and -11.3 mV at tt, the same for both circuits.
+The `cal` rows of the final circuit include the hold matching capacitor of the sampler (see the note "Hold load mismatch at transfer"), and the previous ones do not. With it the untrimmed offset is -1.35, -1.49 and -0.97 mV at tt, slow_cold and fast_hot, against -11.3 mV at tt and -14.9 mV at fast_hot before.
 
 ## Open
 
 - The grid copies receive their charge through the 100 fF bench capacitor, scaled by the trim step at x and the coupling of the bench step. At fast_hot this is about 43 mV for the six codes of the line's zero. In one run of the previous circuit, copies that took the integer part of that code from the trim array at cal, as the search does, decided 0.31 steps higher than copies placed through the bench capacitor. In closed loop, moves across mid-scale (code 128 to 122 or 123) came out 4% larger per code than bit 0 (0.60 against 0.573 mV at out), and they moved by about 2% with the number of copies on the bench's shared control buffers, whose edges slow as the load grows. The figure at fast_hot can therefore carry a few tenths of a step from where the bench counts codes. A grid that sets the integer code with the trim array and reads the line's zero at that code would follow the search more closely. The deck is unchanged.
 - In the whole column leakage onto x does not cancel in this way, because the late bits are decided up to 4 us after az, while the line that is trimmed starts from a fresh az. The `hold` figure (0.19 mV over 4 us at x) is about one step. The `cal` bench at fast_hot nevertheless ends within a quarter step, so this term is not separated here.
-- At tt the `cal` bench ends 1.42 steps below zero with both circuits, although the `compare` bench places the decision point within a quarter step there. The difference lies in the whole column and is not explained here.
+- At tt the `cal` bench ended 1.42 steps below zero, although the `compare` bench placed the decision point within a quarter step there. Both of the likely terms came from the hold load mismatch, which the matching capacitor removed. The search samples both hold capacitors with the pixel in reset, while a line takes its reset sample after the reset is released, when sn lies about 10 mV higher, and the mismatch turns that level difference into an offset of the line alone. The untrimmed offset of -11.3 mV also took the search 16 codes from mid-scale, where a code moved the output about 4% more than bit 0. Neither term was measured alone. With the matching capacitor the untrimmed offset is -1.35 mV, the code 130, and the residual -0.08, -0.28 and +0.50 steps at tt, slow_cold and fast_hot.
