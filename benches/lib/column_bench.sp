@@ -27,10 +27,16 @@ cvalid valid 0 10f
 cready ready 0 10f
 
 * OPERATING POINT
-* The controller's outputs are all low at the operating point, so shr, shs and az are open and
-* the hold capacitors and the summing node float. A 1 TOhm shunt on every node gives each island
-* a DC path, and adds under 1 uV to x over a search. Without it the operating point failed at
-* slow_cold, and at tt once the OTA's first stage was doubled.
+* The controller starts with shr and shs low, so the top plates of both hold capacitors float at
+* the operating point. A noiseless 1 TOhm path to vref moves a held sample by well under 1 uV
+* within a line. The node shunt below is not enough on its own: it leaves hr and hs where the
+* switch leakage puts them, and the operating point then failed at ss, 1.08 V and 85 C.
+rdc_hr xcol.hr vref 1t noisy=0
+rdc_hs xcol.hs vref 1t noisy=0
+
+* The controller's outputs are all low at the operating point, so az is open and the summing node
+* floats too. A 1 TOhm shunt on every node gives each island a DC path, and adds under 1 uV to x
+* over a search. Without it the operating point failed at tt once the OTA's first stage was doubled.
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(pd) v(out) v(vref) v(valid) v(ready) v(rst_n) i(vdd) v(xcol.shs) v(xcol.shr)
 + v(xcol.p0) v(xcol.p1) v(xcol.p2) v(xcol.p3) v(xcol.p4) v(xcol.p5) v(xcol.p6) v(xcol.p7)

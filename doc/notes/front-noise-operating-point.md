@@ -17,3 +17,5 @@ The whole-column benches failed their operating point at slow_cold for another r
 - Every `noise` run at the three corners and at the crossings, and every `line` and `inl` run listed in the design review, converges without the fallback.
 
 The noise aim of 405 uV at 85 C can't be reached from the pixel, the sink and the bias alone. The readout and summing-node reset terms of the OTA add up to about 390 uV at tt and 85 C.
+
+A later clean-up took the two paths to vref out again, on the reasoning that the 1 TOhm shunt on every node (`rshunt`) already gave the hold plates a DC path. `line` at ss, 1.08 V and 85 C with wcs passives then failed its operating point and crawled in the transient fallback for 17 CPU minutes. An operating-point deck at that crossing failed without the paths and converged with them, because the shunt to ground leaves hr and hs wherever the switch leakage puts them. The paths to vref are back.
