@@ -134,10 +134,12 @@ class Line:
         return self.out - self.vref
 
 
-def read_lines(waves, vdd):
+def read_lines(waves, vdd, after=None):
     half = vdd / 2
     time = waves["time"]
     valid_rises = crossings(time, waves["valid"], half, True)
+    if after is not None:
+        valid_rises = valid_rises[valid_rises > after]
     valid_falls = crossings(time, waves["valid"], half, False)
     shs_falls = crossings(time, waves["shs"], half, False)
     shr_falls = crossings(time, waves["shr"], half, False)
@@ -217,16 +219,19 @@ def pixel_offset(record, line_gain):
 
 
 def figures_cal(waves, vdd, step_out, skip=0):
-    records = read_lines(waves, vdd)[skip:]
+    time = waves["time"]
+    # A run started from zero with the supply on may glitch ready and valid before rst_n rises.
+    start = crossings(time, waves["rst_n"], vdd / 2, True)
+    ready = crossings(time, waves["ready"], vdd / 2, True)
+    if start.size:
+        ready = ready[ready > start[0]]
+    if start.size == 0 or ready.size == 0:
+        raise MeasureError("no calibration seen (rst_n or ready never rose)")
+    records = read_lines(waves, vdd, after=float(ready[0]))[skip:]
     if len(records) < 2:
         raise MeasureError("the cal bench needs a dark and a bright line")
     dark, bright = records[0], records[-1]
     line_gain = gain(dark, bright)
-    time = waves["time"]
-    start = crossings(time, waves["rst_n"], vdd / 2, True)
-    ready = crossings(time, waves["ready"], vdd / 2, True)
-    if start.size == 0 or ready.size == 0:
-        raise MeasureError("no calibration seen (rst_n or ready never rose)")
     if dark.code is None:
         raise MeasureError("the trim code was not written")
     offset = pixel_offset(dark, line_gain)

@@ -120,6 +120,26 @@ def test_skipped_lines_are_not_judged():
     assert figures["gain"] == pytest.approx(0.85, abs=2e-3)
 
 
+def test_valid_before_ready_is_no_line():
+    waves = column_waves([0.0, 0.3], pixel_offset=1e-3)
+    glitch = (waves["time"] > 0.5e-9) & (waves["time"] < 1.5e-9)
+    waves["valid"][glitch] = VDD
+    waves["ready"][glitch] = VDD
+    waves["out"][glitch] = VREF + 0.05
+    figures = measure.figures_cal(waves, VDD, step_out=0.57e-3)
+    assert figures["offset_mv"] == pytest.approx(1.0, abs=0.02)
+    assert figures["gain"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["cal_cycles"] == 10
+
+
+def test_lines_only_before_ready_fail():
+    waves = column_waves([0.0, 0.3])
+    waves["ready"][:] = 0.0
+    waves["ready"][waves["time"] >= 8e-6] = VDD
+    with pytest.raises(measure.MeasureError):
+        measure.figures_cal(waves, VDD, step_out=0.57e-3)
+
+
 def test_code_bits_are_read_in_order():
     waves = column_waves([0.0, 0.3], code=0b0000_0011)
     assert measure.figures_cal(waves, VDD, step_out=0.57e-3)["code"] == 3
