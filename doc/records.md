@@ -26,3 +26,17 @@ Each block's shortest bench and `line`, `cal` and `noise` were run once at five 
 | `sampler` | hold match -0.23 mV, droop -0.08 mV | ff, 1.08 V | no row |
 
 No block stopped working at a crossing. The supply current at ff, 1.08 V and 85 C (204 uA) lies above the 200 uA that the specification sets at the typical corner. The noise row at the four crossings of `signoff/crossings.toml` is part of CI.
+
+### Second run after the hold matching capacitor
+
+The matching capacitor from hr to br in the sampler, the half-step network of six units and the smaller Miller switch came after the run above. `line`, `cal`, `ota`, `loop` and `hold` were run again at the same five crossings (`signoff sim` of the same copy, `--samples 0`, sampler extracted, the rest schematic). The first `line` run at ss, 1.08 V and 85 C failed its operating point, because the hold plates' paths to vref had been taken out of the column benches; it was repeated with them back (see the note "Readout noise taken from an amplifier stuck at a rail").
+
+| Bench | Worst at the crossings | Where | Row |
+|---|---|---|---|
+| `cal` | 0.59 mV after trim (0.16 to 0.59), residual -0.69 to +0.90 steps, 52 cycles | ff, 1.32 V, 85 C, wcs passives | met (2 mV, 64) |
+| `line` | gain 0.861 to 0.885; supply current 121 to 204 uA | ff, 1.08 V, 85 C for the current | gain met; the current row applies at tt alone |
+| `loop` | 74.6 deg | ff, 1.08 V, 85 C | met (50) |
+| `ota` | 72.4 dB, out at 0.549 V | ff, 1.08 V, 85 C | met (70) |
+| `hold` | 0.152 mV | ff, 1.32 V, 85 C, wcs passives | met (0.2) |
+
+No row was missed. The supply current at ff, 1.08 V and 85 C is again 204 uA.
