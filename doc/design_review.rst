@@ -43,7 +43,7 @@ made them.
        downward decision at 301 to 355 ns, so a bit now has five cycles.
      - ``compare`` bench at slow_cold (time to a valid cmp after an opposite decision);
        ``cal`` rows.
-     - met: 97 ns upwards and 36 ns downwards at slow_cold against 350 ns (F3, F4)
+     - met: 77 ns at slow_cold against 350 ns in the CI run (F3, F4)
    * - R4
      - The first line after calibration has no reset sample.
      - high
@@ -57,7 +57,7 @@ made them.
      - medium
      - az is a T switch with its middle node at vref while open.
      - ``hold`` bench at fast_hot (drift of x over the search); ``cal`` at fast_hot.
-     - met in the hold bench (0.174 mV), open in calibration at fast_hot (F3)
+     - met: 0.190 mV in the hold bench and 0.32 mV after trim at fast_hot in the CI run (F3)
    * - R6
      - Reset switch leakage bends the photoresponse at fast_hot.
      - medium
@@ -156,10 +156,11 @@ made them.
        fast_hot. Schematic (tt, slow_cold, fast_hot): gain 80.8, 83.8 and 75.3 dB;
        decision point +0.125, -0.375 steps and no figure; trimmed offset -0.06, -0.36
        and +0.70 mV; three mismatch samples at fast_hot +0.20 to +1.33 mV.
-     - gain met; offset met at every corner and sample (tt 0.40 to 0.85 mV, fast_hot 0.07
-       to 0.67 mV after the V1 and V2 fixes); decision point met at tt and slow_cold,
-       open at fast_hot (-0.375 step); the residual is now one-sided downwards (-1.31 to
-       -0.62 steps at tt)
+     - fixed: gain 73.6 dB worst; decision point +0.125, -0.125 and -0.125 steps; offset
+       0.05, 0.18 and 0.32 mV, and 0.02 to 0.72 mV in 30 mismatch samples, with residuals
+       from -0.76 to +1.11 steps on both sides (CI run, sampler extracted). The one-sided
+       residual came from the hold load mismatch (S1) and the fast_hot decision point from
+       the half-step network and the Miller switch (notes on the compare-mode decision).
    * - F4
      - ``cmp`` entered the trial, plate and code flip-flops through eight gates without a
        synchroniser, so an unresolved ``cmp`` at a bit edge could split them. The
@@ -177,8 +178,9 @@ made them.
        at every corner while the bias block gives 0.6 to 1.5 times that.
      - medium
      - ``ota``, ``loop``, ``compare`` and ``hold`` include the bias block with its filter.
-     - ``loop`` at three corners (schematic): worst phase margin in az at fast_hot
-       (55.1 deg), 65.0 at tt, 77.7 at slow_cold; ``settle`` at slow_cold 160 ns.
+     - ``loop`` at three corners (CI run, schematic): worst phase margin 75.1 deg at
+       fast_hot, 80.5 at tt, 87.5 at slow_cold; ``settle`` at slow_cold 170 ns with the
+       sampler extracted.
      - fixed
    * - F6
      - The reset sample closed 0.5 us after the reset was released, so full scale took sn
@@ -201,7 +203,7 @@ made them.
      - ``noise`` row of ``signoff/crossings.toml`` at that crossing, ff at 1.08 V (-20 and
        85 C) and ff at 1.32 V and 85 C with wcs passives; ``startup`` (8.1 us at
        slow_cold).
-     - fixed, with 10 uV of margin
+     - fixed: 426 uV at that crossing in the CI run, 24 uV of margin
    * - F8
      - Three slow_cold mismatch samples of ``cal`` timed out after the operating point
        failed, and ``cal_gates`` started from ``uic`` with rst_n released at 2.05 us, before
@@ -212,7 +214,8 @@ made them.
        1 us before it rises, and moved with the supply-ramp run to ``make records``.
      - ``cal`` at slow_cold with 10 samples in CI; ``make records`` (``cal_gates``,
        ``cal_ramp``), whose results are kept in the records of runs outside CI.
-     - open: neither record run finished within its limit (90 and 60 CPU minutes)
+     - ``cal`` finishes at every corner and sample in CI; ``cal_gates`` met (0.011 mV at tt
+       in 58.6 CPU minutes); ``cal_ramp`` open, not finished within 90 CPU minutes
    * - V1
      - The OTA's first stage was doubled with its input pair 80u/1u for noise. The gate
        current of the inverting input onto the floating summing node doubled with its area

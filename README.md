@@ -17,35 +17,35 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 ## Results
 
-The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's synthesised gate-level netlist runs event-driven in Icarus through d_cosim. The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). The run took 17 minutes on 8 cores. The crossings outside CI are kept in `doc/records.md`.
+The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's synthesised gate-level netlist runs event-driven in Icarus through d_cosim. The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). The run took 19 minutes on 8 cores, with one record run (`cal_gates`) on a ninth process beside it. The crossings outside CI are kept in `doc/records.md`.
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
-| Readout noise at the pixel node, 85 C (`noise`, estimate from `.noise`) | at most 450 uV | 395 / 402 / 395 uV at tt / slow_cold / fast_hot | schematic | met |
-| Readout noise, stretch row | at most 300 uV | 402 uV | schematic | missed (stretch) |
-| Offset after trim (`cal`) | at most 2 mV | 0.92 / 0.49 / 0.14 mV | sampler extracted | met |
-| Offset after trim, 10 mismatch samples a corner | at most 2 mV | 0.85 mV worst (tt sample 10), 0.07 mV least | sampler extracted | met |
-| Offset before trim, sigma of 10 samples | reported | 4.45 mV at tt | sampler extracted | reported |
+| Readout noise at the pixel node, 85 C (`noise`, estimate from `.noise`) | at most 450 uV | 397 / 405 / 396 uV at tt / slow_cold / fast_hot | schematic | met |
+| Readout noise, stretch row | at most 300 uV | 405 uV | schematic | missed (stretch) |
+| Offset after trim (`cal`) | at most 2 mV | 0.05 / 0.18 / 0.32 mV | sampler extracted | met |
+| Offset after trim, 10 mismatch samples a corner | at most 2 mV | 0.72 mV worst (fast_hot sample 5), 0.02 mV least; residual -0.76 to +1.11 trim steps | sampler extracted | met |
+| Offset before trim, sigma of 10 samples | reported | 7.61 mV at tt | sampler extracted | reported |
 | Calibration cycles | at most 64 | 52 | sampler extracted | met |
-| Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | 162 ns | sampler extracted | met |
-| Integral nonlinearity, 17 levels (`inl`) | at most 0.5% | 0.137% worst (fast_hot), 0.037% least | sampler extracted | met |
+| Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | 170 ns | sampler extracted | met |
+| Integral nonlinearity, 17 levels (`inl`) | at most 0.5% | 0.117% worst (fast_hot), 0.036% least | sampler extracted | met |
 | Supply current at tt (`line`) | at most 200 uA | 154 uA | sampler extracted | met |
-| Pixel-to-output gain (`line`) | 0.7 to 1.0 | 0.880 at tt | sampler extracted | met |
-| Phase margin, az and transfer (`loop`) | at least 50 deg | 69.7 deg at fast_hot (az) | schematic | met |
+| Pixel-to-output gain (`line`) | 0.7 to 1.0 | 0.876 at tt, 0.873 to 0.882 at the corners | sampler extracted | met |
+| Phase margin, az and transfer (`loop`) | at least 50 deg | 75.1 deg at fast_hot | schematic | met |
 | Bias start-up (`startup`) | at most 20 us | 8.1 us at slow_cold | schematic | met |
 | Logic bench failures and unknown outputs (`logic`) | 0 and 0 | 0 and 0 | RTL and gates in Icarus | met |
 | Model against transistors, flow violations and slack | | not built | | open |
-| Offset after a supply step, slow_cold (`supply_step`, own row) | at most 2 mV | 5.19 mV | sampler extracted | missed, pending |
-| OTA open-loop gain (`ota`, own row) | at least 70 dB | 77.9 dB at tt, 73.5 dB at fast_hot | schematic | met |
-| Compare-mode decision point (`compare`, own row) | within 0.25 step | -0.125 step at tt and slow_cold, -0.375 step at fast_hot | schematic | missed at fast_hot, pending |
-| Compare-mode decision time (`compare`, own row) | at most 350 ns | 70 to 77 ns | schematic | met |
-| Summing-node drift in compare mode, fast_hot (`hold`, own row) | at most 0.2 mV | 0.189 mV | schematic | met |
+| Offset after a supply step, slow_cold (`supply_step`, own row) | at most 2 mV | 1.11 mV | sampler extracted | met |
+| OTA open-loop gain (`ota`, own row) | at least 70 dB | 77.9 dB at tt, 73.6 dB at fast_hot | schematic | met |
+| Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / -0.125 step | schematic | met |
+| Compare-mode decision time (`compare`, own row) | at most 350 ns | 77 ns at slow_cold | schematic | met |
+| Summing-node drift in compare mode, fast_hot (`hold`, own row) | at most 0.2 mV | 0.190 mV | schematic | met |
 | Pixel gain at both ends of the swing (`pixel`, own rows) | at least 0.75 | 0.839 (reset end, fast_hot) | schematic | met |
 | Bootstrapped switch, mid-supply switches (own rows) | 2 kOhm, 1.65 V | 1010 Ohm, 1.38 V, 1423 Ohm | schematic | met |
-| Readout noise at four crossings (`signoff/crossings.toml`) | at most 450 uV | 422 uV (ss at 1.08 V and 85 C with bcs passives) | schematic | met |
-| Sampler step error (`signoff/sampler.toml`) | within 0.5 mV | -0.342 mV worst (fast_hot) | extracted | met; DRC clean, LVS matched |
+| Readout noise at four crossings (`signoff/crossings.toml`) | at most 450 uV | 426 uV (ss at 1.08 V and 85 C with bcs passives) | schematic | met |
+| Sampler step error (`signoff/sampler.toml`) | within 0.5 mV | -0.297 mV worst (fast_hot) | extracted | met; DRC clean, LVS matched |
 
-Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors and the calibration from a supply ramp are make targets (`make records`); neither has finished within its limit (see `doc/records.md`).
+Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors and the calibration from a supply ramp are make targets (`make records`), with their results in `doc/records.md`.
 
 ## Set-up and use
 
@@ -58,7 +58,7 @@ make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing.
 
-The project needs these tools, all of which are on the machine image: ngspice 45 with its d_cosim Icarus library, Icarus Verilog 13, Yosys with `read_slang`, Python 3 with NumPy, pytest and gdstk (installed by `make test` and `.ci/run` from `requirements.txt`) and the klayout Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command (`signoff help`). The project writes no checks of its own for what it judges. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools, all of which are on the machine image: ngspice 45 with its d_cosim Icarus library, Icarus Verilog 13, Yosys with `read_slang`, Python 3 with NumPy, pytest and gdstk (installed from `requirements.txt` by every make target that needs them, and by `.ci/run`) and the klayout Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command (`signoff help`). The project writes no checks of its own for what it judges. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Repository
 

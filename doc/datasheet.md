@@ -1,6 +1,6 @@
 # goucdscolumn datasheet
 
-goucdscolumn reads one photodiode of a line-scan sensor with correlated double sampling. The pixel's reset level and its signal level after one integration are stored on two matched 1.5 pF cap_cmim hold capacitors by bootstrapped NMOS switches. A switched-capacitor subtractor around a two-stage Miller OTA then gives
+goucdscolumn reads one photodiode of a line-scan sensor with correlated double sampling. The pixel's reset level and its signal level after one integration are stored on two matched 1.5 pF cap_cmim hold capacitors by bootstrapped NMOS switches. A 37 fF capacitor beside the reset hold capacitor matches the load that the signal hold node carries onto the summing node, so the offset does not follow the column's common-mode level. A switched-capacitor subtractor around a two-stage Miller OTA then gives
 
     out = vref + (C/CF) (V_rst - V_sig) x (follower gain) + residual offset
 
@@ -49,26 +49,26 @@ The bias must have started before the search. rst_n must therefore be held low f
 
 | Parameter | Condition | Value | Source |
 |---|---|---|---|
-| Pixel-to-output gain | tt | 0.880 | sampler extracted, `line` |
-| Output for a 0.30 V pixel swing | tt | 0.403 V dark, 0.666 V full scale | sampler extracted, `line` |
-| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.037 to 0.137% of full scale, worst at fast_hot | sampler extracted, `inl` (CI run) |
-| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 395 / 402 / 395 uV rms | schematic, `noise` (estimate) |
-| Noise terms at fast_hot: hold kT/C, follower, readout | 85 C | 101, 106, 289 uV rms | schematic, `noise` (estimate) |
-| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.92 / 0.49 / 0.14 mV | sampler extracted, `cal` |
-| Offset after trim, 10 mismatch samples | tt / fast_hot | 0.40 to 0.85 / 0.07 to 0.67 mV | sampler extracted, `cal` |
-| Offset before trim, sigma of 10 samples | tt | 4.45 mV | sampler extracted, `cal` |
+| Pixel-to-output gain | tt | 0.876 | sampler extracted, `line` |
+| Output for a 0.30 V pixel swing | tt | 0.403 V dark, 0.664 V full scale | sampler extracted, `line` |
+| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.036 to 0.117% of full scale, worst at fast_hot | sampler extracted, `inl` (CI run) |
+| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 397 / 405 / 396 uV rms | schematic, `noise` (estimate) |
+| Noise terms at fast_hot: hold kT/C, follower, readout | 85 C | 101, 106, 290 uV rms | schematic, `noise` (estimate) |
+| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.05 / 0.18 / 0.32 mV | sampler extracted, `cal` |
+| Offset after trim, 10 mismatch samples a corner | tt / slow_cold / fast_hot | 0.02 to 0.63 / 0.08 to 0.37 / 0.03 to 0.72 mV | sampler extracted, `cal` |
+| Offset before trim, sigma of 10 samples | tt | 7.61 mV | sampler extracted, `cal` |
 | Calibration time | from rst_n rising to ready | 52 cycles | sampler extracted, `cal` |
-| Settling to 0.5 mV after the sample edge | slow_cold | 162 ns | sampler extracted, `settle` |
+| Settling to 0.5 mV after the sample edge | slow_cold | 170 ns | sampler extracted, `settle` |
 | Supply current at 10 MHz, 2.5 us lines | tt | 154 uA | sampler extracted, `line` |
 | Bias start-up to 2% | worst corner (slow_cold) | 8.1 us | schematic, `startup` |
-| OTA open-loop gain | worst (fast_hot) | 73.5 dB | schematic, `ota` |
-| OTA phase margin, az and transfer | worst (fast_hot, az) | 69.7 deg | schematic, `loop` |
+| OTA open-loop gain | worst (fast_hot) | 73.6 dB | schematic, `ota` |
+| OTA phase margin, az and transfer | worst (fast_hot) | 75.1 deg | schematic, `loop` |
 
-The figures come from `signoff sim` runs of `signoff/column.toml`, one bench at a time at the corners named. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The supply current of the controller is not included, because its gate-level netlist runs event-driven in Icarus, and the calibration with the controller in transistors did not finish (see the records of runs outside CI).
+The figures come from the CI run (`signoff run signoff/column.toml` on a clean clone, signoff 1.6c). "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The supply current of the controller is not included, because its gate-level netlist runs event-driven in Icarus. With the controller in kit-cell transistors the calibration at tt keeps the same code and leaves 0.011 mV (see the records of runs outside CI).
 
 The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 
 ## Limits of use
 
 - The longest integration at 85 C for a stated photoresponse error is set by the sense-node leakage. The `pixel` bench measures the reset switch and follower gate currents at fast_hot, which bend a 0.3 V photoresponse by 0.18% over 2 us (schematic). The error grows in proportion to the integration time, so 0.5% is reached after about 5.5 us. The bench photodiode's own dark current (0.3 to 0.4 nA at fast_hot in the kit's diode model) is a property of the sensor and is not included.
-- The trim is found at the supply of the calibration. A step from 1.08 to 1.32 V after calibration leaves 5.19 mV at the pixel node at slow_cold (`supply_step`, sampler extracted), outside the 2 mV of the specification, so the column must be calibrated again after a large supply change. The temperature can't be changed within one ngspice run, so a trim found at one temperature and read at another has not been simulated.
+- The trim is found at the supply of the calibration. A step from 1.08 to 1.32 V after calibration leaves 1.11 mV at the pixel node at slow_cold (`supply_step`, sampler extracted, CI run), within the 2 mV of the specification. The temperature can't be changed within one ngspice run, so a trim found at one temperature and read at another has not been simulated.

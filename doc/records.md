@@ -1,11 +1,11 @@
 # Records of runs outside CI
 
-Runs that are too long for CI are make targets. Their results, failures too, are kept here. The two runs below were made at tt with the schematic sampler and the pixel, amplifier and controller as they stood before the fixes F1 to F8 of the design review.
+Runs that are too long for CI are make targets. Their results, failures too, are kept here. The runs below were made at tt with the circuit as it stands after the fixes F1 to F8 and the hold matching capacitor, with the sampler extracted (`make records`, which runs `signoff sim benches/records.toml` for each bench).
 
 | Target | Bench | Corner | Result |
 |---|---|---|---|
-| `make records` | `cal_gates` (controller as kit-cell transistors; supply on from the start, rst_n released at 20.05 us, clock from 19 us, calibration, dark and full-scale lines) | tt | Not finished. The run was stopped by its 90-minute limit without a figure. Before this, the bench started from an operating point, which ngspice could not find for the transistor flip-flops (gmin and source stepping and the transient start all failed), and before that from `uic` with rst_n released at 2.05 us, before the bias had settled, which the datasheet does not allow; that version did not finish within 30 CPU minutes. The row offset_after_trim_gates of benches/records.toml is unmet for want of a figure, and the case stays open on the pending list as `cal_gates`. |
-| `make records` | `cal_ramp` (supply ramp from 0 V in 2 us, rst_n released 20 us after the ramp, calibration, dark and full-scale lines, controller event-driven) | tt | Not finished. Stopped by its 60-minute limit without a figure (now 90 minutes). Earlier attempts with a 10 us ramp and a 2 us ramp were stopped after 13 and 21 CPU minutes. The operating point at 0 V also fails and falls back on a transient start. The case stays open on the pending list as `cal_ramp`. |
+| `make records` | `cal_gates` (controller as kit-cell transistors; supply on from the start, rst_n released at 20.05 us, clock from 19 us, calibration, dark and full-scale lines) | tt | Met: 0.011 mV after trim (residual +0.02 steps), code 130, 52 cycles, gain 0.876, in 58.6 CPU minutes. The event-driven `cal` bench at tt keeps the same code. The first run of this circuit finished its transient in 60.4 CPU minutes, but its measurement failed: the run starts from zero with the supply on, ready and valid rose above half the supply within the first nanosecond, and that glitch was taken as a line. The calibration figures now read ready and the lines after rst_n rises. Earlier versions of the bench were stopped by their 90-minute and 30-minute limits, or failed their operating point. |
+| `make records` | `cal_ramp` (supply ramp from 0 V in 2 us, rst_n released 20 us after the ramp, calibration, dark and full-scale lines, controller event-driven) | tt | Not finished. Stopped by its 90-minute limit without a figure, as was the run of the earlier circuit after 60 minutes. Earlier attempts with a 10 us ramp and a 2 us ramp were stopped after 13 and 21 CPU minutes. The operating point at 0 V fails and falls back on a transient start. This run was made before the hold plates' paths to vref returned to the column benches. The case stays open on the pending list as `cal_ramp`. |
 
 ## Crossings
 
