@@ -223,10 +223,11 @@ def figures_cal(waves, vdd, step_out, skip=0):
     # A run started from zero with the supply on may glitch ready and valid before rst_n rises.
     start = crossings(time, waves["rst_n"], vdd / 2, True)
     ready = crossings(time, waves["ready"], vdd / 2, True)
-    if start.size:
-        ready = ready[ready > start[0]]
-    if start.size == 0 or ready.size == 0:
-        raise MeasureError("no calibration seen (rst_n or ready never rose)")
+    if start.size == 0:
+        raise MeasureError("no calibration seen (rst_n never rose)")
+    ready = ready[ready > start[0]]
+    if ready.size == 0:
+        raise MeasureError("no calibration seen (ready never rose after rst_n)")
     records = read_lines(waves, vdd, after=float(ready[0]))[skip:]
     if len(records) < 2:
         raise MeasureError("the cal bench needs a dark and a bright line")

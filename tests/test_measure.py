@@ -140,6 +140,13 @@ def test_lines_only_before_ready_fail():
         measure.figures_cal(waves, VDD, step_out=0.57e-3)
 
 
+def test_no_reset_release_fails():
+    waves = column_waves([0.0, 0.3])
+    waves["rst_n"][:] = 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.figures_cal(waves, VDD, step_out=0.57e-3)
+
+
 def test_code_bits_are_read_in_order():
     waves = column_waves([0.0, 0.3], code=0b0000_0011)
     assert measure.figures_cal(waves, VDD, step_out=0.57e-3)["code"] == 3
