@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
 
-.PHONY: all gmid logic layout picture test signoff demo records clean
+.PHONY: all gmid logic layout picture test signoff demo records records-linearity records-offset clean
 
 all: gmid logic layout
 
@@ -70,9 +70,20 @@ demo: all
 	signoff sim signoff/column.toml line --corner tt
 
 # Runs too long for CI. doc/records.md keeps their results.
-records: all
+records: all records-linearity records-offset
 	signoff sim benches/records.toml cal_gates --corner tt --samples 0 --out build/records/cal_gates
 	signoff sim benches/records.toml cal_ramp --corner tt --samples 0 --out build/records/cal_ramp
+
+# On the model, with the block parameters of each corner
+records-linearity: all
+	signoff sim benches/records.toml model_linearity --corner tt,slow_cold,fast_hot --samples 0 -j 3 \
+	    --out build/records/model_linearity
+
+# Offset terms from 30 mismatch samples of the blocks, then 1,000 calibrations of the model
+records-offset: all
+	rm -rf build/records/model_params
+	signoff sim benches/records.toml model_params --corner tt --samples 30 -j 6 --out build/records/model_params
+	$(PYTHON) model/records.py offset build/records/model_params --draws 1000 --out build/records/model_offset
 
 clean:
 	rm -rf build

@@ -1,36 +1,32 @@
-// Self-checking testbench of the column controller around a behavioural comparator.
+// Self-checking testbench of the column controller inside the column model.
 `timescale 1ns / 1ps
-module column_ctrl_tb;
+module column_tb;
 
-  // COMPARATOR MODEL
-  // Closed-loop output error in mV for a trim code. Compare mode decides half a step
-  // lower, and cmp is high while that is below zero.
-  real offset_mv;
+  // COLUMN MODEL
+  // The model's compare mode decides half a step above the closed-loop zero. The offset of
+  // each calibration is written into the model, which runs dark.
   real step_mv = 0.57;
-  real error_mv;
 
-  logic clk = 1'b0, rst_n = 1'b1, line = 1'b0, cmp;
-  logic rst_b, sel, shr, shs, az, xfer, cal, eq, valid, ready;
+  logic clk = 1'b0, rst_n = 1'b1, line = 1'b0;
+  real light = 0.0, sn, out;
+  logic shr, shs, valid, ready;
   logic [7:0] p;
+  wire rst_b = model.rst_b, sel = model.sel, az = model.az, xfer = model.xfer;
+  wire cal = model.cal, eq = model.eq;
 
-  column_ctrl dut (.*);
+  column_model model (.clk, .rst_n, .line, .photo_current(light), .sn, .out, .valid, .ready, .shr, .shs, .p);
 
   always #50 clk = ~clk;
 
-  // cmp_edge replaces the model while set. It moves on clock edges in the same time step as
-  // the edge, so each flop that samples cmp races against it, and it skips one edge in seven
-  // so that the bits see both values.
+  // cmp_edge overrides the model's comparator while set. It moves on clock edges in the same
+  // time step as the edge, so each flop that samples cmp races against it, and it skips one
+  // edge in seven so that the bits see both values.
   bit racing = 1'b0;
   logic cmp_edge = 1'b0;
   int racing_edges = 0;
   always @(clk) if (racing) begin
     racing_edges++;
     if (racing_edges % 7 != 3) cmp_edge = ~cmp_edge;
-  end
-
-  always @* begin
-    error_mv = offset_mv + (real'(p) - 128.0) * step_mv;
-    cmp = racing ? cmp_edge : !(cal && error_mv - step_mv / 2 > 0.0);
   end
 
   // CHECKS
@@ -91,7 +87,7 @@ module column_ctrl_tb;
   task automatic calibrate(input real offset, output int cycles);
     int expected;
     logic [7:0] code;
-    offset_mv = offset;
+    model.offset_v = offset * 1e-3;
     rst_n = 1'b0;
     repeat (3) @(posedge clk);
     check_known("in reset");
@@ -135,11 +131,13 @@ module column_ctrl_tb;
     repeat (3) @(posedge clk);
     #7 rst_n = 1'b1;
     racing = 1'b1;
+    force model.cmp = cmp_edge;
     while (!ready && cycles < 200) begin
       @(posedge clk);
       cycles++;
     end
     racing = 1'b0;
+    release model.cmp;
     if (!ready) fail("racing calibration never finished");
     if (bit_seen != 8) fail($sformatf("racing calibration: %0d bits seen", bit_seen));
     read_code(code);
@@ -166,7 +164,6 @@ module column_ctrl_tb;
 
   int cycles;
   initial begin
-    offset_mv = 0.0;
     #0.5 rst_n = 1'b0;
     #1 check_known("just after reset is asserted");
 

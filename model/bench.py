@@ -1,0 +1,193 @@
+#!/usr/bin/env python3
+"""The model bench: block parameters, the model on a full-scale ramp, and the same ramp on the transistors."""
+
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+STEP_OUT = 0.57e-3
+LEVELS = 9
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+MODEL_SOURCES = ("rtl/column_ctrl.sv", "model/column_model.sv", "model/ramp_tb.sv")
+TIMING_NS = {"trst_ns": 2050, "tline0_ns": 7550, "tline_ns": 2500}
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+def assemble(text, root):
+    """Inlines the project's own includes, so that $ROOT and their relative paths resolve from any folder."""
+    lines = []
+    for line in text.splitlines():
+        match = INCLUDE.match(line.strip())
+        if match and not os.path.isabs(match.group(1)) and not match.group(1).startswith("$"):
+            path = Path(root) / match.group(1)
+            if not path.is_file():
+                raise BenchError(f"{path}: no such include")
+            lines.append(f"* from {match.group(1)}")
+            lines.extend(assemble(path.read_text(), root).splitlines())
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return "\n".join(lines) + "\n"
+
+
+def ramp_deck(folder):
+    template = (ROOT / "model/decks/ramp.sp").read_text()
+    text = template.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                           pdk_root=os.environ.get("PDK_ROOT", "/opt/pdk"), out=folder)
+    return assemble(text, ROOT)
+
+
+def run_ngspice(deck, folder, name):
+    path = Path(folder) / f"{name}.sp"
+    log = Path(folder) / f"{name}.log"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+    for line in text.splitlines():
+        if re.search(r"\berror\b", line, re.IGNORECASE):
+            raise BenchError(f"{name}: {line.strip()}")
+        # an operating point found only by the transient fallback leaves latches undecided
+        if "transient op" in line.lower():
+            raise BenchError(f"{name}: the operating point converged only by the transient fallback")
+    return text
+
+
+# STIMULUS AND MODEL
+def current_table(waves, path):
+    """Photocurrent of the transistor run, as the model's table of time and current."""
+    if "@bph[i]" not in waves:
+        raise BenchError("the transistor run wrote no photocurrent")
+    time, current = waves["time"], waves["@bph[i]"]
+    if not np.all(np.isfinite(current)):
+        raise BenchError("the photocurrent holds a non-finite value")
+    with open(path, "w") as stream:
+        for t, i in zip(time, current):
+            stream.write(f"{t:.12e} {i:.9e}\n")
+
+
+def complete_parameters(path, vdd):
+    """The supply and reference come from the corner and the bench, not from a block run."""
+    text = Path(path).read_text()
+    names = {line.split()[0] for line in text.splitlines() if line.strip()}
+    extra = ""
+    if "vdd" not in names:
+        extra += f"vdd {vdd}\n"
+    if "vref" not in names:
+        extra += "vref 0.4\n"
+    if extra:
+        Path(path).write_text(text.rstrip("\n") + "\n" + extra)
+
+
+def run_model(folder, params, current, stop_ns):
+    vvp = Path(folder) / "model.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *(str(ROOT / f) for f in MODEL_SOURCES)],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog: {build.stderr.strip() or build.stdout.strip()}")
+    waves = Path(folder) / "model_waves.txt"
+    args = [f"+params={params}", f"+current={current}", f"+waves={waves}", f"+stop_ns={stop_ns}"]
+    args += [f"+{name}={value}" for name, value in TIMING_NS.items()]
+    result = subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True)
+    (Path(folder) / "model.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
+        raise BenchError(f"model run failed: {(result.stdout + result.stderr).strip().splitlines()[-1]}")
+    return waves
+
+
+# COMPARISON
+def worst_difference(reference, model):
+    """Largest |out_model - out_reference| over lines paired in order, and its line."""
+    if len(reference) != len(model):
+        raise BenchError(f"{len(reference)} transistor lines but {len(model)} model lines")
+    if not reference:
+        raise BenchError("no line to compare")
+    errors = [abs(b.output_difference - a.output_difference) for a, b in zip(reference, model)]
+    worst = int(np.argmax(errors))
+    return errors[worst], worst
+
+
+def ramp_lines(waves, vdd, levels=LEVELS):
+    time = waves["time"]
+    start = measure.crossings(time, waves["rst_n"], vdd / 2, True)
+    ready = measure.crossings(time, waves["ready"], vdd / 2, True)
+    ready = ready[ready > start[0]] if start.size else ready[:0]
+    if ready.size == 0:
+        raise BenchError("no calibration finished")
+    lines = measure.read_lines(waves, vdd, after=float(ready[0]))
+    if len(lines) != levels:
+        raise BenchError(f"the ramp needs {levels} lines, {len(lines)} read")
+    return lines
+
+
+def figures(folder, vdd):
+    transistor = measure.read_waves(Path(folder) / "waves.txt", measure.REQUIRED["cal"])
+    model = measure.read_waves(Path(folder) / "model_waves.txt", measure.REQUIRED["cal"])
+    reference_lines, model_lines = ramp_lines(transistor, vdd), ramp_lines(model, vdd)
+    error, line = worst_difference(reference_lines, model_lines)
+    model_cal = measure.figures_cal(model, vdd, STEP_OUT)
+    transistor_cal = measure.figures_cal(transistor, vdd, STEP_OUT)
+    pixel = [record.pixel_difference for record in model_lines]
+    output = [record.output_difference for record in model_lines]
+    return {
+        "err_mv": error * 1e3,
+        "err_line": line,
+        "gain": model_cal["gain"],
+        "gain_transistor": transistor_cal["gain"],
+        "offset_mv": model_cal["offset_mv"],
+        "offset_transistor_mv": transistor_cal["offset_mv"],
+        "code": model_cal["code"],
+        "code_transistor": transistor_cal["code"],
+        "inl_pct": measure.integral_nonlinearity(pixel, output),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args(argv)
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        params = folder / "params.txt"
+        extract = subprocess.run([sys.executable, str(ROOT / "model/extract.py"), "--out", str(params)],
+                                 cwd=ROOT, capture_output=True, text=True)
+        (folder / "extract.log").write_text(extract.stdout + extract.stderr)
+        if extract.returncode != 0:
+            raise BenchError(f"parameter extraction failed: {(extract.stderr or extract.stdout).strip()}")
+        complete_parameters(params, vdd)
+
+        run_ngspice(ramp_deck(folder), folder, "ramp")
+        waves = measure.read_waves(folder / "waves.txt", measure.REQUIRED["cal"])
+        current_table(waves, folder / "current.txt")
+        run_model(folder, params, folder / "current.txt", float(waves["time"][-1]) * 1e9)
+        result = figures(folder, vdd)
+    except KeyError as error:
+        print(f"model: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except (BenchError, measure.MeasureError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result["cpu_s"] = usage.ru_utime + usage.ru_stime
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

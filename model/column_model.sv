@@ -1,0 +1,173 @@
+// Real-number model of the CDS column readout around its controller.
+`timescale 1ns / 1ps
+module column_model (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       line,
+    input  real        photo_current,  // A, discharging the sense node
+    output real        sn,
+    output real        out,
+    output logic       valid,
+    output logic       ready,
+    output logic       shr,
+    output logic       shs,
+    output logic [7:0] p
+);
+
+  localparam real TimeStep = 1e-9;
+  localparam logic [7:0] MidScale = 8'h80;
+
+  // PARAMETERS
+  // Read from the file named by +params=, one "name value" line each in SI units.
+  real vdd, vref;
+  real sn_reset_v, sn_cap0, sn_cap1, sn_cap2, sn_leak0, sn_leak1;
+  real fol0, fol1, fol2, fol3;
+  real hold_gain_r, hold_shift_r, hold_gain_s, hold_shift_s;
+  real c_r, c_s, c_f, c_x;
+  real trim_step[8];
+  real ota_gain, ota_gbw_hz;
+  real offset_v, offset_col_v, decision_v;
+
+  // derived
+  real feedback, gain_loss, settle_tau, held_r_cal, held_s_cal;
+  bit loaded = 1'b0;
+
+  task automatic load_parameters();
+    string path;
+    logic [8*24-1:0] name;  // Icarus scans %s into a packed vector, not a string
+    int file, fields, found;
+    real value;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "column_model: no +params= file");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "column_model: can't open %s", path);
+    vref  = 0.4;
+    found = 0;
+    while (!$feof(file)) begin
+      fields = $fscanf(file, "%s %f\n", name, value);
+      if (fields != 2) begin
+        if (!$feof(file)) $fatal(1, "column_model: unparsed line in %s", path);
+        break;
+      end
+      found++;
+      case (name)
+        "vdd": vdd = value;
+        "vref": vref = value;
+        "sn_reset_v": sn_reset_v = value;
+        "sn_cap0": sn_cap0 = value;
+        "sn_cap1": sn_cap1 = value;
+        "sn_cap2": sn_cap2 = value;
+        "sn_leak0": sn_leak0 = value;
+        "sn_leak1": sn_leak1 = value;
+        "fol0": fol0 = value;
+        "fol1": fol1 = value;
+        "fol2": fol2 = value;
+        "fol3": fol3 = value;
+        "hold_gain_r": hold_gain_r = value;
+        "hold_shift_r": hold_shift_r = value;
+        "hold_gain_s": hold_gain_s = value;
+        "hold_shift_s": hold_shift_s = value;
+        "c_r": c_r = value;
+        "c_s": c_s = value;
+        "c_f": c_f = value;
+        "c_x": c_x = value;
+        "trim_step0": trim_step[0] = value;
+        "trim_step1": trim_step[1] = value;
+        "trim_step2": trim_step[2] = value;
+        "trim_step3": trim_step[3] = value;
+        "trim_step4": trim_step[4] = value;
+        "trim_step5": trim_step[5] = value;
+        "trim_step6": trim_step[6] = value;
+        "trim_step7": trim_step[7] = value;
+        "ota_gain": ota_gain = value;
+        "ota_gbw_hz": ota_gbw_hz = value;
+        "offset_v": offset_v = value;
+        "offset_col_v": offset_col_v = value;
+        "decision_v": decision_v = value;
+        default: found--;
+      endcase
+    end
+    $fclose(file);
+    if (found < 33) $fatal(1, "column_model: %0d of 33 parameters in %s", found, path);
+    if (vdd <= 0.0 || c_f <= 0.0 || ota_gain <= 0.0 || ota_gbw_hz <= 0.0 || sn_cap0 <= 0.0)
+      $fatal(1, "column_model: a parameter of %s is out of range", path);
+
+    // Charge on x at transfer with a finite open-loop gain, and one pole in closed loop
+    feedback   = c_f / (c_f + c_r + c_s + c_x);
+    gain_loss  = 1.0 / (1.0 + 1.0 / (ota_gain * feedback));
+    settle_tau = 1.0 / (2.0 * 3.141592653589793 * ota_gbw_hz * feedback);
+    held_r_cal = hold_shift_r + hold_gain_r * offset_col_v;
+    held_s_cal = hold_shift_s + hold_gain_s * offset_col_v;
+    loaded     = 1'b1;
+  endtask
+
+  // CONTROLLER
+  logic rst_b, sel, az, xfer, cal, eq;
+  logic cmp = 1'b1;
+
+  column_ctrl controller (.*);
+
+  // SENSE NODE AND FOLLOWER
+  function automatic real sense_capacitance(input real level);
+    real u = level - vdd;
+    return sn_cap0 + sn_cap1 * u + sn_cap2 * u * u;
+  endfunction
+
+  function automatic real leakage(input real level);
+    return sn_leak0 + sn_leak1 * (level - vdd);
+  endfunction
+
+  function automatic real column_level(input real level);
+    real u = level - vdd;
+    return fol0 + u * (fol1 + u * (fol2 + u * fol3));
+  endfunction
+
+  real col, held_r, held_s;
+  logic rst_b_last = 1'b0;
+
+  // SUBTRACTOR
+  // out = vref + offset + (c_r dV_r - c_s dV_s) / c_f, less the loss of a finite gain, plus
+  // the trim. Held levels count from those of the offset extraction, where both sampled
+  // offset_col_v.
+  function automatic real trim(input logic [7:0] code);
+    real sum = 0.0;
+    for (int k = 0; k < 8; k++) sum += trim_step[k] * (real'(code[k]) - real'(MidScale[k]));
+    return sum;
+  endfunction
+
+  function automatic real closed_loop_out();
+    real charge = c_r * (held_r - held_r_cal) - c_s * (held_s - held_s_cal);
+    return vref + offset_v + gain_loss * charge / c_f + trim(p);
+  endfunction
+
+  // TIME STEP
+  real target;
+
+  initial begin
+    load_parameters();
+    sn = vdd;
+    out = vref;
+    held_r = 0.0;
+    held_s = 0.0;
+    forever begin
+      #1;
+
+      if (rst_b !== 1'b1) sn = vdd;
+      else if (rst_b_last !== 1'b1) sn = sn_reset_v;
+      else sn = sn - (photo_current + leakage(sn)) / sense_capacitance(sn) * TimeStep;
+      rst_b_last = rst_b;
+      col = sel === 1'b1 ? column_level(sn) : 0.0;
+
+      target = closed_loop_out();
+      if (az === 1'b1) out = vref;
+      else if (xfer === 1'b1 && cal === 1'b1) out = target - vref < decision_v ? 0.1 : vdd - 0.1;
+      else if (xfer === 1'b1) out = target + (out - target) * $exp(-TimeStep / settle_tau);
+
+      // cmp is high while the open-loop output is below its zero, which keeps the bit
+      cmp = !(cal === 1'b1 && target - vref >= decision_v);
+    end
+  end
+
+  // HOLD SAMPLES
+  always @(negedge shr) if (loaded) held_r = hold_shift_r + hold_gain_r * col;
+  always @(negedge shs) if (loaded) held_s = hold_shift_s + hold_gain_s * col;
+endmodule

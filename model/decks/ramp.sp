@@ -1,0 +1,26 @@
+column readout: calibration, then a full-scale ramp of nine levels for the model comparison
+.include {header}
+.include {netlist}
+.include benches/lib/column_bench.sp
+.include benches/lib/column_ctrl_cosim.sp
+.include spice/column.sp
+.include {pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.param tclk0=0 tline0=7.55u tline=2.5u trst=2.05u
+.param vdd_start={{vdd}} tramp=1n vdd_step=0 tstep=40u
+.include benches/lib/full_scale.sp
+
+* LEVELS
+* One level a line in eighths of full scale, dark first.
+vlevel level 0 pwl(0 0 8.7u 0 8.701u {{1/8}} 11.2u {{1/8}} 11.201u {{2/8}} 13.7u {{2/8}} 13.701u {{3/8}}
++ 16.2u {{3/8}} 16.201u {{4/8}} 18.7u {{4/8}} 18.701u {{5/8}} 21.2u {{5/8}} 21.201u {{6/8}}
++ 23.7u {{6/8}} 23.701u {{7/8}} 26.2u {{7/8}} 26.201u 1)
+.save @bph[i]
+
+.control
+set num_threads=1
+tran 1n 29.4u
+set wr_singlescale
+set wr_vecnames
+wrdata {out}/waves.txt v(pd) v(out) v(vref) v(valid) v(ready) v(rst_n) v(xcol.shs) v(xcol.shr) v(xcol.p0) v(xcol.p1) v(xcol.p2) v(xcol.p3) v(xcol.p4) v(xcol.p5) v(xcol.p6) v(xcol.p7) @bph[i]
+.endc
+.end

@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+"""Records on the column model: linearity over many levels, and the offset after trim over many draws."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
+import measure  # noqa: E402
+
+SWING = 0.3
+TRIM_BITS = 8
+DRAW_NAMES = ("offset_v", "decision_v", *(f"trim_step{k}" for k in range(TRIM_BITS)))
+OFFSET_LIMIT = 2e-3
+HISTOGRAM_EDGES_MV = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, math.inf)
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_parameters(path):
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            value = float(fields[1])
+        except ValueError:
+            raise RecordError(f"{path}:{number}: unparsed line") from None
+        if not math.isfinite(value):
+            raise RecordError(f"{path}:{number}: {fields[0]} is not finite")
+        values[fields[0]] = value
+    return values
+
+
+# FULL SCALE
+# Full scale puts sn 0.30 V below its reset sample at the signal sample, as in the decks. The
+# sense node leaves reset 0.3 us before the reset sample ends and integrates 1.3 us more.
+def sense_node_drop(params, current, before=0.3e-6, during=1.3e-6, step=1e-9):
+    vdd = params["vdd"]
+    level = params["sn_reset_v"]
+    reset_sample = None
+    for index in range(int(round((before + during) / step))):
+        if index == int(round(before / step)):
+            reset_sample = level
+        u = level - vdd
+        capacitance = params["sn_cap0"] + params["sn_cap1"] * u + params["sn_cap2"] * u * u
+        leakage = params["sn_leak0"] + params["sn_leak1"] * u
+        level -= (current + leakage) / capacitance * step
+    return reset_sample - level
+
+
+def full_scale_current(params, swing=SWING):
+    low, high = 0.0, 1e-6
+    if sense_node_drop(params, high) < swing:
+        raise RecordError("no photocurrent up to 1 uA gives full scale")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if sense_node_drop(params, middle) < swing:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def level_table(full_scale, levels, path, first_change=8.7e-6, period=2.5e-6):
+    """One level a line, dark first, switched during each line's reset as in the decks."""
+    with open(path, "w") as stream:
+        stream.write(f"0 0\n{first_change:.9e} 0\n")
+        for index in range(1, levels):
+            start = first_change + (index - 1) * period
+            current = full_scale * index / (levels - 1)
+            stream.write(f"{start + 1e-9:.9e} {current:.9e}\n{start + period:.9e} {current:.9e}\n")
+    return first_change + (levels - 1) * period
+
+
+# LINEARITY
+def linearity(folder, levels):
+    params = folder / "params.txt"
+    extract = subprocess.run([sys.executable, str(ROOT / "model/extract.py"), "--out", str(params)],
+                             cwd=ROOT, capture_output=True, text=True)
+    (folder / "extract.log").write_text(extract.stdout + extract.stderr)
+    if extract.returncode != 0:
+        raise RecordError(f"parameter extraction failed: {(extract.stderr or extract.stdout).strip()}")
+    bench.complete_parameters(params, float(os.environ["SIGNOFF_VDD"]))
+    values = read_parameters(params)
+    full_scale = full_scale_current(values)
+    end = level_table(full_scale, levels, folder / "current.txt")
+    stop_ns = (end + 1.2e-6) * 1e9
+    waves = measure.read_waves(bench.run_model(folder, params, folder / "current.txt", stop_ns),
+                               measure.REQUIRED["cal"])
+    lines = bench.ramp_lines(waves, values["vdd"], levels)
+    pixel = [line.pixel_difference for line in lines]
+    output = [line.output_difference for line in lines]
+    return {
+        "inl_pct": measure.integral_nonlinearity(pixel, output),
+        "levels": len(lines),
+        "pixel_swing_mv": (max(pixel) - min(pixel)) * 1e3,
+        "gain": float(np.polyfit(pixel, output, 1)[0]),
+        "full_scale_na": full_scale * 1e9,
+    }
+
+
+# OFFSET DRAWS
+def draw_distribution(samples):
+    """Mean and sigma of every drawn term over the mismatch samples."""
+    if len(samples) < 2:
+        raise RecordError(f"{len(samples)} mismatch samples, at least 2 needed")
+    table = {}
+    for name in DRAW_NAMES:
+        missing = [index for index, sample in enumerate(samples) if name not in sample]
+        if missing:
+            raise RecordError(f"{name} is missing from sample {missing[0] + 1}")
+        values = np.array([sample[name] for sample in samples])
+        table[name] = (float(values.mean()), float(values.std(ddof=1)))
+    return table
+
+
+def draw_terms(distribution, count, seed):
+    generator = np.random.default_rng(seed)
+    columns = [generator.normal(*distribution[name], size=count) for name in DRAW_NAMES]
+    return np.column_stack(columns)
+
+
+def pixel_gain(params):
+    """Pixel-to-output gain of the model's equations, at the top of the follower's range."""
+    feedback = params["c_f"] / (params["c_f"] + params["c_r"] + params["c_s"] + params["c_x"])
+    loss = 1 / (1 + 1 / (params["ota_gain"] * feedback))
+    return params["fol1"] * params["hold_gain_s"] * params["c_s"] / params["c_f"] * loss
+
+
+def offset_statistics(residuals_v, gain):
+    offsets = np.abs(np.asarray(residuals_v, dtype=float)) / gain
+    if offsets.size == 0:
+        raise RecordError("no draw was calibrated")
+    counts, _ = np.histogram(offsets * 1e3, bins=HISTOGRAM_EDGES_MV)
+    result = {
+        "draws": int(offsets.size),
+        "offset_max_mv": float(offsets.max() * 1e3),
+        "offset_mean_mv": float(offsets.mean() * 1e3),
+        "over_limit": int(np.count_nonzero(offsets > OFFSET_LIMIT)),
+    }
+    for low, high, count in zip(HISTOGRAM_EDGES_MV, HISTOGRAM_EDGES_MV[1:], counts):
+        label = f"{low:g}_to_{high:g}" if math.isfinite(high) else f"over_{low:g}"
+        result[f"bin_{label}_mv"] = int(count)
+    return result
+
+
+def parse_residuals(text, expected):
+    residuals = []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["draw"]:
+            if len(fields) != 8 or fields[4] != "residual_v":
+                raise RecordError(f"unparsed model line: {line}")
+            residuals.append(float(fields[5]))
+    if len(residuals) != expected:
+        raise RecordError(f"{len(residuals)} of {expected} draws were calibrated")
+    return residuals
+
+
+def offset(runs, count, seed, folder):
+    paths = sorted(Path(runs).rglob("params.txt"))
+    if not paths:
+        raise RecordError(f"{runs}: no params.txt of a mismatch run")
+    samples = [read_parameters(path) for path in paths]
+    distribution = draw_distribution(samples)
+    nominal = samples[0]
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "draws.txt", draw_terms(distribution, count, seed), fmt="%.9e")
+    params = folder / "params.txt"
+    params.write_text("".join(f"{name} {value!r}\n" for name, value in nominal.items()))
+    vvp = folder / "offset.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/column_ctrl.sv"),
+                            str(ROOT / "model/column_model.sv"), str(ROOT / "model/offset_tb.sv")],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise RecordError(f"iverilog: {build.stderr.strip()}")
+    run = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}", f"+draws={folder / 'draws.txt'}"],
+                         capture_output=True, text=True)
+    (folder / "offset.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+        raise RecordError("the offset run failed (see offset.log)")
+    result = offset_statistics(parse_residuals(run.stdout, count), pixel_gain(nominal))
+    result["samples"] = len(samples)
+    for name in ("offset_v", "decision_v", "trim_step0"):
+        mean, sigma = distribution[name]
+        result[f"{name}_mean_mv"] = mean * 1e3
+        result[f"{name}_sigma_mv"] = sigma * 1e3
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="record", required=True)
+    levels = commands.add_parser("linearity", help="a ramp of many levels on the model (a command bench)")
+    levels.add_argument("--levels", type=int, default=257)
+    draws = commands.add_parser("offset", help="offset after trim over draws fitted to mismatch runs")
+    draws.add_argument("runs", help="folder of a mismatch run of the params bench")
+    draws.add_argument("--draws", type=int, default=1000)
+    draws.add_argument("--seed", type=int, default=1)
+    draws.add_argument("--out", default="build/records/model_offset")
+    args = parser.parse_args(argv)
+    try:
+        if args.record == "linearity":
+            result = linearity(Path(os.environ["SIGNOFF_DIR"]), args.levels)
+        else:
+            result = offset(args.runs, args.draws, args.seed, Path(args.out))
+    except KeyError as error:
+        print(f"records: {error.args[0]} is not set", file=sys.stderr)
+        return 2
+    except (RecordError, bench.BenchError, measure.MeasureError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

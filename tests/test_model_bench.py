@@ -1,0 +1,133 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import bench  # noqa: E402
+import measure  # noqa: E402
+
+NOMINAL = ROOT / "model/nominal.params"
+
+
+def record(pixel, out, vref=0.4):
+    return measure.Line(valid_rise=0, valid_fall=0, shs_fall=0, shr_fall=0, reset_level=1.2,
+                        signal_level=1.2 - pixel, out=out, vref=vref, code=128)
+
+
+# DECK ASSEMBLY
+def test_assemble_inlines_project_includes_and_root(tmp_path):
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib/inner.sp").write_text('.model m d_cosim sim_args=["$ROOT/x.vvp"]\n.include lib/leaf.sp\n')
+    (tmp_path / "lib/leaf.sp").write_text("rleaf a b 1k\n")
+    text = bench.assemble("title\n.include /abs/kit.lib\n.include lib/inner.sp\n", tmp_path)
+    assert ".include /abs/kit.lib" in text
+    assert f'sim_args=["{tmp_path}/x.vvp"]' in text
+    assert "rleaf a b 1k" in text
+    assert ".include lib/" not in text
+
+
+def test_assemble_fails_on_a_missing_include(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.assemble(".include lib/none.sp\n", tmp_path)
+
+
+# COMPARISON
+def test_worst_difference_known_answer_in_both_orders():
+    reference = [record(0.0, 0.400), record(0.15, 0.530), record(0.30, 0.660)]
+    first = [record(0.0, 0.4030), record(0.15, 0.5305), record(0.30, 0.6601)]
+    last = [record(0.0, 0.4001), record(0.15, 0.5305), record(0.30, 0.6630)]
+    error, line = bench.worst_difference(reference, first)
+    assert error == pytest.approx(3e-3, abs=1e-9) and line == 0
+    error, line = bench.worst_difference(reference, last)
+    assert error == pytest.approx(3e-3, abs=1e-9) and line == 2
+    # a model below the transistors counts as much as one above
+    error, _ = bench.worst_difference(first, reference)
+    assert error == pytest.approx(3e-3, abs=1e-9)
+
+
+def test_worst_difference_reads_out_against_its_own_vref():
+    reference = [record(0.1, 0.500, vref=0.400)]
+    model = [record(0.1, 0.502, vref=0.401)]
+    assert bench.worst_difference(reference, model)[0] == pytest.approx(1e-3, abs=1e-9)
+
+
+def test_worst_difference_fails_on_unpaired_or_no_lines():
+    with pytest.raises(bench.BenchError):
+        bench.worst_difference([record(0, 0.4)], [record(0, 0.4), record(0.1, 0.5)])
+    with pytest.raises(bench.BenchError):
+        bench.worst_difference([], [])
+
+
+# STIMULUS AND PARAMETERS
+def test_current_table_writes_the_photocurrent(tmp_path):
+    waves = {"time": np.array([0.0, 1e-6, 2e-6]), "@bph[i]": np.array([0.0, 2e-9, 4e-9])}
+    bench.current_table(waves, tmp_path / "current.txt")
+    rows = np.loadtxt(tmp_path / "current.txt")
+    assert rows[2, 0] == pytest.approx(2e-6) and rows[2, 1] == pytest.approx(4e-9)
+
+
+def test_current_table_fails_without_or_with_a_bad_current(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.current_table({"time": np.array([0.0, 1e-6])}, tmp_path / "current.txt")
+    with pytest.raises(bench.BenchError):
+        bench.current_table({"time": np.array([0.0, 1e-6]), "@bph[i]": np.array([0.0, math.nan])},
+                            tmp_path / "current.txt")
+
+
+def test_complete_parameters_adds_only_what_is_missing(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("c_f 1.5e-12\nvref 0.41\n")
+    bench.complete_parameters(path, 1.08)
+    lines = path.read_text().split("\n")
+    assert "vdd 1.08" in lines and "vref 0.41" in lines and "vref 0.4" not in lines
+
+
+# MODEL
+def run_ramp(tmp_path, params_text, current=2.0e-9):
+    params = tmp_path / "params.txt"
+    params.write_text(params_text)
+    table = tmp_path / "current.txt"
+    table.write_text(f"0 0\n8.7e-6 0\n8.701e-6 {current}\n20e-6 {current}\n")
+    waves = bench.run_model(tmp_path, params, table, 16000)
+    return measure.read_waves(waves, measure.REQUIRED["cal"])
+
+
+def with_parameter(name, value):
+    lines = [line for line in NOMINAL.read_text().splitlines() if not line.startswith(name + " ")]
+    return "\n".join(lines + [f"{name} {value}"]) + "\n"
+
+
+def test_model_gain_and_trim_known_answer(tmp_path):
+    # 10 mV at the output is 17.5 steps of 0.57 mV, so 18 steps come off mid-scale
+    waves = run_ramp(tmp_path, with_parameter("offset_v", 0.010))
+    figures = measure.figures_cal(waves, 1.2, 0.57e-3)
+    feedback = 1.5 / (1.5 + 1.5 + 1.5 + 0.1)
+    assert figures["gain"] == pytest.approx(0.87 / (1 + 1 / (5000 * feedback)), rel=2e-3)
+    assert figures["code"] == 128 - 18
+
+
+def test_model_offset_sign(tmp_path):
+    waves = run_ramp(tmp_path, with_parameter("offset_v", -0.010))
+    assert measure.figures_cal(waves, 1.2, 0.57e-3)["code"] == 128 + 18
+
+
+def test_model_sense_node_falls_by_charge_over_capacitance(tmp_path):
+    # 2 nA for the 1.3 us integration on 15 fF is 173 mV
+    waves = run_ramp(tmp_path, NOMINAL.read_text())
+    lines = measure.read_lines(waves, 1.2)
+    bright = [line for line in lines if line.pixel_difference > 0.05]
+    assert bright and bright[0].pixel_difference == pytest.approx(2e-9 * 1.3e-6 / 15e-15, rel=0.01)
+
+
+def test_model_fails_on_a_garbled_or_short_parameter_file(tmp_path):
+    with pytest.raises(bench.BenchError):
+        run_ramp(tmp_path, NOMINAL.read_text().replace("c_f 1.5e-12", "c_f one"))
+    with pytest.raises(bench.BenchError):
+        run_ramp(tmp_path, "vdd 1.2\nc_f 1.5e-12\n")

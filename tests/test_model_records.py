@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import records  # noqa: E402
+
+
+def nominal():
+    return records.read_parameters(ROOT / "model/nominal.params")
+
+
+# FULL SCALE
+def test_full_scale_current_on_a_fixed_capacitance():
+    # 0.3 V on 15 fF in 1.3 us
+    assert records.full_scale_current(nominal()) == pytest.approx(0.3 * 15e-15 / 1.3e-6, rel=2e-3)
+
+
+def test_full_scale_current_follows_the_capacitance_and_the_leakage():
+    params = nominal()
+    params["sn_cap0"] = 30e-15
+    assert records.full_scale_current(params) == pytest.approx(0.3 * 30e-15 / 1.3e-6, rel=2e-3)
+    # a dark current that discharges sn leaves less for the light
+    params["sn_leak0"] = 1e-9
+    assert records.full_scale_current(params) == pytest.approx(0.3 * 30e-15 / 1.3e-6 - 1e-9, rel=2e-3)
+
+
+def test_level_table_steps_in_equal_shares(tmp_path):
+    end = records.level_table(4e-9, 5, tmp_path / "levels.txt")
+    rows = np.loadtxt(tmp_path / "levels.txt")
+    assert end == pytest.approx(8.7e-6 + 4 * 2.5e-6)
+    assert rows[-1, 1] == pytest.approx(4e-9) and rows[2, 1] == pytest.approx(1e-9)
+
+
+# OFFSET DRAWS
+def test_draw_distribution_known_answer_and_missing_term():
+    samples = [{name: 1.0 for name in records.DRAW_NAMES}, {name: 3.0 for name in records.DRAW_NAMES}]
+    mean, sigma = records.draw_distribution(samples)["offset_v"]
+    assert mean == pytest.approx(2.0) and sigma == pytest.approx(np.sqrt(2.0))
+    del samples[1]["decision_v"]
+    with pytest.raises(records.RecordError):
+        records.draw_distribution(samples)
+    with pytest.raises(records.RecordError):
+        records.draw_distribution(samples[:1])
+
+
+def test_pixel_gain_of_the_equations():
+    feedback = 1.5 / 4.6
+    assert records.pixel_gain(nominal()) == pytest.approx(0.87 / (1 + 1 / (5000 * feedback)), rel=1e-9)
+
+
+def test_offset_statistics_counts_both_signs():
+    result = records.offset_statistics([0.9e-3, -2.7e-3, 0.09e-3], 0.9)
+    assert result["offset_max_mv"] == pytest.approx(3.0)
+    assert result["over_limit"] == 1
+    assert result["bin_0_to_0.25_mv"] == 1 and result["bin_1_to_1.5_mv"] == 1 and result["bin_over_2_mv"] == 1
+    assert records.offset_statistics([-2.7e-3, 0.9e-3], 0.9)["offset_max_mv"] == pytest.approx(3.0)
+
+
+def test_parse_residuals_fails_on_garbled_or_missing_draws():
+    good = "draw 1 code 110 residual_v -2.6e-04 cycles 53\ndraw 2 code 146 residual_v 2.6e-04 cycles 53\n"
+    assert records.parse_residuals(good, 2) == [-2.6e-4, 2.6e-4]
+    with pytest.raises(records.RecordError):
+        records.parse_residuals(good, 3)
+    with pytest.raises(records.RecordError):
+        records.parse_residuals("draw 1 code 110 residual -2.6e-04\n", 1)
+
+
+def test_read_parameters_fails_on_garbled_lines(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("c_f 1.5e-12\nc_r nan\n")
+    with pytest.raises(records.RecordError):
+        records.read_parameters(path)
+    path.write_text("c_f\n")
+    with pytest.raises(records.RecordError):
+        records.read_parameters(path)
+
+
+def test_offset_draws_run_on_the_model(tmp_path):
+    runs = tmp_path / "runs"
+    for index, offset in enumerate((0.004, 0.006)):
+        folder = runs / f"s{index}"
+        folder.mkdir(parents=True)
+        text = (ROOT / "model/nominal.params").read_text().replace("offset_v 0.01", f"offset_v {offset}")
+        (folder / "params.txt").write_text(text)
+    result = records.offset(runs, 20, 1, tmp_path / "out")
+    assert result["draws"] == 20 and result["samples"] == 2
+    # a trimmed offset stays within about half a step at the output
+    assert result["offset_max_mv"] < 0.57 / 0.86
+    assert result["offset_v_mean_mv"] == pytest.approx(5.0)
