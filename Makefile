@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
 
-.PHONY: all gmid logic layout picture test signoff demo records clean
+.PHONY: all gmid logic layout flow picture test signoff demo records clean
 
 all: gmid logic layout
 
@@ -54,6 +54,11 @@ $(LAYOUT)/rules.log: $(LAYOUT)/sampler.gds layout/rules.py
 	$(PYTHON) layout/rules.py $< > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
 	cat $@.part
 	mv $@.part $@
+
+# OPENROAD FLOW
+# Not part of all, because the flow bench of signoff/column.toml runs it in its own folder.
+flow:
+	env -u SIGNOFF_DIR sh flow/run.sh
 
 # Committed, so not part of all
 picture: $(LAYOUT)/sampler.gds

@@ -1,0 +1,35 @@
+current_design column_ctrl
+
+# CLOCK
+create_clock -name clk -period 100 [get_ports clk]
+set_driving_cell -lib_cell sg13g2_buf_2 -pin X [get_ports clk]
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ASYNCHRONOUS INPUTS
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n line cmp}]
+
+# line enters a two-flop synchroniser, and cmp a single falling-edge flop whose output alone
+# feeds every decision, so neither has a timed path into the logic.
+set_false_path -from [get_ports {line cmp}]
+
+# rst_n is released without a synchroniser. In the RTL the first edge after release moves only
+# one state bit (CalStart to CalShr) and loads a count equal to its reset value, so flops that
+# leave reset one cycle apart still agree.
+set_false_path -from [get_ports rst_n]
+
+# OUTPUTS
+# Each output drives one kit buffer (2.6 fF at most) in front of a column switch, plus its wire.
+set_load 0.01 [all_outputs]
+
+# Outputs of the two clock edges are half a cycle apart in the sampling sequence. Each must
+# settle within 40 ns of the edge that launches it, to leave the switch drivers 10 ns before
+# the other edge moves its own outputs.
+set rising_outputs [get_ports {rst_b sel shr shs az eq valid ready}]
+set falling_outputs [get_ports {xfer cal p[*]}]
+set_output_delay -max 60 -clock clk $rising_outputs
+set_output_delay -min 0 -clock clk $rising_outputs
+set_output_delay -max 60 -clock clk -clock_fall $falling_outputs
+set_output_delay -min 0 -clock clk -clock_fall $falling_outputs
