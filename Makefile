@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
 
-.PHONY: all gmid logic layout flow picture test signoff demo records clean
+.PHONY: all gmid logic layout flow reset-release picture test signoff demo records clean
 
 all: gmid logic layout
 
@@ -59,6 +59,10 @@ $(LAYOUT)/rules.log: $(LAYOUT)/sampler.gds layout/rules.py
 # Not part of all, because the flow bench of signoff/column.toml runs it in its own folder.
 flow:
 	env -u SIGNOFF_DIR sh flow/run.sh
+
+# Each flop of the routed netlist released one edge late and one edge early
+reset-release: logic
+	$(PYTHON) flow/reset_release.py build/flow/orfs/results/ihp-sg13g2/column_ctrl/base/6_final.v
 
 # Committed, so not part of all
 picture: $(LAYOUT)/sampler.gds
