@@ -17,7 +17,7 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 ## Results
 
-The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's synthesised gate-level netlist runs event-driven in Icarus through d_cosim. The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). The run took 19 minutes on 8 cores, with one record run (`cal_gates`) on a ninth process beside it. The crossings outside CI are kept in `doc/records.md`.
+The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's synthesised gate-level netlist runs event-driven in Icarus through d_cosim. The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). The run took 19 minutes on 8 cores, with one record run (`cal_gates`) on a ninth process beside it. The crossings outside CI are kept in `doc/records.md`. The controller's flow rows were not part of that run. They come from `signoff sim signoff/column.toml flow --corner tt` on the routed block (see `doc/flow.md`).
 
 | Row | Limit | Figure | Source | Status |
 |---|---|---|---|---|
@@ -34,7 +34,9 @@ The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulate
 | Phase margin, az and transfer (`loop`) | at least 50 deg | 75.1 deg at fast_hot | schematic | met |
 | Bias start-up (`startup`) | at most 20 us | 8.1 us at slow_cold | schematic | met |
 | Logic bench failures and unknown outputs (`logic`) | 0 and 0 | 0 and 0 | RTL and gates in Icarus | met |
-| Model against transistors, flow violations and slack | | not built | | open |
+| Model against transistors | | not built | | open |
+| Controller routing DRC and antenna violations (`flow`) | 0 | 0 | routed layout | met |
+| Controller setup and hold slack, slow and fast with a 5% derate (`flow`) | at least 0 | 39.009 ns and 0.122 ns | routed layout, OpenRCX extraction | met |
 | Offset after a supply step, slow_cold (`supply_step`, own row) | at most 2 mV | 1.11 mV | sampler extracted | met |
 | OTA open-loop gain (`ota`, own row) | at least 70 dB | 77.9 dB at tt, 73.6 dB at fast_hot | schematic | met |
 | Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / -0.125 step | schematic | met |
@@ -56,9 +58,9 @@ make demo
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing.
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing. `make flow` runs the controller's OpenROAD flow by hand into `build/flow`, and `make reset-release` then checks the routed netlist's reset release.
 
-The project needs these tools, all of which are on the machine image: ngspice 45 with its d_cosim Icarus library, Icarus Verilog 13, Yosys with `read_slang`, Python 3 with NumPy, pytest and gdstk (installed from `requirements.txt` by every make target that needs them, and by `.ci/run`) and the klayout Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command (`signoff help`). The project writes no checks of its own for what it judges. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools, all of which are on the machine image: ngspice 45 with its d_cosim Icarus library, Icarus Verilog 13, Yosys with `read_slang`, Python 3 with NumPy, pytest and gdstk (installed from `requirements.txt` by every make target that needs them, and by `.ci/run`) and the klayout Python module, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, and `signoff`. `signoff` is the project's sign-off command (`signoff help`). The project writes no checks of its own for what it judges. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Repository
 
@@ -68,6 +70,7 @@ The project needs these tools, all of which are on the machine image: ngspice 45
 | `layout/` | the sampler's gdstk script, our own check of the kit rules LU.b and the wide-metal spacing, and the picture script |
 | `rtl/column_ctrl.sv` | line sequencer and trim search |
 | `synth/` | Yosys script onto the kit's standard cells, and the writer of the transistor netlist of the synthesised controller |
+| `flow/` | the controller's OpenROAD flow (`run.sh`, ORFS configuration, SDC), its report session and figures, and the reset release check |
 | `benches/` | one ngspice deck a bench, the controller's d_cosim wrapper, the photodiode model, the waveform measurements (`measure.py`) and the controller's testbench |
 | `sizing/gmid.py` | gm/ID tables of the kit's low-voltage devices at the three corners, written to `build/gmid/` |
 | `signoff/` | `column.toml` with the locked `column.limits.toml`, `sampler.toml` (the drawn sampler, kind analog), `crossings.toml` (noise at the crossings) and the pending list |
@@ -77,5 +80,6 @@ The project needs these tools, all of which are on the machine image: ngspice 45
 ## Documents
 
 - `doc/datasheet.md`: pins, timing, calibration and performance.
+- `doc/flow.md`: the controller's flow, its constraints and results.
 - `doc/design_review.rst`: the review findings and the test or run that covers each.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
