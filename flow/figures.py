@@ -62,6 +62,13 @@ def antenna_count(log):
     return int(found[0])
 
 
+def check_constraints(log):
+    """Any OpenSTA warning in the report session, such as a port that matches nothing, fails."""
+    warnings = re.findall(r"^\[WARNING STA-\d+\].*$", log, re.M)
+    if warnings:
+        raise ReportError(f"the report session warns: {warnings[0]}")
+
+
 def figures(work):
     """violations, worst setup and worst hold slack of a finished ORFS work folder."""
     reports = Path(work) / "reports" / RUN
@@ -71,7 +78,9 @@ def figures(work):
         corner_setup, corner_hold = corner_slacks((reports / f"7_column_{corner}.rpt").read_text(), corner)
         setup.append(corner_setup)
         hold.append(corner_hold)
-    violations = drc_count((reports / "7_column_drc.rpt").read_text()) + antenna_count(log.read_text())
+    session = log.read_text()
+    check_constraints(session)
+    violations = drc_count((reports / "7_column_drc.rpt").read_text()) + antenna_count(session)
     return violations, min(setup), min(hold)
 
 

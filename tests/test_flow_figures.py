@@ -100,6 +100,11 @@ def test_log_without_antenna_check_fails():
         figures.antenna_count(case("antenna_missing.log"))
 
 
+def test_constraint_warning_fails(tmp_path):
+    with pytest.raises(figures.ReportError):
+        figures.figures(work_folder(tmp_path, log="sdc_warning.log"))
+
+
 def test_missing_report_exits_non_zero(tmp_path):
     folder = work_folder(tmp_path)
     (folder / "reports" / figures.RUN / "7_column_fast.rpt").unlink()
