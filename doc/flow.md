@@ -2,7 +2,7 @@
 
 The controller `rtl/column_ctrl.sv` is placed and routed by the stock OpenROAD-flow-scripts flow (ORFS, `$FLOW_HOME`) on its ihp-sg13g2 platform. `flow/run.sh` runs the flow from the RTL to the final routed database, then times the design in one OpenROAD session of our own (`flow/report.tcl`) and reads the figures from its reports (`flow/figures.py`). The flow writes only into its work folder: `$SIGNOFF_DIR/orfs` when signoff runs it as the bench `flow`, and `build/flow/orfs` for `make flow`. HOME is moved into the same folder, so the run also works with an empty HOME.
 
-ORFS synthesises the RTL with Yosys (slang frontend), places it at 40% utilisation in a die of 151 x 151 um, builds the clock tree, routes on Metal2 to Metal5, adds filler cells and extracts the parasitics with the platform's OpenRCX rules. The report session then reads `6_final.odb` and `6_final.spef` with the slow and fast Liberty of the kit's standard cells and our SDC, and writes the worst setup and hold paths of each corner, a DRC check of the final database by the detailed router's checker and an antenna check.
+ORFS synthesises the RTL with Yosys (slang frontend), places it at 40% utilisation in a die of 151 x 151 um, builds the clock tree, routes on Metal2 to Metal5, adds filler cells and extracts the parasitics with the platform's OpenRCX rules. The report session then reads `6_final.odb` and `6_final.spef` with the slow and fast Liberty of the kit's standard cells and our SDC, and writes the worst setup and hold paths of each corner, a DRC check of the final database by the detailed router's checker and an antenna check. The bench fails, with no figure, when the flow stops, when a report is missing or cannot be read, or when OpenSTA warns while the session reads the SDC (a port name that matches nothing, for example).
 
 ## Settings
 
@@ -62,7 +62,7 @@ Other results of the same run:
 - No max slew, max capacitance or max fanout violation in the flow's final report (`6_finish.rpt`).
 - The kit's minimal KLayout deck, run on `6_final.gds` through the flow's `drc` target, reports only the 15 density rules of active, poly and metal, each once over the whole block. They apply to a chip after its fill, and the block has none.
 
-The whole flow with its report takes 90 to 100 s on two cores, and the bench about 1 min 40 s.
+The flow with its report took 89 to 106 s on two cores in five runs, and the whole bench under 2 minutes.
 
 ## Limitations
 
