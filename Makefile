@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
 
-.PHONY: all gmid logic layout picture test signoff demo records records-linearity records-offset clean
+.PHONY: all gmid logic layout flow reset-release picture test signoff demo records records-linearity records-offset clean
 
 all: gmid logic layout
 
@@ -54,6 +54,15 @@ $(LAYOUT)/rules.log: $(LAYOUT)/sampler.gds layout/rules.py
 	$(PYTHON) layout/rules.py $< > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
 	cat $@.part
 	mv $@.part $@
+
+# OPENROAD FLOW
+# Not part of all, because the flow bench of signoff/column.toml runs it in its own folder.
+flow:
+	env -u SIGNOFF_DIR sh flow/run.sh
+
+# Each flop of the routed netlist released one edge late and one edge early
+reset-release: logic
+	$(PYTHON) flow/reset_release.py build/flow/orfs/results/ihp-sg13g2/column_ctrl/base/6_final.v
 
 # Committed, so not part of all
 picture: $(LAYOUT)/sampler.gds
