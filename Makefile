@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
 
-.PHONY: all gmid logic layout picture test signoff demo records clean
+.PHONY: all gmid logic layout picture curves test signoff demo records records-integration clean
 
 all: gmid logic layout
 
@@ -59,6 +59,14 @@ $(LAYOUT)/rules.log: $(LAYOUT)/sampler.gds layout/rules.py
 picture: $(LAYOUT)/sampler.gds
 	$(PYTHON) layout/picture.py $< doc/sampler_layout.png
 
+# DATASHEET CURVES
+# RUNS is a signoff output folder, of the CI run or of a signoff sim of the same benches.
+RUNS ?= build/signoff/column
+CURVES ?= doc
+
+curves: build/requirements.stamp
+	$(PYTHON) doc/curves.py $(RUNS) --out $(CURVES)
+
 # CHECKS
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
@@ -70,9 +78,14 @@ demo: all
 	signoff sim signoff/column.toml line --corner tt
 
 # Runs too long for CI. doc/records.md keeps their results.
-records: all
+records: all records-integration
 	signoff sim benches/records.toml cal_gates --corner tt --samples 0 --out build/records/cal_gates
 	signoff sim benches/records.toml cal_ramp --corner tt --samples 0 --out build/records/cal_ramp
+
+records-integration: all
+	signoff sim benches/records.toml integration --samples 0 -j 2 --out build/records/integration
+	$(PYTHON) benches/integration.py build/records/integration > build/records/integration/summary.txt
+	cat build/records/integration/summary.txt
 
 clean:
 	rm -rf build

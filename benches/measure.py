@@ -65,6 +65,21 @@ def read_waves(path, required):
     return {name: values[keep] for name, values in waves.items()}
 
 
+def read_supply(deck):
+    """Supply of one run, from the last .param vdd of the deck that signoff wrote."""
+    deck = Path(deck)
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no deck")
+    values = [line.split("=", 1)[1] for line in deck.read_text().splitlines()
+              if line.lower().replace(" ", "").startswith(".paramvdd=")]
+    if not values:
+        raise MeasureError(f"{deck}: no .param vdd")
+    try:
+        return float(values[-1].split()[0])
+    except ValueError:
+        raise MeasureError(f"{deck}: unreadable supply {values[-1]!r}") from None
+
+
 # BASIC MEASURES
 def crossings(time, signal, level, rising):
     above = signal > level
@@ -269,11 +284,26 @@ def figures_settle(waves, vdd):
     return {"settle_ns": max(times) * 1e9, "settle_first_ns": times[0] * 1e9, "lines": len(records)}
 
 
+def figures_integration(waves, vdd):
+    records = read_lines(waves, vdd)
+    if len(records) != 3:
+        raise MeasureError(f"the integration bench reads 3 lines, {len(records)} read")
+    dark, bright = records[1], records[2]
+    return {
+        "integration_us": (dark.shs_fall - dark.shr_fall) * 1e6,
+        "dark_mv": dark.output_difference * 1e3,
+        "bright_mv": bright.output_difference * 1e3,
+        "sn_dark_mv": dark.pixel_difference * 1e3,
+        "sn_bright_mv": bright.pixel_difference * 1e3,
+    }
+
+
 REQUIRED = {
     "line": ("out", "vref", "sn", "valid", "shs", "shr", "ready", "idd"),
     "cal": ("out", "vref", "sn", "valid", "shs", "shr", "ready", "rst_n", *(f"p{bit}" for bit in range(8))),
     "inl": ("out", "vref", "sn", "valid", "shs", "shr"),
     "settle": ("out", "vref", "sn", "valid", "shs", "shr"),
+    "integration": ("out", "vref", "sn", "valid", "shs", "shr"),
 }
 
 
@@ -287,6 +317,8 @@ def run(bench, path, vdd, step_out=None, skip=0):
         return figures_cal(waves, vdd, step_out, skip)
     if bench == "inl":
         return figures_inl(waves, vdd)
+    if bench == "integration":
+        return figures_integration(waves, vdd)
     return figures_settle(waves, vdd)
 
 

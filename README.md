@@ -45,7 +45,7 @@ The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulate
 | Readout noise at four crossings (`signoff/crossings.toml`) | at most 450 uV | 426 uV (ss at 1.08 V and 85 C with bcs passives) | schematic | met |
 | Sampler step error (`signoff/sampler.toml`) | within 0.5 mV | -0.297 mV worst (fast_hot) | extracted | met; DRC clean, LVS matched |
 
-Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors and the calibration from a supply ramp are make targets (`make records`), with their results in `doc/records.md`.
+Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors, the calibration from a supply ramp and the longest integration at 85 C are make targets (`make records`), with their results in `doc/records.md`.
 
 ## Set-up and use
 
@@ -56,9 +56,9 @@ make demo
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing.
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing. `make curves` draws the datasheet's curves from the sign-off run's folder (`RUNS=` names another, for example a `signoff sim` of the same benches).
 
-The project needs these tools, all of which are on the machine image: ngspice 45 with its d_cosim Icarus library, Icarus Verilog 13, Yosys with `read_slang`, Python 3 with NumPy, pytest and gdstk (installed from `requirements.txt` by every make target that needs them, and by `.ci/run`) and the klayout Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command (`signoff help`). The project writes no checks of its own for what it judges. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools, all of which are on the machine image: ngspice 45 with its d_cosim Icarus library, Icarus Verilog 13, Yosys with `read_slang`, Python 3 with NumPy, pytest, gdstk and matplotlib (installed from `requirements.txt` by every make target that needs them, and by `.ci/run`) and the klayout Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`. `signoff` is the project's sign-off command (`signoff help`). The project writes no checks of its own for what it judges. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Repository
 
@@ -68,11 +68,11 @@ The project needs these tools, all of which are on the machine image: ngspice 45
 | `layout/` | the sampler's gdstk script, our own check of the kit rules LU.b and the wide-metal spacing, and the picture script |
 | `rtl/column_ctrl.sv` | line sequencer and trim search |
 | `synth/` | Yosys script onto the kit's standard cells, and the writer of the transistor netlist of the synthesised controller |
-| `benches/` | one ngspice deck a bench, the controller's d_cosim wrapper, the photodiode model, the waveform measurements (`measure.py`) and the controller's testbench |
+| `benches/` | one ngspice deck a bench, the controller's d_cosim wrapper, the photodiode model, the waveform measurements (`measure.py`, and `integration.py` for the longest integration) and the controller's testbench |
 | `sizing/gmid.py` | gm/ID tables of the kit's low-voltage devices at the three corners, written to `build/gmid/` |
 | `signoff/` | `column.toml` with the locked `column.limits.toml`, `sampler.toml` (the drawn sampler, kind analog), `crossings.toml` (noise at the crossings) and the pending list |
 | `tests/` | tests of the measurements, the loop-gain formula and the generators; `tests/cases/` holds their inputs |
-| `doc/` | datasheet, design review table and design notes |
+| `doc/` | datasheet with its curves and the script that draws them, design review table, records and design notes |
 
 ## Documents
 

@@ -68,7 +68,29 @@ The figures come from the CI run (`signoff run signoff/column.toml` on a clean c
 
 The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 
+## Curves
+
+The curves are drawn by `make curves RUNS=FOLDER` (`doc/curves.py`) from a signoff output folder. The ones below come from `signoff sim signoff/column.toml inl noise settle cal --samples 0`, which runs the CI's benches with the same netlists and corners. CI draws the same curves from its own run into `build/curves`.
+
+![Transfer curve and INL residual](curve_transfer.png)
+
+Output against the sense-node difference at tt, slow_cold and fast_hot, with the residual from a least-squares line, from the `inl` runs (sampler extracted, other blocks schematic).
+
+![Noise terms at 85 C](curve_noise.png)
+
+Noise terms at the pixel node at 85 C beside their total and the 450 uV limit, as printed by the `noise` runs at the three corners (schematic, estimate from `.noise`).
+
+![Settling after a full-scale step](curve_settling.png)
+
+Output error after the signal sample edge of the full-scale line, with the 0.5 mV band, from the `settle` run at slow_cold (sampler extracted, other blocks schematic).
+
+![Trim search](curve_trim_search.png)
+
+Plate code and output over the trim search until ready rises, from the `cal` run at tt without mismatch (sampler extracted, other blocks schematic).
+
 ## Limits of use
 
-- The longest integration at 85 C for a stated photoresponse error is set by the sense-node leakage. The `pixel` bench measures the reset switch and follower gate currents at fast_hot, which bend a 0.3 V photoresponse by 0.18% over 2 us (schematic). The error grows in proportion to the integration time, so 0.5% is reached after about 5.5 us. The bench photodiode's own dark current (0.3 to 0.4 nA at fast_hot in the kit's diode model) is a property of the sensor and is not included.
+- The longest integration at 85 C is set by the leakage onto the sense node and the hold nodes. We take the photoresponse error as the change of the output for one photocharge (none, and full scale) between a short and a long integration, as a share of the full-scale output (bright minus dark output at the short integration). The error is taken as proportional to the integration time, so the larger of the two changes over the extra time gives its rate, and the stated error over that rate gives the longest integration.
+- `make records-integration` reads a dark and a full-scale line at line periods of 2.5 and 10 us (integrations of 1.3 and 8.8 us) at 85 C, sampler extracted, other blocks schematic (see the records of runs outside CI). Over the extra 7.5 us at fast_hot the dark output rises by 0.96% of full scale and the full-scale output by 0.44%, so an error of 0.5% is reached after 3.9 us of integration (a line period of 5.1 us). At tt and slow_cold, both at 85 C, the limit is 9.2 and 10.4 us. At the 2.5 us line of the figures above the error is 0.17% at fast_hot.
+- The bench photodiode's own dark current (0.33 to 0.39 nA at 85 C in the kit's diode model, over 10 mV/us on sn) is a property of the sensor and is not included. The integration bench returns it to sn.
 - The trim is found at the supply of the calibration. A step from 1.08 to 1.32 V after calibration leaves 1.11 mV at the pixel node at slow_cold (`supply_step`, sampler extracted, CI run), within the 2 mV of the specification. The temperature can't be changed within one ngspice run, so a trim found at one temperature and read at another has not been simulated.

@@ -1,11 +1,26 @@
 # Records of runs outside CI
 
-Runs that are too long for CI are make targets. Their results, failures too, are kept here. The runs below were made at tt with the circuit as it stands after the fixes F1 to F8 and the hold matching capacitor, with the sampler extracted (`make records`, which runs `signoff sim benches/records.toml` for each bench).
+Runs that are too long for CI are make targets. Their results, failures too, are kept here. The calibration runs below were made at tt with the circuit as it stands after the fixes F1 to F8 and the hold matching capacitor, with the sampler extracted (`make records`, which runs `signoff sim benches/records.toml` for each bench).
 
 | Target | Bench | Corner | Result |
 |---|---|---|---|
 | `make records` | `cal_gates` (controller as kit-cell transistors; supply on from the start, rst_n released at 20.05 us, clock from 19 us, calibration, dark and full-scale lines) | tt | Met: 0.011 mV after trim (residual +0.02 steps), code 130, 52 cycles, gain 0.876, in 58.6 CPU minutes. The event-driven `cal` bench at tt keeps the same code. The first run of this circuit finished its transient in 60.4 CPU minutes, but its measurement failed: the run starts from zero with the supply on, ready and valid rose above half the supply within the first nanosecond, and that glitch was taken as a line. The calibration figures now read ready and the lines after rst_n rises. Earlier versions of the bench were stopped by their 90-minute and 30-minute limits, or failed their operating point. |
+| `make records-integration` | `integration` (dark and full-scale lines at line periods of 2.5 and 10 us, 85 C, controller event-driven) | fast_hot, tt and slow_cold at 85 C | Met as a record: 0.5% photoresponse error after 3.9 us of integration at fast_hot, 9.2 us at tt and 10.4 us at slow_cold, in 20.9 CPU minutes. See below. |
 | `make records` | `cal_ramp` (supply ramp from 0 V in 2 us, rst_n released 20 us after the ramp, calibration, dark and full-scale lines, controller event-driven) | tt | Not finished. Stopped by its 90-minute limit without a figure, as was the run of the earlier circuit after 60 minutes. Earlier attempts with a 10 us ramp and a 2 us ramp were stopped after 13 and 21 CPU minutes. The operating point at 0 V fails and falls back on a transient start. This run was made before the hold plates' paths to vref returned to the column benches. The case stays open on the pending list as `cal_ramp`. |
+
+## Longest integration at 85 C
+
+`make records-integration` runs the `integration` bench of `benches/records.toml` (`signoff sim`, `--samples 0`) at fast_hot, tt and slow_cold, each at 85 C, with line periods of 2.5 and 10 us, and then `benches/integration.py` on the six runs. The sampler is extracted, the other blocks are schematic and the controller runs event-driven. Each run calibrates and reads a dark line, a second dark line and a full-scale line. The last two are judged, because the first integrates since calibration. The full-scale photocharge is the same at both line periods (the capacitance probe of `benches/lib/full_scale.sp`, without its dark term), and the bench photodiode's junction current is measured on two copies and returned to sn.
+
+The photoresponse error is the change of the output for one photocharge (dark and full scale) from the 1.3 us to the 8.8 us integration, as a share of the full-scale output at 1.3 us. It is taken as proportional to the integration time, so the longest integration for 0.5% is 0.5% over the larger change per us.
+
+| Corner | Full scale | Dark output change | Full-scale output change | Rate | Longest integration for 0.5% |
+|---|---|---|---|---|---|
+| fast_hot (ff, 1.32 V, 85 C) | 265.8 mV | +0.96% | +0.44% | 0.128%/us | 3.9 us |
+| tt at 85 C | 262.5 mV | +0.41% | +0.37% | 0.054%/us | 9.2 us |
+| slow_cold at 85 C (ss, 1.08 V) | 259.4 mV | +0.23% | +0.36% | 0.048%/us | 10.4 us |
+
+The six runs took 20.9 CPU minutes (2.0 to 2.6 minutes at 2.5 us, 4.2 to 5.1 minutes at 10 us). At fast_hot the dark sense-node level falls by 3.2 mV more in the long integration, and the dark output rises by 2.5 mV, so most of the dark change is leakage onto the sense node. The bench photodiode's junction leaks 0.33 to 0.39 nA at 85 C, which the bench leaves out. The first run of the bench at fast_hot gave the same figures but failed in signoff, because the deck printed the photodiode's current from a vector that it had not saved.
 
 ## Crossings
 
