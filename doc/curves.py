@@ -273,8 +273,8 @@ def plot_trim_search(root, run, out, corner="tt"):
     code.set_ylabel("plate code")
     code.set_ylim(0, 255)
     # the plates carry the trial code in compare mode, then mid-scale except during each transfer
-    code.text(0.99, 0.08, "trial codes, then mid-scale outside transfer", transform=code.transAxes,
-              ha="right", fontsize=7.5, color="0.3")
+    code.text(0.01, 0.08, "trial codes, then mid-scale outside transfer", transform=code.transAxes,
+              ha="left", fontsize=7.5, color="0.3")
     output.plot(time, waves["out"][inside], label="out")
     output.plot(time, waves["ready"][inside], label="ready", linewidth=0.8)
     for axes in (code, output):
