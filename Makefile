@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
 
-.PHONY: all gmid logic layout flow reset-release picture test signoff demo records records-linearity records-offset clean
+.PHONY: all gmid logic layout flow reset-release picture curves test signoff demo records records-integration records-linearity records-offset clean
 
 all: gmid logic layout
 
@@ -68,6 +68,14 @@ reset-release: logic
 picture: $(LAYOUT)/sampler.gds
 	$(PYTHON) layout/picture.py $< doc/sampler_layout.png
 
+# DATASHEET CURVES
+# RUNS is a signoff output folder, of the CI run or of a signoff sim of the same benches.
+RUNS ?= build/signoff/column
+CURVES ?= doc
+
+curves: build/requirements.stamp
+	$(PYTHON) doc/curves.py $(RUNS) --out $(CURVES)
+
 # CHECKS
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
@@ -79,7 +87,7 @@ demo: all
 	signoff sim signoff/column.toml line --corner tt
 
 # Runs too long for CI. doc/records.md keeps their results.
-records: all records-linearity records-offset
+records: all records-integration records-linearity records-offset
 	signoff sim benches/records.toml cal_gates --corner tt --samples 0 --out build/records/cal_gates
 	signoff sim benches/records.toml cal_ramp --corner tt --samples 0 --out build/records/cal_ramp
 
@@ -93,6 +101,11 @@ records-offset: all
 	rm -rf build/records/model_params
 	signoff sim benches/records.toml model_params --corner tt --samples 30 -j 6 --out build/records/model_params
 	$(PYTHON) model/records.py offset build/records/model_params --draws 1000 --out build/records/model_offset
+
+records-integration: all
+	signoff sim benches/records.toml integration --samples 0 -j 2 --out build/records/integration
+	$(PYTHON) benches/integration.py build/records/integration > build/records/integration/summary.txt
+	cat build/records/integration/summary.txt
 
 clean:
 	rm -rf build
