@@ -19,8 +19,7 @@ SN_LEVELS = (-0.45, -0.40, -0.35, -0.30, -0.25, -0.20, -0.15, -0.10, -0.05, 0.0,
 SN_LOW, SN_HIGH = -0.45, 0.05
 HOLD_LEVELS = 3
 TRIM_BITS = 8
-DECISION_STEP_V = 2e-3   # sample difference of the second copy of decision_zero
-GRID_STEPS = (-2.5, -2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0)   # grid of decision_grid, in trim steps at out
+COMPARE_DECK = ROOT / "benches/compare.sp"
 SETTLED_V = 50e-6        # largest move of the offset over its last 100 ns
 
 # Messages of ngspice that void a run even when it prints figures afterwards.
@@ -192,34 +191,13 @@ def trim_steps(charges, c_f):
     return {f"trim_step{bit}": charge / c_f for bit, charge in enumerate(charges)}
 
 
-def grid_differences(error_zero, error_step, step, delta=DECISION_STEP_V):
-    """Sample differences that put the grid copies at GRID_STEPS trim steps of closed-loop error."""
-    slope = (error_step - error_zero) / delta
-    if not 0.5 < slope < 1.5:
-        raise ExtractError(f"decision: closed-loop error moves {slope:.3f} V/V with the sample difference")
-    if not step > 0:
-        raise ExtractError("decision: trim step is not positive")
-    errors = [fraction * step for fraction in GRID_STEPS]
-    return slope, errors, [(error - error_zero) / slope for error in errors]
-
-
-def decision_point(errors, levels):
-    """Closed-loop error midway between the last copy that keeps its bit (cmp high) and the first that drops it."""
-    if len(errors) != len(levels) or len(errors) < 2:
-        raise ExtractError("decision: grid and readings differ in length")
-    if any(later <= earlier for earlier, later in zip(errors, errors[1:])):
-        raise ExtractError("decision: grid errors do not rise")
-    for level in levels:
-        if not (level < 0.2 or level > 0.8):
-            raise ExtractError(f"decision: cmp at {level:.2f} of the supply has not resolved")
-    high = [level > 0.5 for level in levels]
-    changes = [index for index in range(len(high) - 1) if high[index] != high[index + 1]]
-    if len(changes) != 1:
-        raise ExtractError(f"decision: cmp changes {len(changes)} times along the grid, not once")
-    index = changes[0]
-    if not high[index]:
-        raise ExtractError("decision: cmp rises with the closed-loop error, against the search's polarity")
-    return (errors[index] + errors[index + 1]) / 2
+def decision_voltage(offset_steps, step_out_mv):
+    """Closed-loop error at which compare mode drops a bit: half a step above the zero, moved by the decision offset."""
+    if not step_out_mv > 0:
+        raise ExtractError("decision: the trim step at out is not positive")
+    if not -1.0 < offset_steps < 1.0:
+        raise ExtractError(f"decision: offset of {offset_steps:g} steps lies outside the compare grid")
+    return (0.5 + offset_steps) * step_out_mv * 1e-3
 
 
 # SANITY
@@ -285,8 +263,8 @@ class Runner:
         (self.workdir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\n{osdi}\n")
         self.cpu_seconds = {}
 
-    def run(self, name, extra=None):
-        text = (DECKS / f"{name}.sp").read_text()
+    def run(self, name, extra=None, text=None):
+        text = (DECKS / f"{name}.sp").read_text() if text is None else text
         for key, value in {**self.substitutions, **(extra or {})}.items():
             text = text.replace(key, value)
         left = re.findall(r"@[A-Z0-9_]+@", text)
@@ -299,6 +277,13 @@ class Runner:
         log = result.stdout + result.stderr
         (self.workdir / f"{name}.log").write_text(log)
         return check_log(name, log, result.returncode, self.cpu_seconds)
+
+
+def compare_deck():
+    title, _, body = COMPARE_DECK.read_text().partition("\n")
+    body = body.replace("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", "@STDCELLS@")
+    body = body.replace("$ROOT", "@ROOT@")
+    return f"{title}\n.include @HEADER@\n.include @NETLIST@\n{body}"
 
 
 def check_log(name, log, returncode, cpu_seconds):
@@ -342,17 +327,11 @@ def extract(runner, vdd):
     parameters["offset_v"] = figures["offset_v"]
     parameters["offset_col_v"] = figures["offset_col_v"]
 
-    log = runner.run("decision_zero")
-    figures = read_figures(log, ["stage_error_zero_v", "stage_error_step_v"], "decision_zero")
-    _, errors, differences = grid_differences(figures["stage_error_zero_v"], figures["stage_error_step_v"],
-                                              parameters["trim_step0"])
-    log = runner.run("decision_grid", {f"@DELTA{index}@": f"{difference:.9g}"
-                                       for index, difference in enumerate(differences)})
-    rows = read_rows(log, "grid_cmp", 2, "decision_grid")
-    if [row[0] for row in rows] != [str(index) for index in range(len(GRID_STEPS))]:
-        raise ExtractError("decision_grid: copies missing or out of order")
-    levels = [to_number(row[1], "decision_grid: cmp") for row in rows]
-    parameters["decision_v"] = decision_point(errors, levels)
+    # The compare bench's own deck, with the corner's header and netlist: the decision offset
+    # from half a step above the closed-loop zero, in quarter steps.
+    log = runner.run("decision", text=compare_deck())
+    figures = read_figures(log, ["decision_offset_steps", "trim_step_out_mv"], "decision")
+    parameters["decision_v"] = decision_voltage(figures["decision_offset_steps"], figures["trim_step_out_mv"])
 
     check(parameters, vdd)
     return parameters

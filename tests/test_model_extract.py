@@ -191,35 +191,28 @@ def test_trim_steps_divide_charge_by_the_feedback_capacitor():
         extract.trim_steps(charges, 0.0)
 
 
-def test_grid_differences_place_the_copies_by_closed_loop_error():
-    slope, errors, differences = extract.grid_differences(-0.8e-3, 1.2e-3, 0.5e-3, delta=2e-3)
-    assert slope == pytest.approx(1.0)
-    assert errors == pytest.approx([fraction * 0.5e-3 for fraction in extract.GRID_STEPS])
-    assert differences[0] == pytest.approx(extract.GRID_STEPS[0] * 0.5e-3 + 0.8e-3)
-    _, _, steeper = extract.grid_differences(-0.8e-3, 1.6e-3, 0.5e-3, delta=2e-3)
-    assert steeper[0] == pytest.approx((extract.GRID_STEPS[0] * 0.5e-3 + 0.8e-3) / 1.2)
-    with pytest.raises(ExtractError, match="moves"):
-        extract.grid_differences(-0.8e-3, -0.8e-3, 0.5e-3)
+def test_decision_voltage_half_a_step_above_the_zero():
+    # the design point, and a grid reading a quarter step either way
+    assert extract.decision_voltage(0.0, 0.57) == pytest.approx(0.285e-3)
+    assert extract.decision_voltage(0.125, 0.57) == pytest.approx(0.35625e-3)
+    assert extract.decision_voltage(-0.625, 0.57) == pytest.approx(-0.07125e-3)
+    # the step is printed in mV, the parameter is in V
+    assert extract.decision_voltage(0.0, 1.14) == pytest.approx(2 * extract.decision_voltage(0.0, 0.57))
 
 
-def test_decision_point_is_the_midpoint_of_the_change():
-    errors = [-0.5e-3, -0.3e-3, -0.1e-3, 0.1e-3, 0.3e-3, 0.5e-3]
-    assert extract.decision_point(errors, [1, 1, 1, 1, 0, 0]) == pytest.approx(0.2e-3)
-    assert extract.decision_point(errors, [1, 0, 0, 0, 0, 0]) == pytest.approx(-0.4e-3)
+def test_decision_voltage_rejects_a_bad_step_or_offset():
+    with pytest.raises(ExtractError, match="not positive"):
+        extract.decision_voltage(0.0, -0.57)
+    with pytest.raises(ExtractError, match="outside"):
+        extract.decision_voltage(1.5, 0.57)
 
 
-def test_decision_point_rejects_a_wrong_or_missing_change():
-    errors = [-0.5e-3, -0.3e-3, -0.1e-3, 0.1e-3]
-    with pytest.raises(ExtractError, match="polarity"):
-        extract.decision_point(errors, [0, 0, 1, 1])
-    with pytest.raises(ExtractError, match="0 times"):
-        extract.decision_point(errors, [0, 0, 0, 0])
-    with pytest.raises(ExtractError, match="2 times"):
-        extract.decision_point(errors, [1, 0, 1, 1])
-    with pytest.raises(ExtractError, match="resolved"):
-        extract.decision_point(errors, [1, 0.5, 0, 0])
-    with pytest.raises(ExtractError, match="rise"):
-        extract.decision_point(list(reversed(errors)), [1, 1, 0, 0])
+def test_compare_deck_takes_the_corner_header_and_netlist():
+    text = extract.compare_deck()
+    lines = text.splitlines()
+    assert lines[1] == ".include @HEADER@" and lines[2] == ".include @NETLIST@"
+    assert "$ROOT" not in text and "$PDK_ROOT" not in text
+    assert "decision_offset_steps" in text
 
 
 # SANITY
