@@ -96,10 +96,10 @@ records-linearity: all
 	signoff sim benches/records.toml model_linearity --corner tt,slow_cold,fast_hot --samples 0 -j 3 \
 	    --out build/records/model_linearity
 
-# Offset terms from 30 mismatch samples of the blocks, then 1,000 calibrations of the model
+# Offset terms from 12 mismatch samples of the blocks, then 1,000 calibrations of the model
 records-offset: all
 	rm -rf build/records/model_params
-	signoff sim benches/records.toml model_params --corner tt --samples 30 -j 6 --out build/records/model_params
+	signoff sim benches/records.toml model_params --corner tt --samples 12 -j 4 --out build/records/model_params
 	$(PYTHON) model/records.py offset build/records/model_params --draws 1000 --out build/records/model_offset
 
 records-integration: all

@@ -28,4 +28,4 @@ Schematic blocks, extracted sampler, `signoff sim build/scratch/params.toml para
 | slow_cold | 100 s |
 | fast_hot | 105 s (the extraction stops on decision_v) |
 
-The eight-copy decision grid takes 65 to 70% of it.
+The eight-copy decision grid took 65 to 70% of it. It was later replaced by the `compare` bench's deck (see the note on the decision point), which takes about 310 CPU seconds at tt, so the whole extraction now takes about 340 CPU seconds a corner.

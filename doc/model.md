@@ -1,0 +1,46 @@
+# Column model
+
+`model/column_model.sv` is a real-number SystemVerilog model of the column around the controller itself (`rtl/column_ctrl.sv`, instantiated, not copied). It advances in steps of 1 ns and follows the column's equations.
+
+- The sense node is held at vdd while the reset is on and starts from `sn_reset_v` when it opens. It then integrates the photocurrent and its own leakage on its capacitance, dV/dt = -(I_ph + I_leak(V)) / C_sn(V), with C_sn and I_leak as polynomials in u = v(sn) - vdd.
+- The column follows the sense node through the follower's cubic, col = fol0 + fol1 u + fol2 u^2 + fol3 u^3, which carries the curvature near the reset level.
+- Each hold sample is taken on the falling edge of its switch as shift + gain x col.
+- At transfer the output settles with one pole towards
+
+      out = vref + offset_v + L (c_r (V_hr - V_hr,cal) - c_s (V_hs - V_hs,cal)) / c_f + trim(p)
+
+  where V_hr,cal and V_hs,cal are the held levels of the offset extraction (both samples at `offset_col_v`), L = 1 / (1 + 1 / (A beta)) is the loss of the finite open-loop gain A with the feedback factor beta = c_f / (c_f + c_r + c_s + c_x), and the pole is at beta times the OTA's unity-gain frequency.
+- trim(p) adds `trim_stepk` for every bit k that differs from mid-scale (128) upwards and subtracts it for every bit below.
+- In compare mode cmp is high, which keeps the bit, while the closed-loop error out - vref lies below `decision_v`.
+
+## Parameters
+
+`model/extract.py` writes one `name value` line for each parameter (SI units) from block simulations at the corner that signoff sets. Its decks are under `model/decks/`. They include the corner's header and netlist, so the sampler is its extraction wherever the column benches simulate it, and every deck carries the 1 TOhm node shunt of the whole-column benches.
+
+| Parameters | Deck | Simulation |
+|---|---|---|
+| sn_reset_v | `pixel.sp` | pixel with the bench photodiode, reset released from a kit buffer |
+| sn_cap0 to sn_cap2, sn_leak0, sn_leak1 | `pixel.sp` | AC current and DC current of the sense node at 11 levels from vdd - 0.45 V to vdd + 0.05 V |
+| fol0 to fol3 | `pixel.sp` | DC sweep of the pixel with col_sink, bias and the column's wire load |
+| hold_gain_r, hold_shift_r, hold_gain_s, hold_shift_s | `hold.sp` | extracted sampler holding column levels of 0.3, 0.6 and 0.9 V |
+| c_r, c_s, c_f, c_x | `caps.sp` | port charges of the sampler and cds_amp in the transfer state at 100 kHz |
+| ota_gain, ota_gbw_hz | `caps.sp` | OTA in transfer with its loop opened at xa |
+| trim_step0 to trim_step7 | `trim.sp` | charge of each trim bit into x held at vref, over c_f |
+| offset_v, offset_col_v | `offset.sp` | sampler, cds_amp and trim array through one calibration start with the pixel held in reset |
+| decision_v | `benches/compare.sp` | the compare bench's deck with the corner's header and netlist; half a step above the closed loop's zero plus the measured decision offset |
+
+Each fit and reader in `model/extract.py` has tests in `tests/test_model_extract.py`. A failed simulation, a missing or non-numeric figure and a parameter outside its plausibility range each stop the extraction with a one-line reason.
+
+## Comparison with the transistors
+
+The command bench `model` (`model/bench.py`) extracts the parameters, runs the whole column at the same corner on a full-scale ramp of nine levels (`model/decks/ramp.sp`: calibration, then a dark line and eight lines in eighths of full scale, controller event-driven, sampler extracted), and runs the model in Icarus (`model/ramp_tb.sv`) with the photocurrent that the transistor run recorded and the same clock, reset and line edges. Both outputs are read with the line measurement of the column benches. `err_mv` is the largest difference of out - vref over the nine lines and is held to 2 mV by the specification's row. The bench also prints the model's own offset after trim at the pixel node (`offset_mv`, the row `model_offset`), its code and gain beside the transistors' ones. It writes its files into its own run folder only.
+
+@MODEL_FIGURES@
+
+## Records on the model
+
+@MODEL_RECORDS@
+
+## Limits
+
+The model has no noise, no slewing and no supply dependence. The OTA offset and every charge injection enter through the one lumped `offset_v`, which is measured with both samples at the reset level, so a charge injection that changes with the column level shows only through the hold lines. The leakage of the hold nodes is not modelled.
