@@ -96,11 +96,14 @@ records-linearity: all
 	signoff sim benches/records.toml model_linearity --corner tt,slow_cold,fast_hot --samples 0 -j 3 \
 	    --out build/records/model_linearity
 
-# Offset terms from 12 mismatch samples of the blocks, then 1,000 calibrations of the model
+# Offset terms from 30 mismatch samples of the blocks, then 1,000 calibrations of the model
 records-offset: all
-	rm -rf build/records/model_params
-	signoff sim benches/records.toml model_params --corner tt --samples 12 -j 4 --out build/records/model_params
-	$(PYTHON) model/records.py offset build/records/model_params --draws 1000 --out build/records/model_offset
+	rm -rf build/records/model_params build/records/model_params_mismatch
+	signoff sim benches/records.toml model_params --corner tt --samples 0 --out build/records/model_params
+	signoff sim benches/records.toml model_params_mismatch --corner tt --samples 30 -j 6 \
+	    --out build/records/model_params_mismatch
+	$(PYTHON) model/records.py offset build/records/model_params_mismatch \
+	    build/records/model_params/spec/model_params/tt/params.txt --draws 1000 --out build/records/model_offset
 
 records-integration: all
 	signoff sim benches/records.toml integration --samples 0 -j 2 --out build/records/integration

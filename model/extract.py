@@ -229,8 +229,8 @@ def sanity_ranges(vdd):
     }
 
 
-def check(parameters, vdd):
-    missing = [name for name in PARAMETER_ORDER if name not in parameters]
+def check(parameters, vdd, names=PARAMETER_ORDER):
+    missing = [name for name in names if name not in parameters]
     if missing:
         raise ExtractError(f"no value for {', '.join(missing)}")
     for name, value in parameters.items():
@@ -244,7 +244,7 @@ def check(parameters, vdd):
         ratio = parameters[f"trim_step{bit}"] / (step * 2**bit)
         if not 0.9 < ratio < 1.1:
             raise ExtractError(f"trim_step{bit} is {ratio:.3f} of 2^{bit} times trim_step0")
-    if abs(parameters["decision_v"]) > 2 * step:
+    if "decision_v" in names and abs(parameters["decision_v"]) > 2 * step:
         raise ExtractError(f"decision_v = {parameters['decision_v']:.6g} lies beyond two trim steps")
 
 
@@ -296,7 +296,7 @@ def check_log(name, log, returncode, cpu_seconds):
     return log
 
 
-def extract(runner, vdd):
+def extract(runner, vdd, decision=True):
     parameters = {}
 
     log = runner.run("pixel")
@@ -329,16 +329,20 @@ def extract(runner, vdd):
 
     # The compare bench's own deck, with the corner's header and netlist: the decision offset
     # from half a step above the closed-loop zero, in quarter steps.
-    log = runner.run("decision", text=compare_deck())
-    figures = read_figures(log, ["decision_offset_steps", "trim_step_out_mv"], "decision")
-    parameters["decision_v"] = decision_voltage(figures["decision_offset_steps"], figures["trim_step_out_mv"])
+    names = PARAMETER_ORDER
+    if decision:
+        log = runner.run("decision", text=compare_deck())
+        figures = read_figures(log, ["decision_offset_steps", "trim_step_out_mv"], "decision")
+        parameters["decision_v"] = decision_voltage(figures["decision_offset_steps"], figures["trim_step_out_mv"])
+    else:
+        names = tuple(name for name in PARAMETER_ORDER if name != "decision_v")
 
-    check(parameters, vdd)
+    check(parameters, vdd, names)
     return parameters
 
 
 def write_parameters(path, parameters):
-    lines = [f"{name} {parameters[name]:.9g}" for name in PARAMETER_ORDER]
+    lines = [f"{name} {parameters[name]:.9g}" for name in PARAMETER_ORDER if name in parameters]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -347,6 +351,8 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="parameter file")
     parser.add_argument("--print", action="store_true", help="also print 'name = value' lines")
     parser.add_argument("--workdir", help="deck folder (default: $SIGNOFF_DIR/extract)")
+    # The compare deck's copies carry their own mismatch, so its grid means nothing in a mismatch sample.
+    parser.add_argument("--no-decision", action="store_true", help="leave out decision_v")
     args = parser.parse_args(argv)
 
     try:
@@ -364,7 +370,7 @@ def main(argv=None):
             raise ExtractError("neither --workdir nor SIGNOFF_DIR is given")
         runner = Runner(workdir, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                         os.environ.get("PDK_ROOT", "/opt/pdk"))
-        parameters = extract(runner, vdd)
+        parameters = extract(runner, vdd, decision=not args.no_decision)
     except ExtractError as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
@@ -372,7 +378,8 @@ def main(argv=None):
     write_parameters(args.out, parameters)
     if args.print:
         for name in PARAMETER_ORDER:
-            print(f"{name} = {parameters[name]:.9g}")
+            if name in parameters:
+                print(f"{name} = {parameters[name]:.9g}")
         for name, seconds in runner.cpu_seconds.items():
             print(f"cpu_{name}_s = {seconds:.2f}")
         print(f"cpu_s = {sum(runner.cpu_seconds.values()):.2f}")

@@ -18,7 +18,7 @@ import measure  # noqa: E402
 
 SWING = 0.3
 TRIM_BITS = 8
-DRAW_NAMES = ("offset_v", "decision_v", *(f"trim_step{k}" for k in range(TRIM_BITS)))
+DRAW_NAMES = ("offset_v", *(f"trim_step{k}" for k in range(TRIM_BITS)))
 OFFSET_LIMIT = 2e-3
 HISTOGRAM_EDGES_MV = (0.0, 0.25, 0.5, 0.75, 1.0, 1.5, 2.0, math.inf)
 
@@ -128,10 +128,12 @@ def draw_distribution(samples):
     return table
 
 
-def draw_terms(distribution, count, seed):
+def draw_terms(distribution, count, seed, decision):
+    """Rows of offset_v, decision_v and the trim steps; decision_v is the nominal one in every row."""
     generator = np.random.default_rng(seed)
-    columns = [generator.normal(*distribution[name], size=count) for name in DRAW_NAMES]
-    return np.column_stack(columns)
+    columns = {name: generator.normal(*distribution[name], size=count) for name in DRAW_NAMES}
+    columns["decision_v"] = np.full(count, decision)
+    return np.column_stack([columns[name] for name in ("offset_v", "decision_v", *DRAW_NAMES[1:])])
 
 
 def pixel_gain(params):
@@ -171,15 +173,17 @@ def parse_residuals(text, expected):
     return residuals
 
 
-def offset(runs, count, seed, folder):
+def offset(runs, nominal_path, count, seed, folder):
     paths = sorted(Path(runs).rglob("params.txt"))
     if not paths:
         raise RecordError(f"{runs}: no params.txt of a mismatch run")
     samples = [read_parameters(path) for path in paths]
     distribution = draw_distribution(samples)
-    nominal = samples[0]
+    nominal = read_parameters(nominal_path)
+    if "decision_v" not in nominal:
+        raise RecordError(f"{nominal_path}: no decision_v")
     folder.mkdir(parents=True, exist_ok=True)
-    np.savetxt(folder / "draws.txt", draw_terms(distribution, count, seed), fmt="%.9e")
+    np.savetxt(folder / "draws.txt", draw_terms(distribution, count, seed, nominal["decision_v"]), fmt="%.9e")
     params = folder / "params.txt"
     params.write_text("".join(f"{name} {value!r}\n" for name, value in nominal.items()))
     vvp = folder / "offset.vvp"
@@ -195,7 +199,8 @@ def offset(runs, count, seed, folder):
         raise RecordError("the offset run failed (see offset.log)")
     result = offset_statistics(parse_residuals(run.stdout, count), pixel_gain(nominal))
     result["samples"] = len(samples)
-    for name in ("offset_v", "decision_v", "trim_step0"):
+    result["decision_v_mv"] = nominal["decision_v"] * 1e3
+    for name in ("offset_v", "trim_step0", "trim_step7"):
         mean, sigma = distribution[name]
         result[f"{name}_mean_mv"] = mean * 1e3
         result[f"{name}_sigma_mv"] = sigma * 1e3
@@ -209,6 +214,7 @@ def main(argv=None):
     levels.add_argument("--levels", type=int, default=257)
     draws = commands.add_parser("offset", help="offset after trim over draws fitted to mismatch runs")
     draws.add_argument("runs", help="folder of a mismatch run of the params bench")
+    draws.add_argument("nominal", help="parameter file of the nominal run, for decision_v and the rest")
     draws.add_argument("--draws", type=int, default=1000)
     draws.add_argument("--seed", type=int, default=1)
     draws.add_argument("--out", default="build/records/model_offset")
@@ -217,7 +223,7 @@ def main(argv=None):
         if args.record == "linearity":
             result = linearity(Path(os.environ["SIGNOFF_DIR"]), args.levels)
         else:
-            result = offset(args.runs, args.draws, args.seed, Path(args.out))
+            result = offset(args.runs, args.nominal, args.draws, args.seed, Path(args.out))
     except KeyError as error:
         print(f"records: {error.args[0]} is not set", file=sys.stderr)
         return 2

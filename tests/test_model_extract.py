@@ -233,6 +233,14 @@ def test_plausible_parameters_pass():
     extract.check(plausible(), 1.2)
 
 
+def test_a_mismatch_sample_may_leave_out_only_the_decision():
+    parameters = plausible()
+    del parameters["decision_v"]
+    extract.check(parameters, 1.2, tuple(name for name in extract.PARAMETER_ORDER if name != "decision_v"))
+    with pytest.raises(ExtractError, match="decision_v"):
+        extract.check(parameters, 1.2)
+
+
 @pytest.mark.parametrize("name, factor", [("c_f", 2.0), ("c_r", 0.5), ("fol1", -1.0), ("trim_step0", 2.0),
                                           ("hold_gain_s", 0.5), ("ota_gain", 1e-2), ("sn_cap0", 2.0)])
 def test_a_factor_of_two_or_a_sign_fails(name, factor):

@@ -41,11 +41,19 @@ def test_draw_distribution_known_answer_and_missing_term():
     samples = [{name: 1.0 for name in records.DRAW_NAMES}, {name: 3.0 for name in records.DRAW_NAMES}]
     mean, sigma = records.draw_distribution(samples)["offset_v"]
     assert mean == pytest.approx(2.0) and sigma == pytest.approx(np.sqrt(2.0))
-    del samples[1]["decision_v"]
+    del samples[1]["trim_step3"]
     with pytest.raises(records.RecordError):
         records.draw_distribution(samples)
     with pytest.raises(records.RecordError):
         records.draw_distribution(samples[:1])
+
+
+def test_draw_terms_keeps_the_nominal_decision_in_its_column():
+    distribution = {name: (1e-3 * (index + 1), 0.0) for index, name in enumerate(records.DRAW_NAMES)}
+    rows = records.draw_terms(distribution, 3, 1, 0.285e-3)
+    assert rows.shape == (3, 10)
+    assert rows[:, 0] == pytest.approx(1e-3) and rows[:, 1] == pytest.approx(0.285e-3)
+    assert rows[:, 2] == pytest.approx(2e-3) and rows[:, 9] == pytest.approx(9e-3)
 
 
 def test_pixel_gain_of_the_equations():
@@ -87,7 +95,7 @@ def test_offset_draws_run_on_the_model(tmp_path):
         folder.mkdir(parents=True)
         text = (ROOT / "model/nominal.params").read_text().replace("offset_v 0.01", f"offset_v {offset}")
         (folder / "params.txt").write_text(text)
-    result = records.offset(runs, 20, 1, tmp_path / "out")
+    result = records.offset(runs, ROOT / "model/nominal.params", 20, 1, tmp_path / "out")
     assert result["draws"] == 20 and result["samples"] == 2
     # a trimmed offset stays within about half a step at the output
     assert result["offset_max_mv"] < 0.57 / 0.86
