@@ -81,6 +81,18 @@ def current_table(waves, path):
             stream.write(f"{t:.12e} {i:.9e}\n")
 
 
+def extract_parameters(folder, vdd):
+    """Block parameters of the corner into folder/params.txt, with the supply and reference."""
+    params = Path(folder) / "params.txt"
+    extract = subprocess.run([sys.executable, str(ROOT / "model/extract.py"), "--out", str(params)],
+                             cwd=ROOT, capture_output=True, text=True)
+    (Path(folder) / "extract.log").write_text(extract.stdout + extract.stderr)
+    if extract.returncode != 0:
+        raise BenchError(f"parameter extraction failed: {(extract.stderr or extract.stdout).strip()}")
+    complete_parameters(params, vdd)
+    return params
+
+
 def complete_parameters(path, vdd):
     """The supply and reference come from the corner and the bench, not from a block run."""
     text = Path(path).read_text()
@@ -163,13 +175,7 @@ def main(argv=None):
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        params = folder / "params.txt"
-        extract = subprocess.run([sys.executable, str(ROOT / "model/extract.py"), "--out", str(params)],
-                                 cwd=ROOT, capture_output=True, text=True)
-        (folder / "extract.log").write_text(extract.stdout + extract.stderr)
-        if extract.returncode != 0:
-            raise BenchError(f"parameter extraction failed: {(extract.stderr or extract.stdout).strip()}")
-        complete_parameters(params, vdd)
+        params = extract_parameters(folder, vdd)
 
         run_ngspice(ramp_deck(folder), folder, "ramp")
         waves = measure.read_waves(folder / "waves.txt", measure.REQUIRED["cal"])

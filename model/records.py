@@ -88,13 +88,7 @@ def level_table(full_scale, levels, path, first_change=8.7e-6, period=2.5e-6):
 
 # LINEARITY
 def linearity(folder, levels):
-    params = folder / "params.txt"
-    extract = subprocess.run([sys.executable, str(ROOT / "model/extract.py"), "--out", str(params)],
-                             cwd=ROOT, capture_output=True, text=True)
-    (folder / "extract.log").write_text(extract.stdout + extract.stderr)
-    if extract.returncode != 0:
-        raise RecordError(f"parameter extraction failed: {(extract.stderr or extract.stdout).strip()}")
-    bench.complete_parameters(params, float(os.environ["SIGNOFF_VDD"]))
+    params = bench.extract_parameters(folder, float(os.environ["SIGNOFF_VDD"]))
     values = read_parameters(params)
     full_scale = full_scale_current(values)
     end = level_table(full_scale, levels, folder / "current.txt")
@@ -173,7 +167,7 @@ def parse_residuals(text, expected):
     return residuals
 
 
-def offset(runs, nominal_path, count, seed, folder):
+def offset(runs, nominal_path, count, seed, folder, vdd):
     paths = sorted(Path(runs).rglob("params.txt"))
     if not paths:
         raise RecordError(f"{runs}: no params.txt of a mismatch run")
@@ -186,6 +180,7 @@ def offset(runs, nominal_path, count, seed, folder):
     np.savetxt(folder / "draws.txt", draw_terms(distribution, count, seed, nominal["decision_v"]), fmt="%.9e")
     params = folder / "params.txt"
     params.write_text("".join(f"{name} {value!r}\n" for name, value in nominal.items()))
+    bench.complete_parameters(params, vdd)
     vvp = folder / "offset.vvp"
     build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/column_ctrl.sv"),
                             str(ROOT / "model/column_model.sv"), str(ROOT / "model/offset_tb.sv")],
@@ -218,12 +213,13 @@ def main(argv=None):
     draws.add_argument("--draws", type=int, default=1000)
     draws.add_argument("--seed", type=int, default=1)
     draws.add_argument("--out", default="build/records/model_offset")
+    draws.add_argument("--vdd", type=float, default=1.2, help="supply of the runs' corner (tt: 1.2)")
     args = parser.parse_args(argv)
     try:
         if args.record == "linearity":
             result = linearity(Path(os.environ["SIGNOFF_DIR"]), args.levels)
         else:
-            result = offset(args.runs, args.nominal, args.draws, args.seed, Path(args.out))
+            result = offset(args.runs, args.nominal, args.draws, args.seed, Path(args.out), args.vdd)
     except KeyError as error:
         print(f"records: {error.args[0]} is not set", file=sys.stderr)
         return 2

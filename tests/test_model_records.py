@@ -95,7 +95,10 @@ def test_offset_draws_run_on_the_model(tmp_path):
         folder.mkdir(parents=True)
         text = (ROOT / "model/nominal.params").read_text().replace("offset_v 0.01", f"offset_v {offset}")
         (folder / "params.txt").write_text(text)
-    result = records.offset(runs, ROOT / "model/nominal.params", 20, 1, tmp_path / "out")
+    nominal = tmp_path / "nominal.params"
+    nominal.write_text("".join(line + "\n" for line in (ROOT / "model/nominal.params").read_text().splitlines()
+                               if not line.startswith(("vdd ", "vref "))))
+    result = records.offset(runs, nominal, 20, 1, tmp_path / "out", 1.2)
     assert result["draws"] == 20 and result["samples"] == 2
     # a trimmed offset stays within about half a step at the output
     assert result["offset_max_mv"] < 0.57 / 0.86
