@@ -6,6 +6,8 @@ Runs that are too long for CI are make targets. Their results, failures too, are
 |---|---|---|---|
 | `make records` | `cal_gates` (controller as kit-cell transistors; supply on from the start, rst_n released at 20.05 us, clock from 19 us, calibration, dark and full-scale lines) | tt | Met: 0.011 mV after trim (residual +0.02 steps), code 130, 52 cycles, gain 0.876, in 58.6 CPU minutes. The event-driven `cal` bench at tt keeps the same code. The first run of this circuit finished its transient in 60.4 CPU minutes, but its measurement failed: the run starts from zero with the supply on, ready and valid rose above half the supply within the first nanosecond, and that glitch was taken as a line. The calibration figures now read ready and the lines after rst_n rises. Earlier versions of the bench were stopped by their 90-minute and 30-minute limits, or failed their operating point. |
 | `make records-integration` | `integration` (dark and full-scale lines at line periods of 2.5 and 10 us, 85 C, controller event-driven) | fast_hot, tt and slow_cold at 85 C | Met as a record: 0.5% photoresponse error after 3.9 us of integration at fast_hot, 9.2 us at tt and 10.4 us at slow_cold, in 20.9 CPU minutes. See below. |
+| `make records-linearity` | `model_linearity` (block parameters of the corner, then the model on 257 levels from dark to full scale, one a line, 2.5 us lines) | tt, slow_cold, fast_hot | Met: 0.107 / 0.052 / 0.190% of full scale (limit 0.5%), gain 0.878 / 0.874 / 0.884, in 17.8 CPU minutes for the three corners, on d94befa. Model; the parameters come from the schematic blocks and the extracted sampler. See below. |
+| `make records-offset` | `model_params` (nominal) and `model_params_mismatch` (30 mismatch samples), then 1,000 calibrations of the model | tt | Met: offset after trim at most 1.14 mV at the pixel node over 1,000 draws, none over 2 mV, on 6c2c5eb (about 16 CPU minutes for the extractions, 1.6 for the draws). Model. See below. The first attempt, on d94befa, failed: the compare deck gave no decision point in any of 12 mismatch samples, so the mismatch samples now leave the decision point out. |
 | `make records` | `cal_ramp` (supply ramp from 0 V in 2 us, rst_n released 20 us after the ramp, calibration, dark and full-scale lines, controller event-driven) | tt | Not finished. Stopped by its 90-minute limit without a figure, as was the run of the earlier circuit after 60 minutes. Earlier attempts with a 10 us ramp and a 2 us ramp were stopped after 13 and 21 CPU minutes. The operating point at 0 V fails and falls back on a transient start. This run was made before the hold plates' paths to vref returned to the column benches. The case stays open on the pending list as `cal_ramp`. |
 
 ## Longest integration at 85 C
@@ -21,6 +23,45 @@ The photoresponse error is the change of the output for one photocharge (dark an
 | slow_cold at 85 C (ss, 1.08 V) | 259.4 mV | +0.23% | +0.36% | 0.048%/us | 10.4 us |
 
 The six runs took 20.9 CPU minutes (2.0 to 2.6 minutes at 2.5 us, 4.2 to 5.1 minutes at 10 us). At fast_hot the dark sense-node level falls by 3.2 mV more in the long integration, and the dark output rises by 2.5 mV, so most of the dark change is leakage onto the sense node. The bench photodiode's junction leaks 0.33 to 0.39 nA at 85 C, which the bench leaves out. The first run of the bench at fast_hot gave the same figures but failed in signoff, because the deck printed the photodiode's current from a vector that it had not saved.
+
+## Records on the model
+
+The model (`model/column_model.sv`, see the model document) takes its parameters from the block decks of `model/extract.py` at the corner of the run: schematic blocks and the extracted sampler, as in the whole-column benches. Its agreement with the transistors is the CI row `model_agreement` (0.60, 0.27 and 0.99 mV at tt, slow_cold and fast_hot from `signoff sim signoff/column.toml model` on 2714fd8 and d94befa).
+
+### Linearity over 257 levels
+
+`make records-linearity` runs the command bench `model_linearity` at each corner. It finds the full-scale photocurrent from the model's own sense-node equation (0.30 V from the reset sample to the signal sample), feeds 257 levels from dark to full scale, one a line, and fits a least-squares line to the output against the sense-node difference.
+
+| Corner | INL | Gain | Pixel swing above the dark line | Full-scale photocurrent |
+|---|---|---|---|---|
+| tt | 0.107% | 0.878 | 296.5 mV | 5.85 nA |
+| slow_cold | 0.052% | 0.874 | 299.2 mV | 6.16 nA |
+| fast_hot | 0.190% | 0.884 | 285.4 mV | 5.35 nA |
+
+The swing above the dark line is under 0.30 V because the dark line already falls by the sense node's leakage (21 mV at fast_hot). The whole-column `inl` bench reads 0.036 / 0.052 / 0.117% on 17 levels (sampler extracted), so the model's cubic of the follower overstates the bend at tt and fast_hot by up to 0.07% of full scale.
+
+### Offset after trim over 1,000 draws
+
+`make records-offset` extracts the parameters once without mismatch (`model_params`, which gives the decision point) and 30 times with the kit's mismatch (`model_params_mismatch`, seeds 1 to 30, every parameter except the decision point). Each of `offset_v` and the eight trim steps is then drawn from a normal distribution with the mean and sigma of the 30 samples, independently, with a fixed seed (`model/records.py`), and the model calibrates once for each of 1,000 draws (`model/offset_tb.sv`). The offset after trim is the closed-loop error left by the kept code, over the model's pixel-to-output gain.
+
+| Term over the 30 samples | Mean | Sigma |
+|---|---|---|
+| offset_v at the output | -2.41 mV | 7.21 mV |
+| trim_step0 | 0.5647 mV | 0.0048 mV |
+| trim_step7 | 72.93 mV | 0.046 mV |
+| decision_v (nominal, not drawn) | 0.355 mV | |
+
+| Offset after trim at the pixel node | Draws |
+|---|---|
+| 0 to 0.25 mV | 742 |
+| 0.25 to 0.5 mV | 239 |
+| 0.5 to 0.75 mV | 9 |
+| 0.75 to 1 mV | 9 |
+| 1 to 1.5 mV | 1 |
+| 1.5 to 2 mV | 0 |
+| over 2 mV | 0 |
+
+The largest is 1.14 mV and the mean 0.18 mV, against the specification's 2 mV. The few draws above half a step fall where the drawn trim steps leave a gap between two codes. The decision point is not drawn, because each copy of the compare deck carries its own mismatch and its grid then has no common zero: the first attempt (12 samples with the decision point) failed in every sample for that reason. The whole-column `cal` bench with 10 mismatch samples a corner, which includes the decision point's mismatch, reads residuals of -0.76 to +1.11 steps (CI), wider than the model's draws.
 
 ## Crossings
 
