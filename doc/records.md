@@ -7,7 +7,7 @@ Runs that are too long for CI are make targets. Their results, failures too, are
 | `make records` | `cal_gates` (controller as kit-cell transistors; supply on from the start, rst_n released at 20.05 us, clock from 19 us, calibration, dark and full-scale lines) | tt | Met: 0.011 mV after trim (residual +0.02 steps), code 130, 52 cycles, gain 0.876, in 58.6 CPU minutes. The event-driven `cal` bench at tt keeps the same code. The first run of this circuit finished its transient in 60.4 CPU minutes, but its measurement failed: the run starts from zero with the supply on, ready and valid rose above half the supply within the first nanosecond, and that glitch was taken as a line. The calibration figures now read ready and the lines after rst_n rises. Earlier versions of the bench were stopped by their 90-minute and 30-minute limits, or failed their operating point. |
 | `make records-integration` | `integration` (dark and full-scale lines at line periods of 2.5 and 10 us, 85 C, controller event-driven) | fast_hot, tt and slow_cold at 85 C | Met as a record: 0.5% photoresponse error after 3.9 us of integration at fast_hot, 9.2 us at tt and 10.4 us at slow_cold, in 20.9 CPU minutes. See below. |
 | `make records-linearity` | `model_linearity` (block parameters of the corner, then the model on 257 levels from dark to full scale, one a line, 2.5 us lines) | tt, slow_cold, fast_hot | Met: 0.107 / 0.052 / 0.190% of full scale (limit 0.5%), gain 0.878 / 0.874 / 0.884, in 17.8 CPU minutes for the three corners, on d94befa. Model; the parameters come from the schematic blocks and the extracted sampler. See below. |
-| `make records-offset` | `model_params` (nominal) and `model_params_mismatch` (30 mismatch samples), then 1,000 calibrations of the model | tt | Met: offset after trim at most 1.14 mV at the pixel node over 1,000 draws, none over 2 mV, on 6c2c5eb (about 16 CPU minutes for the extractions, 1.6 for the draws). Model. See below. The first attempt, on d94befa, failed: the compare deck gave no decision point in any of 12 mismatch samples, so the mismatch samples now leave the decision point out. |
+| `make records-offset` | `model_params` (nominal) and `model_params_mismatch` (30 mismatch samples), then 1,000 calibrations of the model | tt | Met: offset after trim at most 1.14 mV at the pixel node over 1,000 draws, none over 2 mV, on 6c2c5eb (about 22 CPU minutes for the extractions, 1.6 for the draws). Model. See below. The first attempt, on d94befa, failed: the compare deck gave no decision point in any of 12 mismatch samples, so the mismatch samples now leave the decision point out. |
 | `make records` | `cal_ramp` (supply ramp from 0 V in 2 us, rst_n released 20 us after the ramp, calibration, dark and full-scale lines, controller event-driven) | tt | Not finished. Stopped by its 90-minute limit without a figure, as was the run of the earlier circuit after 60 minutes. Earlier attempts with a 10 us ramp and a 2 us ramp were stopped after 13 and 21 CPU minutes. The operating point at 0 V fails and falls back on a transient start. This run was made before the hold plates' paths to vref returned to the column benches. The case stays open on the pending list as `cal_ramp`. |
 
 ## Longest integration at 85 C
