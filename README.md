@@ -17,37 +17,44 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 ## Results
 
-The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's synthesised gate-level netlist runs event-driven in Icarus through d_cosim. The figures below come from one run of `.ci/run` on a clean clone with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). The run took 19 minutes on 8 cores, with one record run (`cal_gates`) on a ninth process beside it. The crossings outside CI are kept in `doc/records.md`. The controller's flow rows were not part of that run. They come from `signoff sim signoff/column.toml flow --corner tt` on the routed block (see `doc/flow.md`).
+The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's synthesised gate-level netlist runs event-driven in Icarus through d_cosim. The model (`model/column_model.sv`) takes its parameters from block decks at the same corner. The table puts the three side by side.
 
-| Row | Limit | Figure | Source | Status |
-|---|---|---|---|---|
-| Readout noise at the pixel node, 85 C (`noise`, estimate from `.noise`) | at most 450 uV | 397 / 405 / 396 uV at tt / slow_cold / fast_hot | schematic | met |
-| Readout noise, stretch row | at most 300 uV | 405 uV | schematic | missed (stretch) |
-| Offset after trim (`cal`) | at most 2 mV | 0.05 / 0.18 / 0.32 mV | sampler extracted | met |
-| Offset after trim, 10 mismatch samples a corner | at most 2 mV | 0.72 mV worst (fast_hot sample 5), 0.02 mV least; residual -0.76 to +1.11 trim steps | sampler extracted | met |
-| Offset before trim, sigma of 10 samples | reported | 7.61 mV at tt | sampler extracted | reported |
-| Calibration cycles | at most 64 | 52 | sampler extracted | met |
-| Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | 170 ns | sampler extracted | met |
-| Integral nonlinearity, 17 levels (`inl`) | at most 0.5% | 0.117% worst (fast_hot), 0.036% least | sampler extracted | met |
-| Supply current at tt (`line`) | at most 200 uA | 154 uA | sampler extracted | met |
-| Pixel-to-output gain (`line`) | 0.7 to 1.0 | 0.876 at tt, 0.873 to 0.882 at the corners | sampler extracted | met |
-| Phase margin, az and transfer (`loop`) | at least 50 deg | 75.1 deg at fast_hot | schematic | met |
-| Bias start-up (`startup`) | at most 20 us | 8.1 us at slow_cold | schematic | met |
-| Logic bench failures and unknown outputs (`logic`) | 0 and 0 | 0 and 0 | RTL and gates in Icarus | met |
-| Model against transistors | | not built | | open |
-| Controller routing DRC and antenna violations (`flow`) | 0 | 0 | routed layout | met |
-| Controller setup and hold slack, slow and fast with a 5% derate (`flow`) | at least 0 | 39.009 ns and 0.122 ns | routed layout, OpenRCX extraction | met |
-| Offset after a supply step, slow_cold (`supply_step`, own row) | at most 2 mV | 1.11 mV | sampler extracted | met |
-| OTA open-loop gain (`ota`, own row) | at least 70 dB | 77.9 dB at tt, 73.6 dB at fast_hot | schematic | met |
-| Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / -0.125 step | schematic | met |
-| Compare-mode decision time (`compare`, own row) | at most 350 ns | 77 ns at slow_cold | schematic | met |
-| Summing-node drift in compare mode, fast_hot (`hold`, own row) | at most 0.2 mV | 0.190 mV | schematic | met |
-| Pixel gain at both ends of the swing (`pixel`, own rows) | at least 0.75 | 0.839 (reset end, fast_hot) | schematic | met |
-| Bootstrapped switch, mid-supply switches (own rows) | 2 kOhm, 1.65 V | 1010 Ohm, 1.38 V, 1423 Ohm | schematic | met |
-| Readout noise at four crossings (`signoff/crossings.toml`) | at most 450 uV | 426 uV (ss at 1.08 V and 85 C with bcs passives) | schematic | met |
-| Sampler step error (`signoff/sampler.toml`) | within 0.5 mV | -0.297 mV worst (fast_hot) | extracted | met; DRC clean, LVS matched |
+- **Sampler extracted** figures come from the last CI run of `.ci/run` on a clean clone with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). That run was made on 8288026, and no circuit, layout or bench deck of the column has changed since. It took 17.6 minutes on 8 cores.
+- **Schematic** figures of rows judged on the extracted sampler come from `signoff sim signoff/column.toml line cal inl --corner tt --schematic` on 6c2c5eb, which simulates the sampler's schematic with its estimated wire loads. The other schematic figures are from the CI run, where those blocks are schematic anyway.
+- **Model** figures come from the `model` bench (`signoff sim signoff/column.toml model` at each corner on 2714fd8 and d94befa, the same bench that CI runs) and from the records on the model (`make records-linearity`, `make records-offset`, see `doc/records.md`).
 
-Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors, the calibration from a supply ramp and the longest integration at 85 C are make targets (`make records`), with their results in `doc/records.md`.
+The schematic's gain is 3% below the extraction's because the extraction puts 44 fF from hs to fixed nodes onto x at transfer, which adds to C_S.
+
+| Row | Limit | Schematic | Sampler extracted | Model | Status |
+|---|---|---|---|---|---|
+| Readout noise at the pixel node, 85 C (`noise`, estimate from `.noise`) | at most 450 uV | 397 / 405 / 396 uV at tt / slow_cold / fast_hot | | | met |
+| Readout noise, stretch row | at most 300 uV | 405 uV | | | missed (stretch) |
+| Offset after trim (`cal`; model: `model`) | at most 2 mV | 0.87 mV at tt | 0.05 / 0.18 / 0.32 mV | 0.16 / 0.07 / 0.62 mV | met |
+| Offset after trim under mismatch | at most 2 mV | | 0.72 mV worst of 10 samples a corner; residual -0.76 to +1.11 steps | 1.14 mV worst of 1,000 draws at tt | met |
+| Offset before trim, sigma | reported | | 7.61 mV at the pixel node, 10 samples at tt | 7.21 mV at the output, 30 block samples at tt | reported |
+| Calibration cycles | at most 64 | 52 | 52 | | met |
+| Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | | 170 ns | | met |
+| Integral nonlinearity (`inl`, 17 levels; model: 257 levels) | at most 0.5% | 0.047% at tt | 0.036 to 0.117%, worst at fast_hot | 0.052 to 0.190%, worst at fast_hot | met |
+| Supply current at tt (`line`) | at most 200 uA | 154 uA | 154 uA | | met |
+| Pixel-to-output gain (`line`; model: `model`) | 0.7 to 1.0 | 0.847 at tt | 0.876 at tt, 0.873 to 0.882 at the corners | 0.877 at tt, 0.873 to 0.883 | met |
+| Model against transistors on a full-scale ramp (`model`) | at most 2 mV | | | 0.60 / 0.27 / 0.99 mV against the column with the sampler extracted | met |
+| Phase margin, az and transfer (`loop`) | at least 50 deg | 75.1 deg at fast_hot | | | met |
+| Bias start-up (`startup`) | at most 20 us | 8.1 us at slow_cold | | | met |
+| Logic bench failures and unknown outputs (`logic`, around the model) | 0 and 0 | | | 0 and 0, RTL and gates in Icarus | met |
+| Controller routing DRC and antenna violations (`flow`) | 0 | 0, routed layout | | | met |
+| Controller setup and hold slack, slow and fast with a 5% derate (`flow`) | at least 0 | 39.009 ns and 0.122 ns, routed layout with OpenRCX extraction | | | met |
+| Offset after a supply step, slow_cold (`supply_step`, own row) | at most 2 mV | | 1.11 mV | | met |
+| Model's own offset after trim (`model`, own row) | at most 2 mV | | | 0.16 / 0.07 / 0.62 mV | met |
+| OTA open-loop gain (`ota`, own row) | at least 70 dB | 77.9 dB at tt, 73.6 dB at fast_hot | | | met |
+| Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / -0.125 step | | | met |
+| Compare-mode decision time (`compare`, own row) | at most 350 ns | 77 ns at slow_cold | | | met |
+| Summing-node drift in compare mode, fast_hot (`hold`, own row) | at most 0.2 mV | 0.190 mV | | | met |
+| Pixel gain at both ends of the swing (`pixel`, own rows) | at least 0.75 | 0.839 (reset end, fast_hot) | | | met |
+| Bootstrapped switch, mid-supply switches (own rows) | 2 kOhm, 1.65 V | 1010 Ohm, 1.38 V, 1423 Ohm | | | met |
+| Readout noise at four crossings (`signoff/crossings.toml`) | at most 450 uV | 426 uV (ss at 1.08 V and 85 C with bcs passives) | | | met |
+| Sampler step error (`signoff/sampler.toml`) | within 0.5 mV | | -0.297 mV worst (fast_hot); DRC clean, LVS matched | | met |
+
+Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors, the calibration from a supply ramp, the longest integration at 85 C and the records on the model are make targets (`make records`), with their results in `doc/records.md`. Four planted faults, each a patch under `tests/faults/` applied to a copy, are rerun by signoff: a shorted zero resistor (caught by the phase margin), a lost via in the sampler's layout (LVS), a skipped reset sample in the controller (the logic bench) and a C_S unit left unconnected in the sampler's layout (the model's own offset after trim).
 
 ## Set-up and use
 

@@ -35,11 +35,20 @@ Each fit and reader in `model/extract.py` has tests in `tests/test_model_extract
 
 The command bench `model` (`model/bench.py`) extracts the parameters, runs the whole column at the same corner on a full-scale ramp of nine levels (`model/decks/ramp.sp`: calibration, then a dark line and eight lines in eighths of full scale, controller event-driven, sampler extracted), and runs the model in Icarus (`model/ramp_tb.sv`) with the photocurrent that the transistor run recorded and the same clock, reset and line edges. Both outputs are read with the line measurement of the column benches. `err_mv` is the largest difference of out - vref over the nine lines and is held to 2 mV by the specification's row. The bench also prints the model's own offset after trim at the pixel node (`offset_mv`, the row `model_offset`), its code and gain beside the transistors' ones. It writes its files into its own run folder only.
 
-@MODEL_FIGURES@
+| Corner | err_mv | Worst line | Gain, model / transistors | Code, model / transistors | Model's offset after trim |
+|---|---|---|---|---|---|
+| tt | 0.60 mV | full scale | 0.877 / 0.876 | 130 / 130 | 0.16 mV |
+| slow_cold | 0.27 mV | full scale | 0.873 / 0.873 | 130 / 130 | 0.07 mV |
+| fast_hot | 0.99 mV | quarter scale | 0.883 / 0.881 | 128 / 130 | 0.62 mV |
+
+These come from `signoff sim signoff/column.toml model` at each corner (on 2714fd8 and d94befa), with the sampler extracted and the other blocks schematic. Each corner took about 11 CPU minutes, of which the compare deck is 5 and the transistor ramp 5. At fast_hot the model keeps code 128 where the transistors keep 130, because its decision point (a quarter step below the design's half step, from the compare deck's grid) and its offset leave the error of code 129 just above the decision. The two codes are 1.1 mV apart at the output, most of that corner's difference.
 
 ## Records on the model
 
-@MODEL_RECORDS@
+Runs too long for CI use the model, as make targets whose results are kept in the records of runs outside CI.
+
+- `make records-linearity` finds the full-scale photocurrent from the model's sense-node equation and reads 257 levels from dark to full scale at each corner. The INL is 0.107 / 0.052 / 0.190% of full scale at tt / slow_cold / fast_hot, against 0.5%.
+- `make records-offset` extracts the parameters at 30 mismatch samples at tt, draws `offset_v` and the eight trim steps 1,000 times from normal distributions fitted to them, and calibrates the model once for each draw. The offset after trim at the pixel node is at most 1.14 mV, and 742 draws lie under 0.25 mV. The decision point stays at its nominal value, because the compare deck gives none under mismatch.
 
 ## Limits
 
