@@ -38,7 +38,7 @@ The model (`model/column_model.sv`, see the model document) takes its parameters
 | slow_cold | 0.052% | 0.874 | 299.2 mV | 6.16 nA |
 | fast_hot | 0.190% | 0.884 | 285.4 mV | 5.35 nA |
 
-The swing above the dark line is under 0.30 V because the dark line already falls by the sense node's leakage (21 mV at fast_hot). The whole-column `inl` bench reads 0.036 / 0.052 / 0.117% on 17 levels (sampler extracted), so the model's cubic of the follower overstates the bend at tt and fast_hot by up to 0.07% of full scale.
+The swing above the dark line is under 0.30 V because the dark line already falls by the sense node's leakage (21 mV at fast_hot). The whole-column `inl` bench reads 0.052 / 0.036 / 0.117% on 17 levels (sampler extracted), so the model's cubic of the follower overstates the bend at tt and fast_hot by up to 0.07% of full scale.
 
 ### Offset after trim over 1,000 draws
 
