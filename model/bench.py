@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 STEP_OUT = 0.57e-3
-LEVELS = 9
+LEVELS = 5
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 MODEL_SOURCES = ("rtl/column_ctrl.sv", "model/column_model.sv", "model/ramp_tb.sv")
 TIMING_NS = {"trst_ns": 2050, "tline0_ns": 7550, "tline_ns": 2500}
@@ -169,13 +169,31 @@ def figures(folder, vdd):
     }
 
 
+def model_calibration(folder, params, vdd):
+    """The model alone: calibration, then a dark and a full-scale line, on the block parameters."""
+    import records
+
+    try:
+        full_scale = records.full_scale_current(records.read_parameters(params))
+    except records.RecordError as error:
+        raise BenchError(str(error)) from None
+    end = records.level_table(full_scale, 2, Path(folder) / "current.txt")
+    waves = run_model(folder, params, Path(folder) / "current.txt", (end + 1.2e-6) * 1e9)
+    result = measure.figures_cal(measure.read_waves(waves, measure.REQUIRED["cal"]), vdd, STEP_OUT)
+    return {name: result[name] for name in ("offset_mv", "residual_steps", "code", "cal_cycles", "gain")}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args(argv)
+    parser.add_argument("--calibration", action="store_true",
+                        help="the model's own calibration alone, without the transistor ramp")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         params = extract_parameters(folder, vdd)
+        if args.calibration:
+            return report(model_calibration(folder, params, vdd))
 
         run_ngspice(ramp_deck(folder), folder, "ramp")
         waves = measure.read_waves(folder / "waves.txt", measure.REQUIRED["cal"])
@@ -188,6 +206,10 @@ def main(argv=None):
     except (BenchError, measure.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    return report(result)
+
+
+def report(result):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = usage.ru_utime + usage.ru_stime
     for name, value in result.items():

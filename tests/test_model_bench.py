@@ -131,3 +131,20 @@ def test_model_fails_on_a_garbled_or_short_parameter_file(tmp_path):
         run_ramp(tmp_path, NOMINAL.read_text().replace("c_f 1.5e-12", "c_f one"))
     with pytest.raises(bench.BenchError):
         run_ramp(tmp_path, "vdd 1.2\nc_f 1.5e-12\n")
+
+
+def test_model_calibration_known_code_and_offset(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text(with_parameter("offset_v", 0.010))
+    result = bench.model_calibration(tmp_path, params, 1.2)
+    # 18 steps off mid-scale leave -0.26 mV at the output, over a gain of about 0.87
+    assert result["code"] == 110
+    assert result["offset_mv"] == pytest.approx(0.26 / 0.8695, rel=0.02)
+    assert result["cal_cycles"] <= 64
+
+
+def test_model_calibration_fails_on_a_sense_node_that_never_reaches_full_scale(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text(with_parameter("sn_cap0", 1.0))
+    with pytest.raises(bench.BenchError):
+        bench.model_calibration(tmp_path, params, 1.2)

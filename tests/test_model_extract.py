@@ -213,6 +213,7 @@ def test_compare_deck_takes_the_corner_header_and_netlist():
     assert lines[1] == ".include @HEADER@" and lines[2] == ".include @NETLIST@"
     assert "$ROOT" not in text and "$PDK_ROOT" not in text
     assert "decision_offset_steps" in text
+    assert "\ntran 0.2n " not in text and text.count("\ntran 1n ") == 2
 
 
 # SANITY

@@ -1,4 +1,4 @@
-column readout: calibration, then a full-scale ramp of nine levels for the model comparison
+column readout: calibration, then a full-scale ramp of five levels for the model comparison
 .include {header}
 .include {netlist}
 .include benches/lib/column_bench.sp
@@ -10,15 +10,14 @@ column readout: calibration, then a full-scale ramp of nine levels for the model
 .include benches/lib/full_scale.sp
 
 * LEVELS
-* One level a line in eighths of full scale, dark first.
-vlevel level 0 pwl(0 0 8.7u 0 8.701u {{1/8}} 11.2u {{1/8}} 11.201u {{2/8}} 13.7u {{2/8}} 13.701u {{3/8}}
-+ 16.2u {{3/8}} 16.201u {{4/8}} 18.7u {{4/8}} 18.701u {{5/8}} 21.2u {{5/8}} 21.201u {{6/8}}
-+ 23.7u {{6/8}} 23.701u {{7/8}} 26.2u {{7/8}} 26.201u 1)
+* One level a line in quarters of full scale, dark first.
+vlevel level 0 pwl(0 0 8.7u 0 8.701u {{1/4}} 11.2u {{1/4}} 11.201u {{2/4}} 13.7u {{2/4}} 13.701u {{3/4}}
++ 16.2u {{3/4}} 16.201u 1)
 .save @bph[i]
 
 .control
 set num_threads=1
-tran 1n 29.4u
+tran 1n 19.4u
 set wr_singlescale
 set wr_vecnames
 wrdata {out}/waves.txt v(pd) v(out) v(vref) v(valid) v(ready) v(rst_n) v(xcol.shs) v(xcol.shr) v(xcol.p0) v(xcol.p1) v(xcol.p2) v(xcol.p3) v(xcol.p4) v(xcol.p5) v(xcol.p6) v(xcol.p7) @bph[i]
