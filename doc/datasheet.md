@@ -63,11 +63,11 @@ The bias must have started before the search. rst_n must therefore be held low f
 | Bias start-up to 2% | worst corner (slow_cold) | 8.1 us | schematic, `startup` |
 | OTA open-loop gain | worst (fast_hot) | 73.6 dB | schematic, `ota` |
 | OTA phase margin, az and transfer | worst (fast_hot) | 75.1 deg | schematic, `loop` |
-| Model against transistors, full-scale ramp of 9 levels | tt / slow_cold / fast_hot | 0.60 / 0.27 / 0.99 mV at the output | model against sampler extracted, `model` |
+| Model against transistors, full-scale ramp of 5 levels | tt / slow_cold / fast_hot | 0.58 / 0.25 / 1.00 mV at the output | model against sampler extracted, `model` |
 | Integral nonlinearity, 257 levels over the swing | tt / slow_cold / fast_hot | 0.107 / 0.052 / 0.190% of full scale | model, `make records-linearity` |
 | Offset after trim, 1,000 draws of the offset terms | tt | at most 1.14 mV, mean 0.18 mV | model, `make records-offset` |
 
-The figures come from the CI run (`signoff run signoff/column.toml` on a clean clone of 8288026, signoff 1.6c), whose circuits and benches are those of this release, except the model's, which come from `signoff sim signoff/column.toml model` at each corner and from the records on the model. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The supply current of the controller is not included, because its gate-level netlist runs event-driven in Icarus. With the controller in kit-cell transistors the calibration at tt keeps the same code and leaves 0.011 mV (see the records of runs outside CI).
+The figures come from the CI run (`signoff run signoff/column.toml` on a clean clone of 8288026, signoff 1.6c), whose circuits and benches are those of this release, except the model's, which come from `signoff sim signoff/column.toml model` at each corner on 554d9aa and from the records on the model. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The supply current of the controller is not included, because its gate-level netlist runs event-driven in Icarus. With the controller in kit-cell transistors the calibration at tt keeps the same code and leaves 0.011 mV (see the records of runs outside CI).
 
 The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 

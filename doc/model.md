@@ -33,15 +33,19 @@ Each fit and reader in `model/extract.py` has tests in `tests/test_model_extract
 
 ## Comparison with the transistors
 
-The command bench `model` (`model/bench.py`) extracts the parameters, runs the whole column at the same corner on a full-scale ramp of nine levels (`model/decks/ramp.sp`: calibration, then a dark line and eight lines in eighths of full scale, controller event-driven, sampler extracted), and runs the model in Icarus (`model/ramp_tb.sv`) with the photocurrent that the transistor run recorded and the same clock, reset and line edges. Both outputs are read with the line measurement of the column benches. `err_mv` is the largest difference of out - vref over the nine lines and is held to 2 mV by the specification's row. The bench also prints the model's own offset after trim at the pixel node (`offset_mv`, the row `model_offset`), its code and gain beside the transistors' ones. It writes its files into its own run folder only.
+The command bench `model` (`model/bench.py`) extracts the parameters, runs the whole column at the same corner on a full-scale ramp of five levels (`model/decks/ramp.sp`: calibration, then a dark line and four lines in quarters of full scale, controller event-driven, sampler extracted), and runs the model in Icarus (`model/ramp_tb.sv`) with the photocurrent that the transistor run recorded and the same clock, reset and line edges. Both outputs are read with the line measurement of the column benches. `err_mv` is the largest difference of out - vref over the five lines and is held to 2 mV by the specification's row. The bench also prints the model's gain and code beside the transistors' ones. It writes its files into its own run folder only.
 
-| Corner | err_mv | Worst line | Gain, model / transistors | Code, model / transistors | Model's offset after trim |
-|---|---|---|---|---|---|
-| tt | 0.60 mV | full scale | 0.877 / 0.876 | 130 / 130 | 0.16 mV |
-| slow_cold | 0.27 mV | full scale | 0.873 / 0.873 | 130 / 130 | 0.07 mV |
-| fast_hot | 0.99 mV | quarter scale | 0.883 / 0.881 | 128 / 130 | 0.62 mV |
+The command bench `model_trim` (`model/bench.py --calibration`) extracts the same parameters and runs the model alone: calibration, then a dark and a full-scale line at the full-scale photocurrent of the model's own sense-node equation. Its offset after trim at the pixel node is the row `model_offset` (2 mV), on which the planted fault of an unconnected C_S unit is judged, so that the fault reruns the block decks and not the transistor ramp.
 
-These come from `signoff sim signoff/column.toml model` at each corner (on 2714fd8 and d94befa), with the sampler extracted and the other blocks schematic. Each corner took about 11 CPU minutes, of which the compare deck is 5 and the transistor ramp 5. At fast_hot the model keeps code 128 where the transistors keep 130, because its decision point (a quarter step below the design's half step, from the compare deck's grid) and its offset leave the error of code 129 just above the decision. The two codes are 1.1 mV apart at the output, most of that corner's difference.
+| Corner | err_mv | Worst line | Gain, model / transistors | Code, model / transistors |
+|---|---|---|---|---|
+| tt | 0.58 mV | full scale | 0.877 / 0.876 | 130 / 130 |
+| slow_cold | 0.25 mV | full scale | 0.873 / 0.873 | 130 / 130 |
+| fast_hot | 1.00 mV | quarter scale | 0.883 / 0.881 | 128 / 130 |
+
+These come from `signoff sim signoff/column.toml model` at each corner on 554d9aa, with the sampler extracted and the other blocks schematic. Each corner took about 5.8 CPU minutes, of which the compare deck is 1.7 and the transistor ramp 3.4. At fast_hot the model keeps code 128 where the transistors keep 130, because its decision point (a quarter step below the design's half step, from the compare deck's grid) and its offset leave the error of code 129 just above the decision. The two codes are 1.1 mV apart at the output, most of that corner's difference.
+
+`model_trim` reads 0.16, 0.07 and 0.62 mV at tt, slow_cold and fast_hot after 52 cycles, with codes 130, 130 and 128, in about 2.5 CPU minutes a corner (`signoff sim signoff/column.toml model_trim` on 554d9aa). With the planted fault applied, the same bench at tt reads 27.2 mV, because the lost C_S unit leaves an offset beyond the trim range and the search ends at code 0.
 
 ## Records on the model
 

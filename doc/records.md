@@ -26,7 +26,7 @@ The six runs took 20.9 CPU minutes (2.0 to 2.6 minutes at 2.5 us, 4.2 to 5.1 min
 
 ## Records on the model
 
-The model (`model/column_model.sv`, see the model document) takes its parameters from the block decks of `model/extract.py` at the corner of the run: schematic blocks and the extracted sampler, as in the whole-column benches. Its agreement with the transistors is the CI row `model_agreement` (0.60, 0.27 and 0.99 mV at tt, slow_cold and fast_hot from `signoff sim signoff/column.toml model` on 2714fd8 and d94befa).
+The model (`model/column_model.sv`, see the model document) takes its parameters from the block decks of `model/extract.py` at the corner of the run: schematic blocks and the extracted sampler, as in the whole-column benches. Its agreement with the transistors is the CI row `model_agreement` (0.58, 0.25 and 1.00 mV at tt, slow_cold and fast_hot from `signoff sim signoff/column.toml model` on 554d9aa).
 
 ### Linearity over 257 levels
 
