@@ -19,7 +19,7 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's synthesised gate-level netlist runs event-driven in Icarus through d_cosim. The model (`model/column_model.sv`) takes its parameters from block decks at the same corner. The table puts the three side by side.
 
-- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). That run was made on 41120d9 and gave SIGNOFF PASS for all three configurations, with the same figures as the run on 8288026, because no circuit, layout or bench deck of the column has changed in between. It took 44 minutes on 8 cores, over the 30 minutes that CI aims at, and the model bench was then shortened (see the note "CI over its 30 minutes with the model bench").
+- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). That run was made on 41120d9 and gave SIGNOFF PASS for all three configurations, with the same figures as the run on 8288026, because no circuit, layout or bench deck of the column has changed in between. It took 44 minutes on 8 cores, over the 30 minutes that CI aims at, and the model bench was then shortened (see the note "CI over its 30 minutes with the model bench"). The CI run on 20a9b70 then took 1496 s (25 minutes) with SIGNOFF PASS for all three configurations, and the model figures in the table are also its own.
 - **Schematic** figures of rows judged on the extracted sampler come from `signoff sim signoff/column.toml line cal inl --corner tt --schematic` on 6c2c5eb, which simulates the sampler's schematic with its estimated wire loads. The other schematic figures are from the CI run, where those blocks are schematic anyway.
 - **Model** figures come from the `model` and `model_trim` benches (`signoff sim signoff/column.toml model model_trim` at each corner on 554d9aa, the same benches that CI runs) and from the records on the model (`make records-linearity`, `make records-offset`, see `doc/records.md`).
 

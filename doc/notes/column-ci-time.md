@@ -13,4 +13,4 @@ The first CI run with the model and the flow (`.ci/run` on a clean clone of 4112
 - The ramp has five levels (dark and quarters of full scale) instead of nine. The worst difference lay on the full-scale line at tt and slow_cold and on the quarter-scale line at fast_hot, which both ramps contain. The model bench then reads 0.58, 0.25 and 1.00 mV at tt, slow_cold and fast_hot (0.60, 0.27 and 0.99 mV with nine levels).
 - `model_offset` reads a bench of its own, `model_trim`, which runs the block decks and the model's calibration without the transistor ramp, so the fault reruns about two CPU minutes a corner.
 
-The CI run after the fix is listed with the results in the README.
+After the fix, `.ci/run` on a clean clone of 20a9b70 took 1496 s (25 minutes) on 8 cores: 1217 s for the rows of `signoff/column.toml` and 225 s for its faults, SIGNOFF PASS for all three configurations. The longest single run is now `inl` at fast_hot (512 CPU seconds); the model bench takes about 320 CPU seconds a corner.
