@@ -233,7 +233,8 @@ def pixel_offset(record, line_gain):
     return record.output_difference / line_gain - record.pixel_difference
 
 
-def figures_cal(waves, vdd, step_out, skip=0):
+def calibration_window(waves, vdd):
+    """Times at which rst_n first rises and ready first rises after it."""
     time = waves["time"]
     # A run started from zero with the supply on may glitch ready and valid before rst_n rises.
     start = crossings(time, waves["rst_n"], vdd / 2, True)
@@ -243,7 +244,12 @@ def figures_cal(waves, vdd, step_out, skip=0):
     ready = ready[ready > start[0]]
     if ready.size == 0:
         raise MeasureError("no calibration seen (ready never rose after rst_n)")
-    records = read_lines(waves, vdd, after=float(ready[0]))[skip:]
+    return float(start[0]), float(ready[0])
+
+
+def figures_cal(waves, vdd, step_out, skip=0):
+    start, ready = calibration_window(waves, vdd)
+    records = read_lines(waves, vdd, after=ready)[skip:]
     if len(records) < 2:
         raise MeasureError("the cal bench needs a dark and a bright line")
     dark, bright = records[0], records[-1]
@@ -257,7 +263,7 @@ def figures_cal(waves, vdd, step_out, skip=0):
         "offset_signed_mv": offset * 1e3,
         "offset_untrimmed_mv": untrimmed * 1e3,
         "residual_steps": offset * line_gain / step_out,
-        "cal_cycles": cycles_between(float(start[0]), float(ready[0])),
+        "cal_cycles": cycles_between(start, ready),
         "code": dark.code,
         "gain": line_gain,
     }
@@ -322,6 +328,11 @@ def run(bench, path, vdd, step_out=None, skip=0):
     return figures_settle(waves, vdd)
 
 
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(REQUIRED))
@@ -341,8 +352,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     return 0
 
 

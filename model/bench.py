@@ -18,7 +18,7 @@ import measure  # noqa: E402
 STEP_OUT = 0.57e-3
 LEVELS = 5
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
-MODEL_SOURCES = ("rtl/column_ctrl.sv", "model/column_model.sv", "model/ramp_tb.sv")
+MODEL_SOURCES = ("rtl/column_ctrl.sv", "model/column_model.sv")
 TIMING_NS = {"trst_ns": 2050, "tline0_ns": 7550, "tline_ns": 2500}
 
 
@@ -106,12 +106,17 @@ def complete_parameters(path, vdd):
         Path(path).write_text(text.rstrip("\n") + "\n" + extra)
 
 
-def run_model(folder, params, current, stop_ns):
-    vvp = Path(folder) / "model.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *(str(ROOT / f) for f in MODEL_SOURCES)],
-                           capture_output=True, text=True)
+def compile_model(vvp, testbench):
+    """The model with the controller's RTL and one of the model's testbenches."""
+    sources = [str(ROOT / path) for path in (*MODEL_SOURCES, testbench)]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *sources], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"iverilog: {build.stderr.strip() or build.stdout.strip()}")
+
+
+def run_model(folder, params, current, stop_ns):
+    vvp = Path(folder) / "model.vvp"
+    compile_model(vvp, "model/ramp_tb.sv")
     waves = Path(folder) / "model_waves.txt"
     args = [f"+params={params}", f"+current={current}", f"+waves={waves}", f"+stop_ns={stop_ns}"]
     args += [f"+{name}={value}" for name, value in TIMING_NS.items()]
@@ -135,13 +140,8 @@ def worst_difference(reference, model):
 
 
 def ramp_lines(waves, vdd, levels=LEVELS):
-    time = waves["time"]
-    start = measure.crossings(time, waves["rst_n"], vdd / 2, True)
-    ready = measure.crossings(time, waves["ready"], vdd / 2, True)
-    ready = ready[ready > start[0]] if start.size else ready[:0]
-    if ready.size == 0:
-        raise BenchError("no calibration finished")
-    lines = measure.read_lines(waves, vdd, after=float(ready[0]))
+    _, ready = measure.calibration_window(waves, vdd)
+    lines = measure.read_lines(waves, vdd, after=ready)
     if len(lines) != levels:
         raise BenchError(f"the ramp needs {levels} lines, {len(lines)} read")
     return lines
@@ -212,8 +212,7 @@ def main(argv=None):
 def report(result):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = usage.ru_utime + usage.ru_stime
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(result)
     return 0
 
 

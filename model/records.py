@@ -182,11 +182,7 @@ def offset(runs, nominal_path, count, seed, folder, vdd):
     params.write_text("".join(f"{name} {value!r}\n" for name, value in nominal.items()))
     bench.complete_parameters(params, vdd)
     vvp = folder / "offset.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl/column_ctrl.sv"),
-                            str(ROOT / "model/column_model.sv"), str(ROOT / "model/offset_tb.sv")],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise RecordError(f"iverilog: {build.stderr.strip()}")
+    bench.compile_model(vvp, "model/offset_tb.sv")
     run = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}", f"+draws={folder / 'draws.txt'}"],
                          capture_output=True, text=True)
     (folder / "offset.log").write_text(run.stdout + run.stderr)
@@ -226,8 +222,7 @@ def main(argv=None):
     except (RecordError, bench.BenchError, measure.MeasureError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    measure.print_figures(result)
     return 0
 
 
