@@ -4,9 +4,9 @@ PYTHON ?= python3
 export TMPDIR := /tmp
 
 LOGIC := build/logic
-GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
+ROUTED := build/flow/orfs/results/ihp-sg13g2/column_ctrl/base
 
-.PHONY: all gmid logic layout flow reset-release picture curves test signoff demo records records-integration records-linearity records-offset clean
+.PHONY: all gmid logic layout flow picture curves test signoff demo records records-integration records-linearity records-offset clean
 
 all: gmid logic layout
 
@@ -16,14 +16,26 @@ build/gmid/nmos.csv: sizing/gmid.py build/requirements.stamp
 	$(PYTHON) sizing/gmid.py --out build/gmid
 
 # CONTROLLER
-logic: $(LOGIC)/column_ctrl.vvp $(LOGIC)/column_ctrl.gates.sp $(LOGIC)/sg13g2_stdcell_nospecify.v
+# Yosys synthesises the RTL, the OpenROAD flow places and routes that netlist, and the column
+# benches simulate the routed netlist with its clock tree and repair buffers.
+logic: $(LOGIC)/column_ctrl.vvp $(LOGIC)/column_ctrl_activity.vvp $(LOGIC)/column_ctrl.gates.sp \
+    $(LOGIC)/sg13g2_stdcell_nospecify.v
 
-$(GATES): rtl/column_ctrl.sv synth/column_ctrl.tcl
+$(LOGIC)/column_ctrl.synth.v: rtl/column_ctrl.sv synth/column_ctrl.tcl
 	mkdir -p $(LOGIC)
 	yosys -q -l $(LOGIC)/synth.log -c synth/column_ctrl.tcl
 
-$(LOGIC)/column_ctrl.gates.sp: $(GATES) synth/gates_to_spice.py
-	$(PYTHON) synth/gates_to_spice.py $(LOGIC)/column_ctrl.gates.json $@ --top column_ctrl \
+$(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.spef &: $(LOGIC)/column_ctrl.synth.v flow/run.sh flow/config.mk \
+    flow/column_ctrl.sdc flow/report.tcl flow/tracks.tcl flow/fastroute.tcl flow/figures.py
+	env -u SIGNOFF_DIR sh flow/run.sh
+	cp $(ROUTED)/6_final.v $(LOGIC)/column_ctrl.gates.v
+	cp $(ROUTED)/6_final.spef $(LOGIC)/column_ctrl.gates.spef
+
+$(LOGIC)/column_ctrl.gates.json: $(LOGIC)/column_ctrl.gates.v synth/routed_json.tcl
+	yosys -q -c synth/routed_json.tcl
+
+$(LOGIC)/column_ctrl.gates.sp: $(LOGIC)/column_ctrl.gates.json synth/gates_to_spice.py
+	$(PYTHON) synth/gates_to_spice.py $< $@ --top column_ctrl \
 	    --cells $(CELLS)/spice/sg13g2_stdcell.spice
 
 # Icarus can't read the kit's specify blocks, and their delayed nets are only driven there.
@@ -31,8 +43,14 @@ $(LOGIC)/sg13g2_stdcell_nospecify.v: $(CELLS)/verilog/sg13g2_stdcell.v
 	mkdir -p $(LOGIC)
 	sed -e '/^\s*specify/,/^\s*endspecify/d' -e 's/delayed_//g' $< > $@
 
-$(LOGIC)/column_ctrl.vvp: benches/logic/column_ctrl_cosim.sv $(LOGIC)/column_ctrl.gates.v $(LOGIC)/sg13g2_stdcell_nospecify.v
+COSIM := benches/logic/column_ctrl_cosim.sv $(LOGIC)/column_ctrl.gates.v $(LOGIC)/sg13g2_stdcell_nospecify.v
+
+$(LOGIC)/column_ctrl.vvp: $(COSIM)
 	iverilog -g2012 -s column_ctrl_cosim -o $@ $^ $(CELLS)/verilog/sg13g2_udp.v
+
+# The supply bench's copy writes the controller's switching activity for its Liberty power.
+$(LOGIC)/column_ctrl_activity.vvp: $(COSIM)
+	iverilog -g2012 -DACTIVITY -s column_ctrl_cosim -o $@ $^ $(CELLS)/verilog/sg13g2_udp.v
 
 # PYTHON PACKAGES
 # python3 reads the klayout module of the machine's tools, and gdstk and numpy from requirements.txt.
@@ -56,13 +74,9 @@ $(LAYOUT)/rules.log: $(LAYOUT)/sampler.gds layout/rules.py
 	mv $@.part $@
 
 # OPENROAD FLOW
-# Not part of all, because the flow bench of signoff/column.toml runs it in its own folder.
-flow:
+# make logic runs it once for the netlist that the benches simulate. This target runs it again.
+flow: $(LOGIC)/column_ctrl.synth.v
 	env -u SIGNOFF_DIR sh flow/run.sh
-
-# Each flop of the routed netlist released one edge late and one edge early
-reset-release: logic
-	$(PYTHON) flow/reset_release.py build/flow/orfs/results/ihp-sg13g2/column_ctrl/base/6_final.v
 
 # Committed, so not part of all
 picture: $(LAYOUT)/sampler.gds

@@ -15,9 +15,8 @@ set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n line cmp}]
 # feeds every decision, so neither has a timed path into the logic.
 set_false_path -from [get_ports {line cmp}]
 
-# rst_n is released without a synchroniser. In the RTL the first edge after release moves only
-# one state bit (CalStart to CalShr) and loads a count equal to its reset value, so flops that
-# leave reset one cycle apart still agree.
+# rst_n clears only the two reset synchroniser flops. Their output releases every other flop,
+# and that path is timed as recovery and removal.
 set_false_path -from [get_ports rst_n]
 
 # OUTPUTS

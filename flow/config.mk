@@ -3,9 +3,11 @@ export PLATFORM    = ihp-sg13g2
 
 FLOW_SOURCES := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 
-export VERILOG_FILES      = $(FLOW_SOURCES)/../rtl/column_ctrl.sv
-export SDC_FILE           = $(FLOW_SOURCES)/column_ctrl.sdc
-export SYNTH_HDL_FRONTEND = slang
+# The flow places and routes the project's own synthesis, so that the routed netlist, which the
+# column benches simulate, holds the same gates. VERILOG_FILES is read by no step then.
+export VERILOG_FILES       = $(FLOW_SOURCES)/../rtl/column_ctrl.sv
+export SYNTH_NETLIST_FILES = $(SYNTH_NETLIST)
+export SDC_FILE            = $(FLOW_SOURCES)/column_ctrl.sdc
 
 # FLOORPLAN
 export CORE_UTILIZATION = 40
@@ -23,6 +25,10 @@ export HOLD_SLACK_MARGIN = 0.1
 # root drove all 16 leaf buffers, and 50 um adds the level that splits them.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
+
+# The clock tree's internal power is part of the column's supply figure. At 10 MHz the smallest
+# buffers meet slew and skew, where the default list took sg13g2_buf_8 for every level.
+export CTS_BUF_LIST = sg13g2_buf_1 sg13g2_buf_2
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_SOURCES)/fastroute.tcl

@@ -49,13 +49,25 @@ module column_ctrl (
   logic [7:0] code, code_next;
   logic ready_next;
 
+  // RESET RELEASE
+  // rst_n asserts every flop at once but is released through two flops, so that the release
+  // reaches the state flops on a clock edge and is timed as recovery and removal.
+  logic [1:0] reset_sync;
+  logic reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
   // LINE EDGE
   // Reset to ones so that a line held high through reset is not taken as an edge.
   logic [2:0] line_sync;
   logic line_start;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) line_sync <= 3'b111;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) line_sync <= 3'b111;
     else line_sync <= {line_sync[1:0], line};
 
   assign line_start = line_sync[1] & ~line_sync[2];
@@ -66,8 +78,8 @@ module column_ctrl (
   // The falling edge leaves half a cycle to resolve and keeps the bit at five cycles.
   logic cmp_held;
 
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) cmp_held <= 1'b1;
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) cmp_held <= 1'b1;
     else cmp_held <= cmp;
 
   // NEXT STATE
@@ -163,8 +175,8 @@ module column_ctrl (
   end
 
   // STATE REGISTERS
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       state     <= CalStart;
       count     <= '0;
       bit_index <= 3'd7;
@@ -188,8 +200,8 @@ module column_ctrl (
 
   assign transfer_next = (state_next == CalBit || state_next == LineSettle || state_next == LineValid || state_next == LineReset || state_next == LineRelease);
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       rst_b          <= 1'b0;
       sel            <= 1'b1;
       shr            <= 1'b0;
@@ -217,8 +229,8 @@ module column_ctrl (
   // TRANSFER CONTROLS
   // Retimed on the falling edge: xfer, cal and the trim plates move half a cycle after
   // shs and az open, and open half a cycle before shr closes.
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
       xfer <= 1'b0;
       cal  <= 1'b0;
       p    <= MidScale;

@@ -42,6 +42,12 @@ def port_nets(module, names):
     return nets
 
 
+def output_pin(netlist, kind, pin):
+    """Whether the netlist's blackbox of a cell, read from Liberty, declares the pin an output."""
+    port = netlist["modules"].get(kind, {}).get("ports", {}).get(pin)
+    return port is not None and port.get("direction") == "output"
+
+
 def convert(netlist, top, kit_ports):
     module = netlist["modules"][top]
     names = net_names(module)
@@ -59,6 +65,10 @@ def convert(netlist, top, kit_ports):
                 pins.append(pin.lower())
                 continue
             if pin not in cell["connections"]:
+                # The clock tree's load cells leave their outputs open.
+                if output_pin(netlist, kind, pin):
+                    pins.append(f"open{number}_{pin}")
+                    continue
                 raise ValueError(f"pin {pin} of {instance} ({kind}) is not connected")
             bits = cell["connections"][pin]
             if len(bits) != 1 or isinstance(bits[0], str):

@@ -36,3 +36,26 @@ def test_kit_port_lists_are_read(tmp_path):
     spice = tmp_path / "cells.spice"
     spice.write_text("* cells\n.subckt sg13g2_inv_1 Y A VDD VSS\nM1 Y A VSS VSS n\n.ends\n")
     assert gates_to_spice.cell_ports(spice) == {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"]}
+
+
+def with_open_pin(pin, direction):
+    design = netlist("sg13g2_inv_1")
+    design["modules"]["top"]["cells"]["g"]["connections"] = {"A": [2]} if pin == "Y" else {"Y": [4]}
+    design["modules"]["sg13g2_inv_1"] = {"ports": {"A": {"direction": "input", "bits": [2]},
+                                                   "Y": {"direction": direction, "bits": [3]}}}
+    return design
+
+
+def test_open_output_gets_a_net_of_its_own():
+    text = gates_to_spice.convert(with_open_pin("Y", "output"), "top", KIT_PORTS)
+    assert "xg0 open0_Y a vdd vss sg13g2_inv_1" in text
+
+
+def test_open_input_fails():
+    with pytest.raises(ValueError, match="pin A"):
+        gates_to_spice.convert(with_open_pin("A", "output"), "top", KIT_PORTS)
+
+
+def test_open_pin_without_a_direction_fails():
+    with pytest.raises(ValueError, match="pin Y"):
+        gates_to_spice.convert(with_open_pin("Y", "inout"), "top", KIT_PORTS)

@@ -1,5 +1,9 @@
 * Event-driven stand-in for the synthesised controller: the gate-level netlist runs in
 * Icarus through d_cosim, with the same ports as build/logic/column_ctrl.gates.sp.
+* A deck that sets controller_activity=1 after this file runs the copy that writes the
+* switching activity (controller.vcd) from the first rise of ready. ngspice keeps the last .param.
+.param controller_activity=0
+
 .subckt column_ctrl clk rst_n line cmp rst_b sel shr shs az xfer cal eq
 + p0 p1 p2 p3 p4 p5 p6 p7 valid ready vdd vss
 ain [clk rst_n line] [clk_d rst_n_d line_d] to_logic
@@ -14,6 +18,10 @@ aout [rst_b_d sel_d shr_d shs_d az_d xfer_d cal_d eq_d p0_d p1_d p2_d p3_d p4_d 
 * the logic as unknown instead of as a clean level. Clock and reset edges would pass
 * through the band as unknown and corrupt every flop.
 .model to_logic_cmp adc_bridge in_low={0.3*vdd} in_high={0.7*vdd}
+.if (controller_activity == 1)
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_ctrl_activity.vvp"]
+.else
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/column_ctrl.vvp"]
+.endif
 .model to_cells dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n
 .ends column_ctrl

@@ -42,4 +42,15 @@ module column_ctrl_cosim (
       .valid(valid),
       .ready(ready)
   );
+
+`ifdef ACTIVITY
+  // SWITCHING ACTIVITY
+  // Written from the first rise of ready, so that the file spans the same window as the
+  // supply bench's mean current. Its path is relative to the bench's run folder.
+  initial begin
+    @(posedge ready);
+    $dumpfile("controller.vcd");
+    $dumpvars(0, controller);
+  end
+`endif
 endmodule
