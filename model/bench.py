@@ -2,6 +2,7 @@
 """The model bench: block parameters, the model on a full-scale ramp, and the same ramp on the transistors."""
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -17,6 +18,7 @@ import measure  # noqa: E402
 
 STEP_OUT = 0.57e-3
 LEVELS = 5
+SWING = 0.3
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 MODEL_SOURCES = ("rtl/column_ctrl.sv", "model/column_model.sv")
 TIMING_NS = {"trst_ns": 2050, "tline0_ns": 7550, "tline_ns": 2500}
@@ -106,6 +108,24 @@ def complete_parameters(path, vdd):
         Path(path).write_text(text.rstrip("\n") + "\n" + extra)
 
 
+def read_parameters(path):
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            value = float(fields[1])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unparsed line") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: {fields[0]} is not finite")
+        values[fields[0]] = value
+    return values
+
+
 def compile_model(vvp, testbench):
     """The model with the controller's RTL and one of the model's testbenches."""
     sources = [str(ROOT / path) for path in (*MODEL_SOURCES, testbench)]
@@ -125,6 +145,47 @@ def run_model(folder, params, current, stop_ns):
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"model run failed: {(result.stdout + result.stderr).strip().splitlines()[-1]}")
     return waves
+
+
+# FULL SCALE
+# Full scale puts sn 0.30 V below its reset sample at the signal sample, as in the decks. The
+# sense node leaves reset 0.3 us before the reset sample ends and integrates 1.3 us more.
+def sense_node_drop(params, current, before=0.3e-6, during=1.3e-6, step=1e-9):
+    vdd = params["vdd"]
+    level = params["sn_reset_v"]
+    reset_sample = None
+    for index in range(int(round((before + during) / step))):
+        if index == int(round(before / step)):
+            reset_sample = level
+        u = level - vdd
+        capacitance = params["sn_cap0"] + params["sn_cap1"] * u + params["sn_cap2"] * u * u
+        leakage = params["sn_leak0"] + params["sn_leak1"] * u
+        level -= (current + leakage) / capacitance * step
+    return reset_sample - level
+
+
+def full_scale_current(params, swing=SWING):
+    low, high = 0.0, 1e-6
+    if sense_node_drop(params, high) < swing:
+        raise BenchError("no photocurrent up to 1 uA gives full scale")
+    for _ in range(40):
+        middle = (low + high) / 2
+        if sense_node_drop(params, middle) < swing:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def level_table(full_scale, levels, path, first_change=8.7e-6, period=2.5e-6):
+    """One level a line, dark first, switched during each line's reset as in the decks."""
+    with open(path, "w") as stream:
+        stream.write(f"0 0\n{first_change:.9e} 0\n")
+        for index in range(1, levels):
+            start = first_change + (index - 1) * period
+            current = full_scale * index / (levels - 1)
+            stream.write(f"{start + 1e-9:.9e} {current:.9e}\n{start + period:.9e} {current:.9e}\n")
+    return first_change + (levels - 1) * period
 
 
 # COMPARISON
@@ -171,13 +232,8 @@ def figures(folder, vdd):
 
 def model_calibration(folder, params, vdd):
     """The model alone: calibration, then a dark and a full-scale line, on the block parameters."""
-    import records
-
-    try:
-        full_scale = records.full_scale_current(records.read_parameters(params))
-    except records.RecordError as error:
-        raise BenchError(str(error)) from None
-    end = records.level_table(full_scale, 2, Path(folder) / "current.txt")
+    full_scale = full_scale_current(read_parameters(params))
+    end = level_table(full_scale, 2, Path(folder) / "current.txt")
     waves = run_model(folder, params, Path(folder) / "current.txt", (end + 1.2e-6) * 1e9)
     result = measure.figures_cal(measure.read_waves(waves, measure.REQUIRED["cal"]), vdd, STEP_OUT)
     return {name: result[name] for name in ("offset_mv", "residual_steps", "code", "cal_cycles", "gain")}

@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import measure  # noqa: E402
 
-SWING = 0.3
 TRIM_BITS = 8
 DRAW_NAMES = ("offset_v", *(f"trim_step{k}" for k in range(TRIM_BITS)))
 OFFSET_LIMIT = 2e-3
@@ -27,71 +26,12 @@ class RecordError(Exception):
     pass
 
 
-def read_parameters(path):
-    values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 2:
-                raise ValueError
-            value = float(fields[1])
-        except ValueError:
-            raise RecordError(f"{path}:{number}: unparsed line") from None
-        if not math.isfinite(value):
-            raise RecordError(f"{path}:{number}: {fields[0]} is not finite")
-        values[fields[0]] = value
-    return values
-
-
-# FULL SCALE
-# Full scale puts sn 0.30 V below its reset sample at the signal sample, as in the decks. The
-# sense node leaves reset 0.3 us before the reset sample ends and integrates 1.3 us more.
-def sense_node_drop(params, current, before=0.3e-6, during=1.3e-6, step=1e-9):
-    vdd = params["vdd"]
-    level = params["sn_reset_v"]
-    reset_sample = None
-    for index in range(int(round((before + during) / step))):
-        if index == int(round(before / step)):
-            reset_sample = level
-        u = level - vdd
-        capacitance = params["sn_cap0"] + params["sn_cap1"] * u + params["sn_cap2"] * u * u
-        leakage = params["sn_leak0"] + params["sn_leak1"] * u
-        level -= (current + leakage) / capacitance * step
-    return reset_sample - level
-
-
-def full_scale_current(params, swing=SWING):
-    low, high = 0.0, 1e-6
-    if sense_node_drop(params, high) < swing:
-        raise RecordError("no photocurrent up to 1 uA gives full scale")
-    for _ in range(40):
-        middle = (low + high) / 2
-        if sense_node_drop(params, middle) < swing:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
-def level_table(full_scale, levels, path, first_change=8.7e-6, period=2.5e-6):
-    """One level a line, dark first, switched during each line's reset as in the decks."""
-    with open(path, "w") as stream:
-        stream.write(f"0 0\n{first_change:.9e} 0\n")
-        for index in range(1, levels):
-            start = first_change + (index - 1) * period
-            current = full_scale * index / (levels - 1)
-            stream.write(f"{start + 1e-9:.9e} {current:.9e}\n{start + period:.9e} {current:.9e}\n")
-    return first_change + (levels - 1) * period
-
-
 # LINEARITY
 def linearity(folder, levels):
     params = bench.extract_parameters(folder, float(os.environ["SIGNOFF_VDD"]))
-    values = read_parameters(params)
-    full_scale = full_scale_current(values)
-    end = level_table(full_scale, levels, folder / "current.txt")
+    values = bench.read_parameters(params)
+    full_scale = bench.full_scale_current(values)
+    end = bench.level_table(full_scale, levels, folder / "current.txt")
     stop_ns = (end + 1.2e-6) * 1e9
     waves = measure.read_waves(bench.run_model(folder, params, folder / "current.txt", stop_ns),
                                measure.REQUIRED["cal"])
@@ -171,9 +111,9 @@ def offset(runs, nominal_path, count, seed, folder, vdd):
     paths = sorted(Path(runs).rglob("params.txt"))
     if not paths:
         raise RecordError(f"{runs}: no params.txt of a mismatch run")
-    samples = [read_parameters(path) for path in paths]
+    samples = [bench.read_parameters(path) for path in paths]
     distribution = draw_distribution(samples)
-    nominal = read_parameters(nominal_path)
+    nominal = bench.read_parameters(nominal_path)
     if "decision_v" not in nominal:
         raise RecordError(f"{nominal_path}: no decision_v")
     folder.mkdir(parents=True, exist_ok=True)

@@ -38,6 +38,29 @@ def test_assemble_fails_on_a_missing_include(tmp_path):
         bench.assemble(".include lib/none.sp\n", tmp_path)
 
 
+# FULL SCALE
+def test_full_scale_current_on_a_fixed_capacitance():
+    # 0.3 V on 15 fF in 1.3 us
+    params = bench.read_parameters(NOMINAL)
+    assert bench.full_scale_current(params) == pytest.approx(0.3 * 15e-15 / 1.3e-6, rel=2e-3)
+
+
+def test_full_scale_current_follows_the_capacitance_and_the_leakage():
+    params = bench.read_parameters(NOMINAL)
+    params["sn_cap0"] = 30e-15
+    assert bench.full_scale_current(params) == pytest.approx(0.3 * 30e-15 / 1.3e-6, rel=2e-3)
+    # a dark current that discharges sn leaves less for the light
+    params["sn_leak0"] = 1e-9
+    assert bench.full_scale_current(params) == pytest.approx(0.3 * 30e-15 / 1.3e-6 - 1e-9, rel=2e-3)
+
+
+def test_level_table_steps_in_equal_shares(tmp_path):
+    end = bench.level_table(4e-9, 5, tmp_path / "levels.txt")
+    rows = np.loadtxt(tmp_path / "levels.txt")
+    assert end == pytest.approx(8.7e-6 + 4 * 2.5e-6)
+    assert rows[-1, 1] == pytest.approx(4e-9) and rows[2, 1] == pytest.approx(1e-9)
+
+
 # COMPARISON
 def test_worst_difference_known_answer_in_both_orders():
     reference = [record(0.0, 0.400), record(0.15, 0.530), record(0.30, 0.660)]
@@ -87,6 +110,16 @@ def test_complete_parameters_adds_only_what_is_missing(tmp_path):
     bench.complete_parameters(path, 1.08)
     lines = path.read_text().split("\n")
     assert "vdd 1.08" in lines and "vref 0.41" in lines and "vref 0.4" not in lines
+
+
+def test_read_parameters_fails_on_garbled_lines(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("c_f 1.5e-12\nc_r nan\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_parameters(path)
+    path.write_text("c_f\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_parameters(path)
 
 
 # MODEL

@@ -7,33 +7,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+import bench  # noqa: E402
 import records  # noqa: E402
 
 
 def nominal():
-    return records.read_parameters(ROOT / "model/nominal.params")
-
-
-# FULL SCALE
-def test_full_scale_current_on_a_fixed_capacitance():
-    # 0.3 V on 15 fF in 1.3 us
-    assert records.full_scale_current(nominal()) == pytest.approx(0.3 * 15e-15 / 1.3e-6, rel=2e-3)
-
-
-def test_full_scale_current_follows_the_capacitance_and_the_leakage():
-    params = nominal()
-    params["sn_cap0"] = 30e-15
-    assert records.full_scale_current(params) == pytest.approx(0.3 * 30e-15 / 1.3e-6, rel=2e-3)
-    # a dark current that discharges sn leaves less for the light
-    params["sn_leak0"] = 1e-9
-    assert records.full_scale_current(params) == pytest.approx(0.3 * 30e-15 / 1.3e-6 - 1e-9, rel=2e-3)
-
-
-def test_level_table_steps_in_equal_shares(tmp_path):
-    end = records.level_table(4e-9, 5, tmp_path / "levels.txt")
-    rows = np.loadtxt(tmp_path / "levels.txt")
-    assert end == pytest.approx(8.7e-6 + 4 * 2.5e-6)
-    assert rows[-1, 1] == pytest.approx(4e-9) and rows[2, 1] == pytest.approx(1e-9)
+    return bench.read_parameters(ROOT / "model/nominal.params")
 
 
 # OFFSET DRAWS
@@ -76,16 +55,6 @@ def test_parse_residuals_fails_on_garbled_or_missing_draws():
         records.parse_residuals(good, 3)
     with pytest.raises(records.RecordError):
         records.parse_residuals("draw 1 code 110 residual -2.6e-04\n", 1)
-
-
-def test_read_parameters_fails_on_garbled_lines(tmp_path):
-    path = tmp_path / "params.txt"
-    path.write_text("c_f 1.5e-12\nc_r nan\n")
-    with pytest.raises(records.RecordError):
-        records.read_parameters(path)
-    path.write_text("c_f\n")
-    with pytest.raises(records.RecordError):
-        records.read_parameters(path)
 
 
 def test_offset_draws_run_on_the_model(tmp_path):
