@@ -143,7 +143,10 @@ def run_model(folder, params, current, stop_ns):
     result = subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True)
     (Path(folder) / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
-        raise BenchError(f"model run failed: {(result.stdout + result.stderr).strip().splitlines()[-1]}")
+        output = (result.stdout + result.stderr).strip().splitlines()
+        # Icarus follows the $fatal message with a line of time and scope
+        fatal = [line.strip() for line in output if "FATAL" in line]
+        raise BenchError(f"model run failed: {(fatal or output or ['no output'])[-1]}")
     return waves
 
 

@@ -16,9 +16,10 @@ module column_model (
 
   localparam real TimeStep = 1e-9;
   localparam logic [7:0] MidScale = 8'h80;
+  localparam int ParameterCount = 33;
 
   // PARAMETERS
-  // Read from the file named by +params=, one "name value" line each in SI units.
+  // Read from the file named by +params=, one "name value" line for each, in SI units.
   real vdd, vref;
   real sn_reset_v, sn_cap0, sn_cap1, sn_cap2, sn_leak0, sn_leak1;
   real fol0, fol1, fol2, fol3;
@@ -33,22 +34,35 @@ module column_model (
   bit loaded = 1'b0;
 
   task automatic load_parameters();
-    string path;
+    // A variable and not a localparam, because Icarus has no unpacked array parameters.
+    string names[ParameterCount] = '{
+        "vdd", "vref", "sn_reset_v", "sn_cap0", "sn_cap1", "sn_cap2", "sn_leak0", "sn_leak1",
+        "fol0", "fol1", "fol2", "fol3", "hold_gain_r", "hold_shift_r", "hold_gain_s", "hold_shift_s",
+        "c_r", "c_s", "c_f", "c_x", "trim_step0", "trim_step1", "trim_step2", "trim_step3",
+        "trim_step4", "trim_step5", "trim_step6", "trim_step7", "ota_gain", "ota_gbw_hz",
+        "offset_v", "offset_col_v", "decision_v"};
+    int seen[ParameterCount];  // lines per name
+    string path, key, problems;
     logic [8*24-1:0] name;  // Icarus scans %s into a packed vector, not a string
-    int file, fields, found;
+    int file, fields, index;
     real value;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "column_model: no +params= file");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "column_model: can't open %s", path);
-    vref  = 0.4;
-    found = 0;
+
+    // Read lines
+    foreach (seen[k]) seen[k] = 0;
     while (!$feof(file)) begin
       fields = $fscanf(file, "%s %f\n", name, value);
       if (fields != 2) begin
         if (!$feof(file)) $fatal(1, "column_model: unparsed line in %s", path);
         break;
       end
-      found++;
+      key = $sformatf("%0s", name);
+      index = 0;
+      while (index < ParameterCount && names[index] != key) index++;
+      if (index == ParameterCount) $fatal(1, "column_model: unknown parameter %s in %s", key, path);
+      seen[index]++;
       case (name)
         "vdd": vdd = value;
         "vref": vref = value;
@@ -83,11 +97,19 @@ module column_model (
         "offset_v": offset_v = value;
         "offset_col_v": offset_col_v = value;
         "decision_v": decision_v = value;
-        default: found--;
       endcase
     end
     $fclose(file);
-    if (found < 33) $fatal(1, "column_model: %0d of 33 parameters in %s", found, path);
+
+    // Missing and repeated names
+    problems = "";
+    foreach (names[k]) begin
+      if (seen[k] == 1) continue;
+      if (problems != "") problems = {problems, ", "};
+      if (seen[k] == 0) problems = {problems, names[k], " missing"};
+      else problems = {problems, $sformatf("%s given %0d times", names[k], seen[k])};
+    end
+    if (problems != "") $fatal(1, "column_model: %s: %s", path, problems);
     if (vdd <= 0.0 || c_f <= 0.0 || ota_gain <= 0.0 || ota_gbw_hz <= 0.0 || sn_cap0 <= 0.0)
       $fatal(1, "column_model: a parameter of %s is out of range", path);
 

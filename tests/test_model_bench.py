@@ -14,6 +14,7 @@ import bench  # noqa: E402
 import measure  # noqa: E402
 
 NOMINAL = ROOT / "model/nominal.params"
+CASES = ROOT / "tests/cases"
 
 
 def record(pixel, out, vref=0.4):
@@ -164,6 +165,21 @@ def test_model_fails_on_a_garbled_or_short_parameter_file(tmp_path):
         run_ramp(tmp_path, NOMINAL.read_text().replace("c_f 1.5e-12", "c_f one"))
     with pytest.raises(bench.BenchError):
         run_ramp(tmp_path, "vdd 1.2\nc_f 1.5e-12\n")
+
+
+def test_model_names_a_missing_parameter_behind_a_repeated_one(tmp_path):
+    text = (CASES / "model_missing_and_repeated.params").read_text()
+    assert len(text.splitlines()) == len(NOMINAL.read_text().splitlines())
+    with pytest.raises(bench.BenchError) as caught:
+        run_ramp(tmp_path, text)
+    assert "decision_v missing" in str(caught.value) and "c_f given 2 times" in str(caught.value)
+
+
+def test_model_fails_on_a_repeated_or_unknown_name(tmp_path):
+    with pytest.raises(bench.BenchError, match="c_f given 2 times"):
+        run_ramp(tmp_path, NOMINAL.read_text() + "c_f 1.6e-12\n")
+    with pytest.raises(bench.BenchError, match="unknown parameter c_q"):
+        run_ramp(tmp_path, NOMINAL.read_text() + "c_q 1e-12\n")
 
 
 def test_model_calibration_known_code_and_offset(tmp_path):

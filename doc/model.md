@@ -29,6 +29,8 @@
 | offset_v, offset_col_v | `offset.sp` | sampler, cds_amp and trim array through one calibration start with the pixel held in reset |
 | decision_v | `benches/compare.sp` | the compare bench's deck with the corner's header and netlist; half a step above the closed loop's zero plus the measured decision offset |
 
+The model reads the file named by `+params=`. Every parameter of the table, together with vdd and vref from the corner and the bench, must appear exactly once. A missing, repeated or unknown name stops the model with a `$fatal` that names it.
+
 Each fit and reader in `model/extract.py` has tests in `tests/test_model_extract.py`. A failed simulation, a missing or non-numeric figure and a parameter outside its plausibility range each stop the extraction with a one-line reason.
 
 ## Comparison with the transistors
