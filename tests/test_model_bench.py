@@ -14,6 +14,7 @@ import bench  # noqa: E402
 import measure  # noqa: E402
 
 NOMINAL = ROOT / "model/nominal.params"
+CASES = ROOT / "tests/cases"
 
 
 def record(pixel, out, vref=0.4):
@@ -36,6 +37,29 @@ def test_assemble_inlines_project_includes_and_root(tmp_path):
 def test_assemble_fails_on_a_missing_include(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.assemble(".include lib/none.sp\n", tmp_path)
+
+
+# FULL SCALE
+def test_full_scale_current_on_a_fixed_capacitance():
+    # 0.3 V on 15 fF in 1.3 us
+    params = bench.read_parameters(NOMINAL)
+    assert bench.full_scale_current(params) == pytest.approx(0.3 * 15e-15 / 1.3e-6, rel=2e-3)
+
+
+def test_full_scale_current_follows_the_capacitance_and_the_leakage():
+    params = bench.read_parameters(NOMINAL)
+    params["sn_cap0"] = 30e-15
+    assert bench.full_scale_current(params) == pytest.approx(0.3 * 30e-15 / 1.3e-6, rel=2e-3)
+    # a dark current that discharges sn leaves less for the light
+    params["sn_leak0"] = 1e-9
+    assert bench.full_scale_current(params) == pytest.approx(0.3 * 30e-15 / 1.3e-6 - 1e-9, rel=2e-3)
+
+
+def test_level_table_steps_in_equal_shares(tmp_path):
+    end = bench.level_table(4e-9, 5, tmp_path / "levels.txt")
+    rows = np.loadtxt(tmp_path / "levels.txt")
+    assert end == pytest.approx(8.7e-6 + 4 * 2.5e-6)
+    assert rows[-1, 1] == pytest.approx(4e-9) and rows[2, 1] == pytest.approx(1e-9)
 
 
 # COMPARISON
@@ -89,6 +113,16 @@ def test_complete_parameters_adds_only_what_is_missing(tmp_path):
     assert "vdd 1.08" in lines and "vref 0.41" in lines and "vref 0.4" not in lines
 
 
+def test_read_parameters_fails_on_garbled_lines(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("c_f 1.5e-12\nc_r nan\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_parameters(path)
+    path.write_text("c_f\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_parameters(path)
+
+
 # MODEL
 def run_ramp(tmp_path, params_text, current=2.0e-9):
     params = tmp_path / "params.txt"
@@ -131,6 +165,21 @@ def test_model_fails_on_a_garbled_or_short_parameter_file(tmp_path):
         run_ramp(tmp_path, NOMINAL.read_text().replace("c_f 1.5e-12", "c_f one"))
     with pytest.raises(bench.BenchError):
         run_ramp(tmp_path, "vdd 1.2\nc_f 1.5e-12\n")
+
+
+def test_model_names_a_missing_parameter_behind_a_repeated_one(tmp_path):
+    text = (CASES / "model_missing_and_repeated.params").read_text()
+    assert len(text.splitlines()) == len(NOMINAL.read_text().splitlines())
+    with pytest.raises(bench.BenchError) as caught:
+        run_ramp(tmp_path, text)
+    assert "decision_v missing" in str(caught.value) and "c_f given 2 times" in str(caught.value)
+
+
+def test_model_fails_on_a_repeated_or_unknown_name(tmp_path):
+    with pytest.raises(bench.BenchError, match="c_f given 2 times"):
+        run_ramp(tmp_path, NOMINAL.read_text() + "c_f 1.6e-12\n")
+    with pytest.raises(bench.BenchError, match="unknown parameter c_q"):
+        run_ramp(tmp_path, NOMINAL.read_text() + "c_q 1e-12\n")
 
 
 def test_model_calibration_known_code_and_offset(tmp_path):
