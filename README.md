@@ -65,7 +65,7 @@ make demo
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing. `make flow` runs the controller's OpenROAD flow by hand into `build/flow`, and `make reset-release` then checks the routed netlist's reset release. `make curves` draws the datasheet's curves from the sign-off run's folder (`RUNS=` names another, for example a `signoff sim` of the same benches).
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing. `make logic` synthesises the controller and routes it through the OpenROAD flow into `build/flow`, and the column benches simulate that routed netlist; `make flow` runs the flow again. `make curves` draws the datasheet's curves from the sign-off run's folder (`RUNS=` names another, for example a `signoff sim` of the same benches).
 
 The project needs these tools, all of which are on the machine image: ngspice 45 with its d_cosim Icarus library, Icarus Verilog 13, Yosys with `read_slang`, Python 3 with NumPy, pytest, gdstk and matplotlib (installed from `requirements.txt` by every make target that needs them, and by `.ci/run`) and the klayout Python module, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, and `signoff`. `signoff` is the project's sign-off command (`signoff help`). The project writes no checks of its own for what it judges. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 

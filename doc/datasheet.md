@@ -41,7 +41,7 @@ Full scale is the photocurrent that puts sn 0.30 V below its reset level at the 
 
 ## Calibration
 
-After rst_n rises the pixel stays in reset, so both samples see the same level. The controller takes a reset sample and a signal sample as for a line and then enters compare mode: xfer closes, CF's output plate moves from out to vref and the Miller capacitor is switched out, so the OTA compares the summing node with the zero of the closed loop. Each of the 8 trim bits, MSB first, takes 5 cycles, the first with the OTA's first stage equalized. A half-step capacitor moves the decision point of compare mode by half a trim step. A bit is kept when the reader sees the open-loop output below its az level. The reader is an inverter stage shorted across itself during az, coupled to out by a capacitor, so it switches where out returns to the level it had in az, and it is switched off once ready rises. Calibration ends with the pixel reset released and a fresh reset sample, and ready rises 52 cycles after rst_n. One trim step is 0.57 mV at the output (0.66 mV at the pixel node), and the range is -128 to +127 steps about mid-scale.
+After rst_n rises the pixel stays in reset, so both samples see the same level. The controller takes a reset sample and a signal sample as for a line and then enters compare mode: xfer closes, CF's output plate moves from out to vref and the Miller capacitor is switched out, so the OTA compares the summing node with the zero of the closed loop. Each of the 8 trim bits, MSB first, takes 5 cycles, the first with the OTA's first stage equalized. A half-step capacitor moves the decision point of compare mode by half a trim step. A bit is kept when the reader sees the open-loop output below its az level. The reader is an inverter stage shorted across itself during az, coupled to out by a capacitor, so it switches where out returns to the level it had in az, and it is switched off once ready rises. Calibration ends with the pixel reset released and a fresh reset sample, and ready rises 54 cycles after rst_n. rst_n clears the controller at once but is released through a two-flop synchroniser, so calibration starts on the second clock edge after rst_n rises. One trim step is 0.57 mV at the output (0.66 mV at the pixel node), and the range is -128 to +127 steps about mid-scale.
 
 The bias must have started before the search. rst_n must therefore be held low for at least 20 us after the supply is within its range.
 
@@ -57,9 +57,10 @@ The bias must have started before the search. rst_n must therefore be held low f
 | Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.05 / 0.18 / 0.32 mV | sampler extracted, `cal` |
 | Offset after trim, 10 mismatch samples a corner | tt / slow_cold / fast_hot | 0.02 to 0.63 / 0.08 to 0.37 / 0.03 to 0.72 mV | sampler extracted, `cal` |
 | Offset before trim, sigma of 10 samples | tt | 7.61 mV | sampler extracted, `cal` |
-| Calibration time | from rst_n rising to ready | 52 cycles | sampler extracted, `cal` |
+| Calibration time | from rst_n rising to ready | 54 cycles | sampler extracted, `cal` |
 | Settling to 0.5 mV after the sample edge | slow_cold | 170 ns | sampler extracted, `settle` |
-| Supply current at 10 MHz, 2.5 us lines | tt | 154 uA | sampler extracted, `line` |
+| Supply current at 10 MHz, 2.5 us lines, controller included | tt | 191.5 uA | sampler extracted with the controller's Liberty power, `supply` |
+| Controller's share of it | tt | 38.8 uA (20%) | routed netlist, Liberty power with the run's activity, `supply` |
 | Bias start-up to 2% | worst corner (slow_cold) | 8.1 us | schematic, `startup` |
 | OTA open-loop gain | worst (fast_hot) | 73.6 dB | schematic, `ota` |
 | OTA phase margin, az and transfer | worst (fast_hot) | 75.1 deg | schematic, `loop` |
@@ -67,7 +68,7 @@ The bias must have started before the search. rst_n must therefore be held low f
 | Integral nonlinearity, 257 levels over the swing | tt / slow_cold / fast_hot | 0.107 / 0.052 / 0.190% of full scale | model, `make records-linearity` |
 | Offset after trim, 1,000 draws of the offset terms | tt | at most 1.14 mV, mean 0.18 mV | model, `make records-offset` |
 
-The figures come from the CI run (`signoff run signoff/column.toml` on a clean clone of 8288026, signoff 1.6c), whose circuits and benches are those of this release, except the model's, which come from `signoff sim signoff/column.toml model` at each corner on 554d9aa and from the records on the model. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The supply current of the controller is not included, because its gate-level netlist runs event-driven in Icarus. With the controller in kit-cell transistors the calibration at tt keeps the same code and leaves 0.011 mV (see the records of runs outside CI).
+The figures come from the CI run (`signoff run signoff/column.toml` on a clean clone of 8288026, signoff 1.6c), whose circuits and benches are those of this release, except the model's, which come from `signoff sim signoff/column.toml model` at each corner on 554d9aa and from the records on the model. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The controller's routed gate-level netlist runs event-driven in Icarus, so its current comes from the kit's typical Liberty with the switching activity and the routed parasitics of the same run (engineering note "Supply current with the controller counted"). The transistors of the column draw 152.7 uA of the 191.5 uA, and the supply and calibration-time figures come from `signoff sim` of `supply` and `cal` at tt on 8fc3f93. With the controller in kit-cell transistors the calibration at tt keeps the same code and leaves 0.011 mV (see the records of runs outside CI).
 
 The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 
