@@ -32,10 +32,10 @@ The schematic's gain is 3% below the extraction's because the extraction puts 44
 | Offset after trim (`cal`; model: `model_trim`) | at most 2 mV | 0.87 mV at tt | 0.05 / 0.18 / 0.32 mV | 0.16 / 0.07 / 0.62 mV | met |
 | Offset after trim under mismatch | at most 2 mV | | 0.72 mV worst of 10 samples a corner; residual -0.76 to +1.11 steps | 1.14 mV worst of 1,000 draws at tt | met |
 | Offset before trim, sigma | reported | | 7.61 mV at the pixel node, 10 samples at tt | 7.21 mV at the output, 30 block samples at tt | reported |
-| Calibration cycles | at most 64 | 52 | 52 | 52 | met |
+| Calibration cycles | at most 64 | 54 | 54 | 54 | met |
 | Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | | 170 ns | | met |
 | Integral nonlinearity (`inl`, 17 levels; model: 257 levels) | at most 0.5% | 0.047% at tt | 0.036 to 0.117%, worst at fast_hot | 0.052 to 0.190%, worst at fast_hot | met |
-| Supply current at tt (`line`) | at most 200 uA | 154 uA | 154 uA | | met |
+| Supply current at tt with the controller (`supply`) | at most 200 uA | | 191.5 uA: 152.7 uA in the transistors, 38.8 uA in the routed controller (Liberty power with the run's activity) | | met |
 | Pixel-to-output gain (`line`; model: `model`) | 0.7 to 1.0 | 0.847 at tt | 0.876 at tt, 0.873 to 0.882 at the corners | 0.877 at tt, 0.873 to 0.883 | met |
 | Model against transistors on a full-scale ramp (`model`) | at most 2 mV | | | 0.58 / 0.25 / 1.00 mV against the column with the sampler extracted | met |
 | Phase margin, az and transfer (`loop`) | at least 50 deg | 75.1 deg at fast_hot | | | met |
@@ -44,7 +44,7 @@ The schematic's gain is 3% below the extraction's because the extraction puts 44
 | Controller routing DRC and antenna violations (`flow`) | 0 | 0, routed layout | | | met |
 | Controller setup and hold slack, slow and fast with a 5% derate (`flow`) | at least 0 | 39.009 ns and 0.122 ns, routed layout with OpenRCX extraction | | | met |
 | Offset after a supply step, slow_cold (`supply_step`, own row) | at most 2 mV | | 1.11 mV | | met |
-| Model's own offset after trim (`model_trim`, own row) | at most 2 mV | | | 0.16 / 0.07 / 0.62 mV, 52 cycles | met |
+| Model's own offset after trim (`model_trim`, own row) | at most 2 mV | | | 0.16 / 0.07 / 0.62 mV, 54 cycles | met |
 | OTA open-loop gain (`ota`, own row) | at least 70 dB | 77.9 dB at tt, 73.6 dB at fast_hot | | | met |
 | Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / -0.125 step | | | met |
 | Compare-mode decision time (`compare`, own row) | at most 350 ns | 77 ns at slow_cold | | | met |
@@ -65,7 +65,7 @@ make demo
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing. `make logic` synthesises the controller and routes it through the OpenROAD flow into `build/flow`, and the column benches simulate that routed netlist; `make flow` runs the flow again. `make curves` draws the datasheet's curves from the sign-off run's folder (`RUNS=` names another, for example a `signoff sim` of the same benches).
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs on every landing. `make logic` synthesises the controller and routes it through the OpenROAD flow into `build/flow`, and the column benches simulate that routed netlist. `make flow` runs the flow again. `make curves` draws the datasheet's curves from the sign-off run's folder (`RUNS=` names another, for example a `signoff sim` of the same benches).
 
 The project needs these tools, all of which are on the machine image: ngspice 45 with its d_cosim Icarus library, Icarus Verilog 13, Yosys with `read_slang`, Python 3 with NumPy, pytest, gdstk and matplotlib (installed from `requirements.txt` by every make target that needs them, and by `.ci/run`) and the klayout Python module, the IHP SG13G2 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout, and `signoff`. `signoff` is the project's sign-off command (`signoff help`). The project writes no checks of its own for what it judges. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
