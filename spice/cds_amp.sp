@@ -14,6 +14,8 @@ xcfr_p cf cal_b vref vdd sg13_lv_pmos w=16u l=0.5u ng=4
 
 * AZ T SWITCH
 * The middle node is held at vref while az is low, so the half on x sees almost no drain voltage.
+* Without xazr the middle node follows out, and with out at the low rail in compare mode the
+* half on x pulls x down by about 0.25 mV over 4 us at fast_hot.
 * The half on x is NMOS only, because a PMOS there puts its n-well junction and gate leakage
 * from vdd onto the floating island (0.13 nA at fast_hot), and x never leaves vref by much.
 xazx_n x az mid vss sg13_lv_nmos w=1u l=0.13u
