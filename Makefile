@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
 
-.PHONY: all gmid logic layout flow reset-release picture curves test signoff demo records records-integration records-linearity records-offset clean
+.PHONY: all gmid logic layout flow reset-release picture curves test signoff demo records records-integration records-linearity records-offset records-offset-spread clean
 
 all: gmid logic layout
 
@@ -104,6 +104,10 @@ records-offset: all
 	    --out build/records/model_params_mismatch
 	$(PYTHON) model/records.py offset build/records/model_params_mismatch \
 	    build/records/model_params/spec/model_params/tt/params.txt --draws 1000 --out build/records/model_offset
+
+# 100 mismatch samples a corner of the offset deck, about 9 CPU seconds a run
+records-offset-spread: all
+	signoff sim benches/records.toml offset_spread --samples 100 -j 3 --out build/records/offset_spread
 
 records-integration: all
 	signoff sim benches/records.toml integration --samples 0 -j 2 --out build/records/integration

@@ -9,6 +9,7 @@ Runs that are too long for CI are make targets. Their results, failures too, are
 | `make records-linearity` | `model_linearity` (block parameters of the corner, then the model on 257 levels from dark to full scale, one a line, 2.5 us lines) | tt, slow_cold, fast_hot | Met: 0.107 / 0.052 / 0.190% of full scale (limit 0.5%), gain 0.878 / 0.874 / 0.884, in 17.8 CPU minutes for the three corners, on d94befa. Model; the parameters come from the schematic blocks and the extracted sampler. See below. |
 | `make records-offset` | `model_params` (nominal) and `model_params_mismatch` (30 mismatch samples), then 1,000 calibrations of the model | tt | Met: offset after trim at most 1.14 mV at the pixel node over 1,000 draws, none over 2 mV, on 6c2c5eb (about 22 CPU minutes for the extractions, 1.6 for the draws). Model. See below. The first attempt, on d94befa, failed: the compare deck gave no decision point in any of 12 mismatch samples, so the mismatch samples now leave the decision point out. |
 | `make records` | `cal_ramp` (supply ramp from 0 V in 2 us, rst_n released 20 us after the ramp, calibration, dark and full-scale lines, controller event-driven) | tt | Not finished. Stopped by its 90-minute limit without a figure, as was the run of the earlier circuit after 60 minutes. Earlier attempts with a 10 us ramp and a 2 us ramp were stopped after 13 and 21 CPU minutes. The operating point at 0 V fails and falls back on a transient start. This run was made before the hold plates' paths to vref returned to the column benches. The case stays open on the pending list as `cal_ramp`. |
+| `make records-offset-spread` | `offset_spread` (the model's offset deck: closed-loop output at mid code with both samples at the reset level, 100 mismatch samples a corner, seeds 1 to 100) | tt, slow_cold, fast_hot | Failed as a run: tt sample 67 failed its operating point ('timestep too small'), so the record's row is not measured and make ends in an error. The other 299 runs give a sigma of 6.81 / 6.97 / 6.38 mV at the output (7.77 / 7.98 / 7.24 mV at the pixel node, 99 samples at tt), about 9 CPU seconds a run. The trim range covers more than 10 sigma at each corner (see the note "Offset sigma before trim"). |
 
 ## Longest integration at 85 C
 
