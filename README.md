@@ -31,7 +31,7 @@ The schematic's gain is 3% below the extraction's because the extraction puts 44
 | Readout noise, stretch row | at most 300 uV | 405 uV | | | missed (stretch) |
 | Offset after trim (`cal`; model: `model_trim`) | at most 2 mV | 0.87 mV at tt | 0.05 / 0.18 / 0.32 mV | 0.16 / 0.07 / 0.62 mV | met |
 | Offset after trim under mismatch | at most 2 mV | | 0.72 mV worst of 10 samples a corner; residual -0.76 to +1.11 steps | 1.14 mV worst of 1,000 draws at tt | met |
-| Offset before trim, sigma | reported | | 7.61 mV at the pixel node, 10 samples at tt | 7.21 mV at the output, 30 block samples at tt | reported |
+| Offset before trim, sigma | reported | | 7.61 mV at the pixel node, 10 samples at tt; 7.77 / 7.98 / 7.24 mV from 100 samples a corner of the offset deck (`make records-offset-spread`) | 7.21 mV at the output, 30 block samples at tt | reported |
 | Calibration cycles | at most 64 | 52 | 52 | 52 | met |
 | Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | | 170 ns | | met |
 | Integral nonlinearity (`inl`, 17 levels; model: 257 levels) | at most 0.5% | 0.047% at tt | 0.036 to 0.117%, worst at fast_hot | 0.052 to 0.190%, worst at fast_hot | met |
@@ -44,6 +44,8 @@ The schematic's gain is 3% below the extraction's because the extraction puts 44
 | Controller routing DRC and antenna violations (`flow`) | 0 | 0, routed layout | | | met |
 | Controller setup and hold slack, slow and fast with a 5% derate (`flow`) | at least 0 | 39.009 ns and 0.122 ns, routed layout with OpenRCX extraction | | | met |
 | Offset after a supply step, slow_cold (`supply_step`, own row) | at most 2 mV | | 1.11 mV | | met |
+| Offset after trim with a bench offset of -100 and +100 trim steps, tt (`cal_range`, own row) | at most 2 mV | | 0.16 / 0.11 mV, codes 29 and 230 | | met |
+| Droop of a held sample over 100 us (`sampler`, own row) | within 0.5 mV | | -0.081 mV worst (fast_hot) | | met |
 | Model's own offset after trim (`model_trim`, own row) | at most 2 mV | | | 0.16 / 0.07 / 0.62 mV, 52 cycles | met |
 | OTA open-loop gain (`ota`, own row) | at least 70 dB | 77.9 dB at tt, 73.6 dB at fast_hot | | | met |
 | Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / -0.125 step | | | met |

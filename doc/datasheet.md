@@ -41,9 +41,19 @@ Full scale is the photocurrent that puts sn 0.30 V below its reset level at the 
 
 ## Calibration
 
-After rst_n rises the pixel stays in reset, so both samples see the same level. The controller takes a reset sample and a signal sample as for a line and then enters compare mode: xfer closes, CF's output plate moves from out to vref and the Miller capacitor is switched out, so the OTA compares the summing node with the zero of the closed loop. Each of the 8 trim bits, MSB first, takes 5 cycles, the first with the OTA's first stage equalized. A half-step capacitor moves the decision point of compare mode by half a trim step. A bit is kept when the reader sees the open-loop output below its az level. The reader is an inverter stage shorted across itself during az, coupled to out by a capacitor, so it switches where out returns to the level it had in az, and it is switched off once ready rises. Calibration ends with the pixel reset released and a fresh reset sample, and ready rises 52 cycles after rst_n. One trim step is 0.57 mV at the output (0.66 mV at the pixel node), and the range is -128 to +127 steps about mid-scale.
+After rst_n rises the pixel stays in reset, so both samples see the same level. The controller takes a reset sample and a signal sample as for a line and then enters compare mode: xfer closes, CF's output plate moves from out to vref and the Miller capacitor is switched out, so the OTA compares the summing node with the zero of the closed loop. Each of the 8 trim bits, MSB first, takes 5 cycles, the first with the OTA's first stage equalized. A half-step capacitor moves the decision point of compare mode by half a trim step. A bit is kept when the reader sees the open-loop output below its az level. The reader is an inverter stage shorted across itself during az, coupled to out by a capacitor, so it switches where out returns to the level it had in az, and it is switched off once ready rises. Calibration ends with the pixel reset released and a fresh reset sample, and ready rises 52 cycles after rst_n. One trim step is 0.57 mV at the output (0.64 mV at the pixel node) at tt, and the range is -128 to +127 steps about mid-scale.
 
 The bias must have started before the search. rst_n must therefore be held low for at least 20 us after the supply is within its range.
+
+The offset before trim comes almost entirely from the OTA's input offset, which reaches the output with the subtractor's noise gain. The trim range covers more than 10 sigma of it at every corner, against the 5 sigma that we require.
+
+| Corner | Trim step at the pixel node | 128 steps at the pixel node | Offset sigma before trim | 5 sigma | Range in sigmas |
+|---|---|---|---|---|---|
+| tt | 0.645 mV | 82.5 mV | 7.77 mV | 38.8 mV | 10.6 |
+| slow_cold | 0.634 mV | 81.2 mV | 7.98 mV | 39.9 mV | 10.2 |
+| fast_hot | 0.651 mV | 83.3 mV | 7.24 mV | 36.2 mV | 11.5 |
+
+The steps come from the trim deck of the model's extraction (`model_params` of the records at each corner) over the line gain of the nominal `cal` run. The sigma comes from 100 mismatch samples a corner of the offset deck at mid code (`make records-offset-spread`, 99 at tt, where one sample failed its operating point). Both are from the sampler extracted and the other blocks schematic. The search is also run with a bench offset of 100 steps either way (`cal_range`), which leaves 0.16 and 0.11 mV after trim at tt.
 
 ## Performance
 
@@ -57,8 +67,11 @@ The bias must have started before the search. rst_n must therefore be held low f
 | Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.05 / 0.18 / 0.32 mV | sampler extracted, `cal` |
 | Offset after trim, 10 mismatch samples a corner | tt / slow_cold / fast_hot | 0.02 to 0.63 / 0.08 to 0.37 / 0.03 to 0.72 mV | sampler extracted, `cal` |
 | Offset before trim, sigma of 10 samples | tt | 7.61 mV | sampler extracted, `cal` |
+| Offset before trim, sigma of 100 samples at the pixel node | tt / slow_cold / fast_hot | 7.77 / 7.98 / 7.24 mV | sampler extracted, offset deck, `make records-offset-spread` |
+| Offset after trim, bench offset of -100 and +100 trim steps | tt | 0.16 / 0.11 mV | sampler extracted, `cal_range` |
 | Calibration time | from rst_n rising to ready | 52 cycles | sampler extracted, `cal` |
 | Settling to 0.5 mV after the sample edge | slow_cold | 170 ns | sampler extracted, `settle` |
+| Droop of a held sample over 100 us, column 0.3 V below it | tt / slow_cold / fast_hot | -0.006 / -0.002 / -0.081 mV | sampler extracted, `sampler` |
 | Supply current at 10 MHz, 2.5 us lines | tt | 154 uA | sampler extracted, `line` |
 | Bias start-up to 2% | worst corner (slow_cold) | 8.1 us | schematic, `startup` |
 | OTA open-loop gain | worst (fast_hot) | 73.6 dB | schematic, `ota` |
