@@ -53,7 +53,7 @@ The offset before trim comes almost entirely from the OTA's input offset, which 
 | slow_cold | 0.634 mV | 81.2 mV | 7.98 mV | 39.9 mV | 10.2 |
 | fast_hot | 0.651 mV | 83.3 mV | 7.24 mV | 36.2 mV | 11.5 |
 
-The steps come from the trim deck of the model's extraction (`model_params` of the records at each corner) over the line gain of the nominal `cal` run. The sigma comes from 100 mismatch samples a corner of the offset deck at mid code (`make records-offset-spread`, 99 at tt, where one sample failed its operating point). Both are from the sampler extracted and the other blocks schematic. The search is also run with a bench offset of 100 steps either way (`cal_range`), which leaves 0.16 and 0.11 mV after trim at tt.
+The steps come from the trim deck of the model's extraction (the `model_params` record bench, run at each corner) over the line gain of the nominal `cal` run. The sigma comes from 100 mismatch samples a corner of the offset deck at mid code (`make records-offset-spread`, 99 at tt, where one sample failed its operating point). Both are from the sampler extracted and the other blocks schematic.
 
 ## Performance
 

@@ -80,7 +80,7 @@ Each block's shortest bench and `line`, `cal` and `noise` were run once at five 
 | `pixel` | 0.830 at the reset end, 0.834 at the signal end | ss, 1.08 V, 85 C | met (0.75) |
 | `bootswitch` | 1070 Ohm, 1.39 V stress | ss with bcs passives; ff at 1.32 V | met (2 kOhm, 1.65 V) |
 | `switches` | 1423 Ohm | ss with bcs passives | met (2 kOhm) |
-| `sampler` | hold match -0.23 mV, droop -0.08 mV | ff, 1.08 V | no row |
+| `sampler` | hold match -0.23 mV, droop -0.08 mV | ff, 1.08 V | droop met (0.5 mV, a row since added); the match has no row |
 
 No block stopped working at a crossing. The supply current at ff, 1.08 V and 85 C (204 uA) lies above the 200 uA that the specification sets at the typical corner. The noise row at the four crossings of `signoff/crossings.toml` is part of CI.
 
