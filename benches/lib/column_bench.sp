@@ -34,6 +34,17 @@ cready ready 0 10f
 rdc_hr xcol.hr vref 1t noisy=0
 rdc_hs xcol.hs vref 1t noisy=0
 
+* The summing node x has no DC path at the operating point either, and the 1 TOhm shunt below does
+* not set it. About 0.25 nS to ground does (x read 0.32 V through 1 GOhm from vref), which we take
+* to be gmin on the internal nodes of its cap_cmim units and junction leakage, and Newton's gmin
+* stepping changes exactly that. At ss, 1.08 V, 85 C
+* with slow passives, mismatch sample 770003 (seed 77) failed every operating-point method for that
+* reason, while x pinned by a source solved at once (note doc/notes/column-summing-node-op.md).
+* .ic holds x at vref while the transient's operating point is solved, and releases it at t = 0,
+* so it adds no path during the run, and none to .noise or .ac. The controller's reset then
+* closes az and sets x.
+.ic v(xcol.x)=0.4
+
 * The controller's outputs are all low at the operating point, so az is open and the summing node
 * floats too. A 1 TOhm shunt on every node gives each island a DC path, and adds under 1 uV to x
 * over a search. Without it the operating point failed at tt once the OTA's first stage was doubled.
