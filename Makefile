@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 GATES := $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.json
 
-.PHONY: all gmid logic layout flow reset-release picture curves test signoff demo records records-integration records-linearity records-offset clean
+.PHONY: all gmid logic layout flow reset-release picture curves test signoff demo records records-integration records-linearity records-offset records-crossing clean
 
 all: gmid logic layout
 
@@ -87,7 +87,7 @@ demo: all
 	signoff sim signoff/column.toml line --corner tt
 
 # Runs too long for CI. doc/records.md keeps their results.
-records: all records-integration records-linearity records-offset
+records: all records-integration records-linearity records-offset records-crossing
 	signoff sim benches/records.toml cal_gates --corner tt --samples 0 --out build/records/cal_gates
 	signoff sim benches/records.toml cal_ramp --corner tt --samples 0 --out build/records/cal_ramp
 
@@ -104,6 +104,11 @@ records-offset: all
 	    --out build/records/model_params_mismatch
 	$(PYTHON) model/records.py offset build/records/model_params_mismatch \
 	    build/records/model_params/spec/model_params/tt/params.txt --draws 1000 --out build/records/model_offset
+
+# cal with five mismatch samples at ss, 1.08 V, 85 C and slow passives, a corner of its own
+records-crossing: all
+	signoff sim benches/records_crossing.toml cal --corner slow_low_hot --samples 5 --seed 77 -j 3 \
+	    --out build/records/cal_crossing
 
 records-integration: all
 	signoff sim benches/records.toml integration --samples 0 -j 2 --out build/records/integration

@@ -104,7 +104,8 @@ made them.
      - The datasheet requires rst_n low for at least 20 us after the supply is valid.
      - ``cal_ramp`` bench, a make target because it is too long for CI: supply ramp,
        rst_n released 20 us later, held to 2 mV as a row of the project's own.
-     - open
+     - met as a record: 0.048 mV at tt, code 130, in 246.8 CPU s, once the bench photodiode
+       lost the current step that stalled the ramp
    * - S3
      - Whether ``line`` acts on its level or its edge was undefined, so a long line sync
        would read many lines.
@@ -215,7 +216,7 @@ made them.
      - ``cal`` at slow_cold with 10 samples in CI; ``make records`` (``cal_gates``,
        ``cal_ramp``), whose results are kept in the records of runs outside CI.
      - ``cal`` finishes at every corner and sample in CI; ``cal_gates`` met (0.011 mV at tt
-       in 58.6 CPU minutes); ``cal_ramp`` open, not finished within 90 CPU minutes
+       in 58.6 CPU minutes); ``cal_ramp`` met (0.048 mV at tt in 246.8 CPU s)
    * - V1
      - The OTA's first stage was doubled with its input pair 80u/1u for noise. The gate
        current of the inverting input onto the floating summing node doubled with its area
