@@ -24,3 +24,8 @@ Pinning the bias also worked, because it sets the OTA input pair's bias, and wit
 `benches/lib/column_bench.sp` holds x at vref with `.ic v(xcol.x)=0.4`. Without `uic`, ngspice forces the node to that value only while it solves the transient's operating point, and releases it at t = 0. So there is no added path during the run, and none in `.noise` or `.ac` (the noise bench does not include this file). A 1 GOhm path would also have converged, but it would have moved x by up to tens of uV over a search. The controller's reset closes az within the first cycles, which sets x as before.
 
 After the fix, `make records-crossing` (`signoff sim benches/records_crossing.toml cal --corner slow_low_hot --samples 5 --seed 77 -j 3`) solved the operating point of the nominal run and of all five samples by the first method. For the figures see doc/records.md.
+
+Checks after both fixes, each with its operating point converged by the first method (no transient fallback in any of the 14 runs):
+- `signoff sim signoff/column.toml cal pixel --corner tt -j 2`: 0.052 mV after trim nominal and 0.019 to 0.626 mV over 10 mismatch samples, 52 cycles. Pixel gain 0.842 at the reset end and 0.848 at the signal end, sense node 25.6 fF.
+- `signoff sim signoff/column.toml cal --corner slow_cold,fast_hot --samples 0`: 0.179 and 0.320 mV, code 130 at both corners.
+- `signoff sim signoff/column.toml line --corner tt`: gain 0.876 and 153.6 uA, as before.
