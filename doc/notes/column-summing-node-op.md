@@ -25,7 +25,9 @@ Pinning the bias also worked, because it sets the OTA input pair's bias, and wit
 
 After the fix, `make records-crossing` (`signoff sim benches/records_crossing.toml cal --corner slow_low_hot --samples 5 --seed 77 -j 3`) solved the operating point of the nominal run and of all five samples by the first method. For the figures see doc/records.md.
 
-Checks after both fixes, each with its operating point converged by the first method (no transient fallback in any of the 14 runs):
+Checks after both fixes, each with its operating point converged by the first method (no transient fallback in any of the 17 runs):
 - `signoff sim signoff/column.toml cal pixel --corner tt -j 2`: 0.052 mV after trim nominal and 0.019 to 0.626 mV over 10 mismatch samples, 52 cycles. Pixel gain 0.842 at the reset end and 0.848 at the signal end, sense node 25.6 fF.
 - `signoff sim signoff/column.toml cal --corner slow_cold,fast_hot --samples 0`: 0.179 and 0.320 mV, code 130 at both corners.
 - `signoff sim signoff/column.toml line --corner tt`: gain 0.876 and 153.6 uA, as before.
+- `signoff sim signoff/column.toml supply_step --corner slow_cold` and the same with `settle`: 1.11 mV after the supply step and 170 ns settling, as before.
+- `signoff sim signoff/column.toml inl --corner tt`: 0.053% of full scale, as the 0.052% of the records.
