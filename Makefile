@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 ROUTED := build/flow/orfs/results/ihp-sg13g2/column_ctrl/base
 
-.PHONY: all gmid logic layout flow picture curves test signoff demo records records-integration records-linearity records-offset records-offset-spread clean
+.PHONY: all gmid logic layout flow picture curves test signoff demo records records-integration records-linearity records-offset records-offset-spread records-crossing clean
 
 all: gmid logic layout
 
@@ -101,7 +101,7 @@ demo: all
 	signoff sim signoff/column.toml line --corner tt
 
 # Runs too long for CI. doc/records.md keeps their results.
-records: all records-integration records-linearity records-offset
+records: all records-integration records-linearity records-offset records-crossing
 	signoff sim benches/records.toml cal_gates --corner tt --samples 0 --out build/records/cal_gates
 	signoff sim benches/records.toml cal_ramp --corner tt --samples 0 --out build/records/cal_ramp
 
@@ -122,6 +122,11 @@ records-offset: all
 # 100 mismatch samples a corner of the offset deck, about 9 CPU seconds a run
 records-offset-spread: all
 	signoff sim benches/records.toml offset_spread --samples 100 -j 3 --out build/records/offset_spread
+
+# cal with five mismatch samples at ss, 1.08 V, 85 C and slow passives, a corner of its own
+records-crossing: all
+	signoff sim benches/records_crossing.toml cal --corner slow_low_hot --samples 5 --seed 77 -j 3 \
+	    --out build/records/cal_crossing
 
 records-integration: all
 	signoff sim benches/records.toml integration --samples 0 -j 2 --out build/records/integration
