@@ -6,7 +6,10 @@ the plan. Findings R1 to R9 come from that review. S1 to S3 come from a second r
 the plan and the specification, in which nothing was simulated. Findings numbered F come
 from simulation runs of the schematic across corners and crossings. Findings numbered V come
 from an independent review of the changed OTA, reader, half-step network, cmp flip-flop and
-pixel select against the specification. Each finding names the test or run that covers it.
+pixel select against the specification. Findings numbered W come from a review of the
+landed column (a CI run, runs at further crossings, the netlists and logs read as a designer
+would), and N2 from the review of the plan beyond the specification. Each finding names the
+test or run that covers it.
 Figures are from the schematic, with the drawn sampler extracted where a whole-column bench
 made them.
 
@@ -246,4 +249,92 @@ made them.
      - The loop closes through 10 MOhm (noisy=0), and the gain is printed only when out
        lies within 10 mV of 0.55 V. out rests at 0.549 to 0.550 V.
      - ``ota`` at three corners; a copy with the shift moved to 0.3 V prints no gain.
+     - fixed
+   * - N2
+     - The ``line`` bench runs the controller event-driven, so its 154 uA at tt had none of
+       the controller's current at 10 MHz.
+     - high
+     - The supply row reads the bench ``supply``: the transistors' mean current plus the
+       Liberty power of the routed controller with the run's own switching activity and
+       SPEF. The first figure, 207.3 uA, missed the row. A clock tree of sg13g2_buf_2 in
+       place of sg13g2_buf_8 and the binary state code bring it to 191.5 uA (38.8 uA in
+       the controller).
+     - ``supply`` at tt (``supply_current``); ``tests/test_supply.py``.
+     - met
+   * - W1
+     - The column benches simulated Yosys's netlist while the flow routed its own synthesis
+       of the RTL, so the slack figures were of another design.
+     - medium
+     - The flow routes the project's synthesis (``SYNTH_NETLIST_FILES``), and the benches,
+       the logic bench and the records simulate the routed netlist. The ``flow`` bench fails
+       unless its routed netlist equals the simulated one.
+     - ``flow`` in CI; ``logic`` on the routed gates.
+     - fixed
+   * - W2
+     - rst_n was released into the state flops without a synchroniser, behind a false path
+       that also dropped recovery and removal.
+     - medium
+     - A two-flop reset synchroniser (asynchronous assert, release on the clock). Only its
+       two flops keep the false path. Calibration takes 54 cycles.
+     - ``flow`` (recovery 48.9 ns and removal 0.25 ns worst); ``cal`` (``calibration_cycles``);
+       ``logic``.
+     - fixed
+   * - W3
+     - ``cal`` with mismatch at ss, 1.08 V, 85 C and wcs passives: samples 770003 and 770005
+       failed every operating-point method and ran past 30 minutes from the transient start.
+     - medium
+     - The bench photodiode's reverse current stepped by 37 pA (170 pA at 85 C) at 3 n Vt,
+       where ngspice starts the kit junction's breakdown term. Its junction is now the
+       kit's diodes without that term plus a smooth source of the same current. The
+       summing node x is held at vref by ``.ic`` while the operating point is solved.
+     - ``make records-crossing`` (five samples, all converged by the first method, at most
+       0.586 mV after trim).
+     - fixed
+   * - W4
+     - ``cal_ramp`` never finished (stopped at 13, 21, 60 and 90 CPU minutes).
+     - medium
+     - The run stalled at 1.026 us on the same photodiode step, with the supply at 0.615 V.
+       Fixed with W3.
+     - ``make records`` (``cal_ramp``).
+     - fixed: 0.048 mV at tt
+   * - W5
+     - The sigma of the offset before trim rose from 4.45 to 7.61 mV with the hold matching
+       capacitor and the half-step network, without a cause.
+     - low
+     - The added capacitor moved the order of the mismatch draws. 40 samples of each
+       version read the same sigma (7.11 and 7.13 mV at the output), and the OTA's input
+       pair makes the whole spread. The trim covers 10.2 to 11.5 sigma at every corner.
+     - ``make records-offset-spread`` (100 samples a corner, one failed run recorded).
+     - no circuit change
+   * - W6
+     - A column with its two upper trim bits swapped passed every row, because mismatch
+       never set bit 6 or cleared bit 7.
+     - medium
+     - Bench ``cal_range``: a bench charge of 100 trim steps either way on x, stepped with
+       xfer, as an own row at tt. A copy with the bits swapped fails it with 22.4 and
+       25.3 mV.
+     - ``cal_range`` (``offset_after_trim_range_ends``).
+     - met: 0.15 and 0.12 mV
+   * - W7
+     - Removing the az T switch's middle-node reset ``xazr`` moved neither ``hold`` nor
+       the offset at fast_hot.
+     - low
+     - Kept. With out at the low rail and no ``xazr`` the middle node falls to 40 mV and x
+       drifts -0.09 instead of +0.16 mV over 4 us, and ``cal`` at fast_hot ends one code
+       lower.
+     - ``hold`` at fast_hot; the runs are in the note on the middle-node reset.
+     - kept with its case named
+   * - W8
+     - The ``sampler`` bench was never run, because no row read it.
+     - low
+     - Own row ``hold_droop``: a held sample within 0.5 mV over 100 us at every corner.
+     - ``sampler`` at three corners.
+     - met: -0.081 mV worst
+   * - W9
+     - ``model/bench.py`` and ``model/records.py`` imported each other, and the model's
+       parameter reader counted names, so a repeated line could hide a missing one.
+     - low
+     - The shared full-scale functions moved into ``model/bench.py``. The reader counts
+       each name and stops on a missing, repeated or unknown one.
+     - ``tests/test_model_bench.py`` with a file that lacks one name and repeats another.
      - fixed

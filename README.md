@@ -17,7 +17,7 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 ## Results
 
-The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's synthesised gate-level netlist runs event-driven in Icarus through d_cosim. The model (`model/column_model.sv`) takes its parameters from block decks at the same corner. The table puts the three side by side.
+The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's routed gate-level netlist runs event-driven in Icarus through d_cosim. The supply figure adds the controller's current from the kit's Liberty power of that netlist, with its routed parasitics and the switching activity of the same run. The model (`model/column_model.sv`) takes its parameters from block decks at the same corner. The table puts the three side by side.
 
 - **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). That run was made on 41120d9 and gave SIGNOFF PASS for all three configurations, with the same figures as the run on 8288026, because no circuit, layout or bench deck of the column has changed in between. It took 44 minutes on 8 cores, over the 30 minutes that CI aims at, and the model bench was then shortened (see the note "CI over its 30 minutes with the model bench"). The CI run on 20a9b70 then took 1496 s (25 minutes) with SIGNOFF PASS for all three configurations, and the model figures in the table are also its own.
 - **Schematic** figures of rows judged on the extracted sampler come from `signoff sim signoff/column.toml line cal inl --corner tt --schematic` on 6c2c5eb, which simulates the sampler's schematic with its estimated wire loads. The other schematic figures are from the CI run, where those blocks are schematic anyway.
@@ -56,7 +56,7 @@ The schematic's gain is 3% below the extraction's because the extraction puts 44
 | Readout noise at four crossings (`signoff/crossings.toml`) | at most 450 uV | 426 uV (ss at 1.08 V and 85 C with bcs passives) | | | met |
 | Sampler step error (`signoff/sampler.toml`) | within 0.5 mV | | -0.297 mV worst (fast_hot); DRC clean, LVS matched | | met |
 
-Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors, the calibration from a supply ramp, the longest integration at 85 C and the records on the model are make targets (`make records`), with their results in `doc/records.md`. Four planted faults, each a patch under `tests/faults/` applied to a copy, are rerun by signoff: a shorted zero resistor (caught by the phase margin), a lost via in the sampler's layout (LVS), a skipped reset sample in the controller (the logic bench) and a C_S unit left unconnected in the sampler's layout (the model's own offset after trim).
+Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors, the calibration from a supply ramp, `cal` with mismatch at ss, 1.08 V, 85 C with slow passives, the longest integration at 85 C and the records on the model are make targets (`make records`), with their results in `doc/records.md`. Four planted faults, each a patch under `tests/faults/` applied to a copy, are rerun by signoff: a shorted zero resistor (caught by the phase margin), a lost via in the sampler's layout (LVS), a skipped reset sample in the controller (the logic bench) and a C_S unit left unconnected in the sampler's layout (the model's own offset after trim).
 
 ## Set-up and use
 
@@ -79,9 +79,9 @@ The project needs these tools, all of which are on the machine image: ngspice 45
 | `layout/` | the sampler's gdstk script, our own check of the kit rules LU.b and the wide-metal spacing, and the picture script |
 | `rtl/column_ctrl.sv` | line sequencer and trim search |
 | `model/` | the column model (`column_model.sv`), its parameters from block decks at the corner that signoff sets (`extract.py`, `decks/`), the comparison bench on a full-scale ramp (`bench.py`, `ramp_tb.sv`), the records on the model (`records.py`, `offset_tb.sv`) and the design-value parameters of the logic testbench (`nominal.params`) |
-| `synth/` | Yosys script onto the kit's standard cells, and the writer of the transistor netlist of the synthesised controller |
-| `flow/` | the controller's OpenROAD flow (`run.sh`, ORFS configuration, SDC), its report session and figures, and the reset release check |
-| `benches/` | one ngspice deck a bench, the controller's d_cosim wrapper, the photodiode model, the waveform measurements (`measure.py`, and `integration.py` for the longest integration) and the controller's testbench |
+| `synth/` | Yosys script onto the kit's standard cells, and the writer of the routed controller's transistor netlist |
+| `flow/` | the controller's OpenROAD flow (`run.sh`, ORFS configuration, SDC), its report session and figures |
+| `benches/` | one ngspice deck a bench, the controller's d_cosim wrapper, the photodiode model, the waveform measurements (`measure.py`, `supply.py` with the controller's power session, and `integration.py` for the longest integration) and the controller's testbench |
 | `sizing/gmid.py` | gm/ID tables of the kit's low-voltage devices at the three corners, written to `build/gmid/` |
 | `signoff/` | `column.toml` with the locked `column.limits.toml`, `sampler.toml` (the drawn sampler, kind analog), `crossings.toml` (noise at the crossings) and the pending list |
 | `tests/` | tests of the measurements, the loop-gain formula and the generators; `tests/cases/` holds their inputs |
