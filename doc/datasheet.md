@@ -14,7 +14,7 @@ so the output rises with light from the bench reference vref. The reset kT/C noi
 | out | analog out | reset-minus-signal output above vref, for a load of up to 1 pF |
 | vref | analog in | reference, 0.40 V from a source of up to 100 Ohm |
 | clk | in | 10 MHz clock |
-| rst_n | in | active-low reset; calibration starts when it rises |
+| rst_n | in | active-low reset, asserted asynchronously and released through two flip-flops; calibration starts on the second clock edge after it rises |
 | line | in | a rising edge starts one line |
 | valid | out | high while out holds a settled line |
 | ready | out | high once calibration has finished |
