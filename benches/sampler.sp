@@ -33,6 +33,11 @@ xshs shs shsphase vdd 0 sg13g2_buf_1
 * DUT
 xsampler col shr shs hr br hs vref vdd 0 sampler
 
+* Both switches are open at the operating point, so the hold plates float, and with gmin lowered
+* every method but the transient fallback failed at tt. .ic holds them at the column level only
+* while the operating point is solved, which adds no path to the hold.
+.ic v(hr)=0.3 v(hs)=0.3
+
 .save v(colsource) v(col) v(hr) v(br) v(hs) v(vref)
 
 .control
