@@ -16,10 +16,12 @@ bleak pd vss i=3.458e-7*exp((v(pd,vss)-11.64+0.001*(temper-27))/(48.9*8.617333e-
 + *(1-exp(-v(pd,vss)/(8.617333e-5*(temper+273.15))))
 IPHOTO pd vss dc {iph}
 * The kit's darea, dperim and dcorner (models/diodes.lib, the same at every corner) without
-* bv, ibv and nbv. Areas as the kit's dantenna computes them: w l in um2, (w + l)/0.5 um, 4 corners.
-.model pd_area D (tnom=27 is=2.315E-019 n=1.009 ik=1.434E-007 rs=2.193E+005 cj0=9.371E-016 m=0.3036
+* bv, ibv and nbv, and without rs, whose internal node stopped inl at slow_cold with 'timestep
+* too small'. rs drops under 20 uV at the junction's reverse currents.
+* Areas as the kit's dantenna computes them: w l in um2, (w + l)/0.5 um, 4 corners.
+.model pd_area D (tnom=27 is=2.315E-019 n=1.009 ik=1.434E-007 cj0=9.371E-016 m=0.3036
 + vj=0.696 fc=0.5 tcv=0.001 isr=7.413E-019 xti=5.039 trs=0 trs2=0 tt=7.009E-007)
-.model pd_perim D (tnom=27 is=3.851E-021 n=1.022 rs=1.688E+006 ik=7.838E-008 isr=1.011E-017 xti=3
+.model pd_perim D (tnom=27 is=3.851E-021 n=1.022 ik=7.838E-008 isr=1.011E-017 xti=3
 + cj=1.821E-017 m=0.01923 vj=0.598 tt=7.009E-007)
-.model pd_corner D (tnom=27 is=6.502E-021 n=1 rs=4.857E+005 ik=1E-006 isr=0 xti=3 cj=0 m=0.5 vj=0.7)
+.model pd_corner D (tnom=27 is=6.502E-021 n=1 ik=1E-006 isr=0 xti=3 cj=0 m=0.5 vj=0.7)
 .ends photodiode

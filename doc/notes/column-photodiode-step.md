@@ -22,3 +22,7 @@ After the fix:
 - `signoff sim benches/records.toml cal_ramp --corner tt --samples 0`: 0.048 mV after trim, code 130, 52 cycles, gain 0.876, in 248.8 CPU s (photodiode fix alone). The run after both fixes is in doc/records.md.
 
 The transient from zero of sample 1 (11 CPU minutes without reaching 300 ns) was not traced further than the junction: with the junction replaced the same start ran at once.
+
+## inl at slow_cold after the fix
+
+The first CI run with this photodiode (on 5a4d094) stopped `inl` at slow_cold at 38.1 us with 'timestep too small', naming the internal node of the area diode d1, which sits behind the kit's series resistance rs. sn stays between 0.60 and 1.08 V in that run, so the junction is never forward biased. The same deck with rs left out of the three diodes (`signoff sim signoff/column.toml inl --corner slow_cold --samples 0` on a copy) finished with 0.036% of full scale in 464 CPU s, and the CI's deck failed again at the same time in a rerun. rs is now left out. At the junction's reverse currents (under 0.4 nA at 85 C) it drops under 20 uV, so its only effect was the extra node. A copy that kept rs and changed only the form of the breakdown source also finished, with the same figure, which we take to be a different sequence of time steps rather than a fix.
