@@ -19,9 +19,9 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's routed gate-level netlist runs event-driven in Icarus through d_cosim. The supply figure adds the controller's current from the kit's Liberty power of that netlist, with its routed parasitics and the switching activity of the same run. The model (`model/column_model.sv`) takes its parameters from block decks at the same corner. The table puts the three side by side.
 
-- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). That run was made on 41120d9 and gave SIGNOFF PASS for all three configurations, with the same figures as the run on 8288026, because no circuit, layout or bench deck of the column has changed in between. It took 44 minutes on 8 cores, over the 30 minutes that CI aims at, and the model bench was then shortened (see the note "CI over its 30 minutes with the model bench"). The CI run on 20a9b70 then took 1496 s (25 minutes) with SIGNOFF PASS for all three configurations, and the model figures in the table are also its own.
-- **Schematic** figures of rows judged on the extracted sampler come from `signoff sim signoff/column.toml line cal inl --corner tt --schematic` on 6c2c5eb, which simulates the sampler's schematic with its estimated wire loads. The other schematic figures are from the CI run, where those blocks are schematic anyway.
-- **Model** figures come from the `model` and `model_trim` benches (`signoff sim signoff/column.toml model model_trim` at each corner on 554d9aa, the same benches that CI runs) and from the records on the model (`make records-linearity`, `make records-offset`, see `doc/records.md`).
+- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone of a4bf739 with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). It gave SIGNOFF PASS for all three configurations in about 29 minutes on 8 cores, 1500 s of them for `signoff/column.toml` (1275 s for its rows, 223 s for its faults), and no run started from ngspice's transient fallback. The model, flow and crossing figures in the table are also its own.
+- **Schematic** figures of rows judged on the extracted sampler come from `signoff sim signoff/column.toml line cal inl --corner tt --schematic` on 6c2c5eb, which simulates the sampler's schematic with its estimated wire loads. That run predates the reset synchroniser, the routed controller netlist and the bench photodiode's smooth reverse current, and was not repeated. The other schematic figures are from the CI run, where those blocks are schematic anyway.
+- **Model** figures come from the `model` and `model_trim` benches of the same CI run and from the records on the model (`make records-linearity`, `make records-offset`, see `doc/records.md`), which were made on earlier commits.
 
 The schematic's gain is 3% below the extraction's because the extraction puts 44 fF from hs to fixed nodes onto x at transfer, which adds to C_S.
 
@@ -29,24 +29,24 @@ The schematic's gain is 3% below the extraction's because the extraction puts 44
 |---|---|---|---|---|---|
 | Readout noise at the pixel node, 85 C (`noise`, estimate from `.noise`) | at most 450 uV | 397 / 405 / 396 uV at tt / slow_cold / fast_hot | | | met |
 | Readout noise, stretch row | at most 300 uV | 405 uV | | | missed (stretch) |
-| Offset after trim (`cal`; model: `model_trim`) | at most 2 mV | 0.87 mV at tt | 0.05 / 0.18 / 0.32 mV | 0.16 / 0.07 / 0.62 mV | met |
-| Offset after trim under mismatch | at most 2 mV | | 0.72 mV worst of 10 samples a corner; residual -0.76 to +1.11 steps | 1.14 mV worst of 1,000 draws at tt | met |
+| Offset after trim (`cal`; model: `model_trim`) | at most 2 mV | 0.87 mV at tt | 0.04 / 0.18 / 0.38 mV | 0.17 / 0.07 / 0.57 mV | met |
+| Offset after trim under mismatch | at most 2 mV | | 0.77 mV worst of 10 samples a corner; residual -0.75 to +1.19 steps | 1.14 mV worst of 1,000 draws at tt | met |
 | Offset before trim, sigma | reported | | 7.61 mV at the pixel node, 10 samples at tt; 7.77 / 7.98 / 7.24 mV from 100 samples a corner of the offset deck (`make records-offset-spread`) | 7.21 mV at the output, 30 block samples at tt | reported |
 | Calibration cycles | at most 64 | 54 | 54 | 54 | met |
 | Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | | 170 ns | | met |
-| Integral nonlinearity (`inl`, 17 levels; model: 257 levels) | at most 0.5% | 0.047% at tt | 0.036 to 0.117%, worst at fast_hot | 0.052 to 0.190%, worst at fast_hot | met |
+| Integral nonlinearity (`inl`, 17 levels; model: 257 levels) | at most 0.5% | 0.047% at tt | 0.036 to 0.132%, worst at fast_hot | 0.052 to 0.190%, worst at fast_hot | met |
 | Supply current at tt with the controller (`supply`) | at most 200 uA | | 191.5 uA: 152.7 uA in the transistors, 38.8 uA in the routed controller (Liberty power with the run's activity) | | met |
-| Pixel-to-output gain (`line`; model: `model`) | 0.7 to 1.0 | 0.847 at tt | 0.876 at tt, 0.873 to 0.882 at the corners | 0.877 at tt, 0.873 to 0.883 | met |
+| Pixel-to-output gain (`line`; model: `model`) | 0.7 to 1.0 | 0.847 at tt | 0.876 at tt, 0.873 to 0.881 at the corners | 0.877 at tt, 0.873 to 0.883 | met |
 | Model against transistors on a full-scale ramp (`model`) | at most 2 mV | | | 0.58 / 0.25 / 1.00 mV against the column with the sampler extracted | met |
 | Phase margin, az and transfer (`loop`) | at least 50 deg | 75.1 deg at fast_hot | | | met |
 | Bias start-up (`startup`) | at most 20 us | 8.1 us at slow_cold | | | met |
 | Logic bench failures and unknown outputs (`logic`, around the model) | 0 and 0 | | | 0 and 0, RTL and gates in Icarus | met |
 | Controller routing DRC and antenna violations (`flow`) | 0 | 0, routed layout | | | met |
-| Controller setup and hold slack, slow and fast with a 5% derate (`flow`) | at least 0 | 39.009 ns and 0.122 ns, routed layout with OpenRCX extraction | | | met |
+| Controller setup and hold slack, slow and fast with a 5% derate (`flow`) | at least 0 | 38.982 ns and 0.115 ns, recovery and removal included, routed layout with OpenRCX extraction | | | met |
 | Offset after a supply step, slow_cold (`supply_step`, own row) | at most 2 mV | | 1.11 mV | | met |
-| Offset after trim with a bench offset of -100 and +100 trim steps, tt (`cal_range`, own row) | at most 2 mV | | 0.16 / 0.11 mV, codes 29 and 230 | | met |
+| Offset after trim with a bench offset of -100 and +100 trim steps, tt (`cal_range`, own row) | at most 2 mV | | 0.15 / 0.12 mV, codes 29 and 230 | | met |
 | Droop of a held sample over 100 us (`sampler`, own row) | within 0.5 mV | | -0.081 mV worst (fast_hot) | | met |
-| Model's own offset after trim (`model_trim`, own row) | at most 2 mV | | | 0.16 / 0.07 / 0.62 mV, 54 cycles | met |
+| Model's own offset after trim (`model_trim`, own row) | at most 2 mV | | | 0.17 / 0.07 / 0.57 mV, 54 cycles | met |
 | OTA open-loop gain (`ota`, own row) | at least 70 dB | 77.9 dB at tt, 73.6 dB at fast_hot | | | met |
 | Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / -0.125 step | | | met |
 | Compare-mode decision time (`compare`, own row) | at most 350 ns | 77 ns at slow_cold | | | met |

@@ -61,14 +61,14 @@ The steps come from the trim deck of the model's extraction (the `model_params` 
 |---|---|---|---|
 | Pixel-to-output gain | tt | 0.876 | sampler extracted, `line` |
 | Output for a 0.30 V pixel swing | tt | 0.403 V dark, 0.664 V full scale | sampler extracted, `line` |
-| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.036 to 0.117% of full scale, worst at fast_hot | sampler extracted, `inl` (CI run) |
+| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.056 / 0.036 / 0.132% of full scale | sampler extracted, `inl` |
 | Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 397 / 405 / 396 uV rms | schematic, `noise` (estimate) |
 | Noise terms at fast_hot: hold kT/C, follower, readout | 85 C | 101, 106, 290 uV rms | schematic, `noise` (estimate) |
-| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.05 / 0.18 / 0.32 mV | sampler extracted, `cal` |
-| Offset after trim, 10 mismatch samples a corner | tt / slow_cold / fast_hot | 0.02 to 0.63 / 0.08 to 0.37 / 0.03 to 0.72 mV | sampler extracted, `cal` |
+| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.04 / 0.18 / 0.38 mV | sampler extracted, `cal` |
+| Offset after trim, 10 mismatch samples a corner | tt / slow_cold / fast_hot | 0.01 to 0.64 / 0.09 to 0.36 / 0.07 to 0.77 mV | sampler extracted, `cal` |
 | Offset before trim, sigma of 10 samples | tt | 7.61 mV | sampler extracted, `cal` |
 | Offset before trim, sigma of 100 samples at the pixel node | tt / slow_cold / fast_hot | 7.77 / 7.98 / 7.24 mV | sampler extracted, offset deck, `make records-offset-spread` |
-| Offset after trim, bench offset of -100 and +100 trim steps | tt | 0.16 / 0.11 mV | sampler extracted, `cal_range` |
+| Offset after trim, bench offset of -100 and +100 trim steps | tt | 0.15 / 0.12 mV | sampler extracted, `cal_range` |
 | Calibration time | from rst_n rising to ready | 54 cycles | sampler extracted, `cal` |
 | Settling to 0.5 mV after the sample edge | slow_cold | 170 ns | sampler extracted, `settle` |
 | Droop of a held sample over 100 us, column 0.3 V below it | tt / slow_cold / fast_hot | -0.006 / -0.002 / -0.081 mV | sampler extracted, `sampler` |
@@ -81,7 +81,7 @@ The steps come from the trim deck of the model's extraction (the `model_params` 
 | Integral nonlinearity, 257 levels over the swing | tt / slow_cold / fast_hot | 0.107 / 0.052 / 0.190% of full scale | model, `make records-linearity` |
 | Offset after trim, 1,000 draws of the offset terms | tt | at most 1.14 mV, mean 0.18 mV | model, `make records-offset` |
 
-The figures come from the CI run (`signoff run signoff/column.toml` on a clean clone of 8288026, signoff 1.6c), whose circuits and benches are those of this release, except the model's, which come from `signoff sim signoff/column.toml model` at each corner on 554d9aa and from the records on the model. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The controller's routed gate-level netlist runs event-driven in Icarus, so its current comes from the kit's typical Liberty with the switching activity and the routed parasitics of the same run (engineering note "Supply current with the controller counted"). The transistors of the column draw 152.7 uA of the 191.5 uA, and the supply and calibration-time figures come from `signoff sim` of `supply` and `cal` at tt on 8fc3f93. With the controller in kit-cell transistors the calibration at tt keeps the same code and leaves 0.011 mV (see the records of runs outside CI).
+The figures come from the CI run on a clean clone of a4bf739 (`signoff run signoff/column.toml`, signoff 1.6c), except the records, which name their runs. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The controller's routed gate-level netlist runs event-driven in Icarus, so its current comes from the kit's typical Liberty with the switching activity and the routed parasitics of the same run (engineering note "Supply current with the controller counted"). The transistors of the column draw 152.7 uA of the 191.5 uA. With the controller in kit-cell transistors the calibration at tt keeps the same code (see the records of runs outside CI).
 
 The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 
