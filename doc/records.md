@@ -8,9 +8,9 @@ Runs that are too long for CI are make targets. Their results, failures too, are
 | `make records-integration` | `integration` (dark and full-scale lines at line periods of 2.5 and 10 us, 85 C, controller event-driven) | fast_hot, tt and slow_cold at 85 C | Met as a record: 0.5% photoresponse error after 3.9 us of integration at fast_hot, 9.2 us at tt and 10.4 us at slow_cold, in 20.9 CPU minutes. See below. |
 | `make records-linearity` | `model_linearity` (block parameters of the corner, then the model on 257 levels from dark to full scale, one a line, 2.5 us lines) | tt, slow_cold, fast_hot | Met: 0.107 / 0.052 / 0.190% of full scale (limit 0.5%), gain 0.878 / 0.874 / 0.884, in 17.8 CPU minutes for the three corners, on d94befa. Model; the parameters come from the schematic blocks and the extracted sampler. See below. |
 | `make records-offset` | `model_params` (nominal) and `model_params_mismatch` (30 mismatch samples), then 1,000 calibrations of the model | tt | Met: offset after trim at most 1.14 mV at the pixel node over 1,000 draws, none over 2 mV, on 6c2c5eb (about 22 CPU minutes for the extractions, 1.6 for the draws). Model. See below. The first attempt, on d94befa, failed: the compare deck gave no decision point in any of 12 mismatch samples, so the mismatch samples now leave the decision point out. |
-| `make records` | `cal_ramp` (supply ramp from 0 V in 2 us, rst_n released 20 us after the ramp, calibration, dark and full-scale lines, controller event-driven) | tt | Met: 0.048 mV after trim (residual -0.07 steps), code 130 as `cal_gates`, 52 cycles, gain 0.876, in 246.8 CPU s, after the bench photodiode lost the current step of the kit's soft-breakdown term (note "Whole-column runs stalled on a current step in the bench photodiode") and with x held at vref for the operating point. Earlier runs did not finish. They were stopped by the 90-minute limit, by the 60-minute limit on the earlier circuit, and after 13 and 21 CPU minutes with 10 us and 2 us ramps. The run stalled at 1.026 us, with the supply at 0.615 V, where the sense node met the 37 pA step of the kit junction's reverse current at 78 mV. |
+| `make records` | `cal_ramp` (supply ramp from 0 V in 2 us, rst_n released 20 us after the ramp, calibration, dark and full-scale lines, controller event-driven) | tt | Met on a4bf739: 0.041 mV after trim (residual -0.06 steps), code 130, 54 cycles, gain 0.876, in 227 CPU s, after the bench photodiode lost the current step of the kit's soft-breakdown term (note "Whole-column runs stalled on a current step in the bench photodiode") and with x held at vref for the operating point. The first run after those fixes, before the reset synchroniser, read 0.048 mV and 52 cycles. Earlier runs did not finish. They were stopped by the 90-minute limit, by the 60-minute limit on the earlier circuit, and after 13 and 21 CPU minutes with 10 us and 2 us ramps. The run stalled at 1.026 us, with the supply at 0.615 V, where the sense node met the 37 pA step of the kit junction's reverse current at 78 mV. |
 | `make records-offset-spread` | `offset_spread` (the model's offset deck: closed-loop output at mid code with both samples at the reset level, 100 mismatch samples a corner, seeds 1 to 100) | tt, slow_cold, fast_hot | Failed as a run: tt sample 67 failed its operating point ('timestep too small'), so the record's row is not measured and make ends in an error. The other 299 runs give a sigma of 6.81 / 6.97 / 6.38 mV at the output (7.77 / 7.98 / 7.24 mV at the pixel node, 99 samples at tt), about 9 CPU seconds a run. The trim range covers more than 10 sigma at each corner (see the note "Offset sigma before trim"). |
-| `make records-crossing` | `cal` with 5 mismatch samples (seed 77) and the nominal run, `benches/records_crossing.toml` | ss, 1.08 V, 85 C, wcs passives | Met: at most 0.586 mV after trim (sample 770003; 0.057 to 0.586 over the samples, 0.460 nominal), 52 cycles, codes 116 to 136, gain 0.861 to 0.862, 94.8 to 98.3 CPU s a sample. Every operating point converged by the first method. Before the two fixes, samples 770003 and 770005 failed every operating-point method, started from ngspice's transient operating point and had not finished after the bench's 8 minutes, while the other samples took about 2 CPU minutes. See below. |
+| `make records-crossing` | `cal` with 5 mismatch samples (seed 77) and the nominal run, `benches/records_crossing.toml` | ss, 1.08 V, 85 C, wcs passives | Met on a4bf739: at most 0.557 mV after trim (sample 770003; 0.030 to 0.557 over the samples, 0.432 nominal), 54 cycles, codes 116 to 136, gain 0.861, 90 to 97 CPU s a sample. Every operating point converged by the first method. Before the two fixes, samples 770003 and 770005 failed every operating-point method, started from ngspice's transient operating point and had not finished after the bench's 8 minutes, while the other samples took about 2 CPU minutes. See below. |
 
 ## Longest integration at 85 C
 
@@ -103,16 +103,16 @@ No row was missed. The supply current at ff, 1.08 V and 85 C is again 204 uA.
 
 `make records-crossing` runs `cal` from `benches/records_crossing.toml`, which adds this crossing as its own corner (`slow_low_hot`), with five mismatch samples at seed 77 (`770001` to `770005`). The sampler is extracted, and the other blocks are schematic. The rows are those of `cal` in `signoff/column.limits.toml`.
 
-| Run | Operating point | Offset after trim | Residual | Code | CPU |
-|---|---|---|---|---|---|
-| nominal | dynamic gmin | 0.460 mV | -0.69 steps | 129 | 95.8 s |
-| 770001 | dynamic gmin | 0.528 mV | -0.80 steps | 131 | |
-| 770002 | dynamic gmin | 0.057 mV | -0.09 steps | 116 | |
-| 770003 | dynamic gmin | 0.586 mV | -0.89 steps | 128 | |
-| 770004 | dynamic gmin | 0.479 mV | -0.72 steps | 136 | |
-| 770005 | dynamic gmin | 0.431 mV | -0.65 steps | 134 | |
+| Run | Operating point | Offset after trim | Residual | Code |
+|---|---|---|---|---|
+| nominal | dynamic gmin | 0.432 mV | -0.65 steps | 129 |
+| 770001 | dynamic gmin | 0.501 mV | -0.76 steps | 131 |
+| 770002 | dynamic gmin | 0.030 mV | -0.05 steps | 116 |
+| 770003 | dynamic gmin | 0.557 mV | -0.84 steps | 128 |
+| 770004 | dynamic gmin | 0.453 mV | -0.68 steps | 136 |
+| 770005 | dynamic gmin | 0.403 mV | -0.61 steps | 134 |
 
-The samples took 94.8 to 98.3 CPU s each. All rows are met: at most 0.586 mV against 2 mV, 52 cycles against 64, and a sigma before trim of 5.37 mV over the five samples.
+These figures come from `make records-crossing` on a4bf739, with the reset synchroniser and the photodiode without its series resistance. The runs took 90 to 97 CPU s each. All rows are met: at most 0.557 mV against 2 mV, 54 cycles against 64, and a sigma before trim of 5.37 mV over the five samples. The first run after the fixes, on the controller without its synchroniser, read 0.057 to 0.586 mV and 52 cycles with the same codes.
 
 The same command on a copy of `signoff/column.toml` with this corner added, before the fixes, gave three results that finished (0.459 mV nominal, 0.527, 0.056 and 0.478 mV for samples 1, 2 and 4, in about 2 CPU minutes each). Samples 3 and 5 failed dynamic gmin, true gmin and source stepping, started ngspice's transient operating point and hung. Two causes were found (design notes "Whole-column runs stalled on a current step in the bench photodiode" and "Summing node without a DC path at the operating point"):
 
