@@ -34,9 +34,12 @@ $(LOGIC)/column_ctrl.gates.v $(LOGIC)/column_ctrl.gates.spef &: $(LOGIC)/column_
 $(LOGIC)/column_ctrl.gates.json: $(LOGIC)/column_ctrl.gates.v synth/routed_json.tcl
 	yosys -q -c synth/routed_json.tcl
 
-$(LOGIC)/column_ctrl.gates.sp: $(LOGIC)/column_ctrl.gates.json synth/gates_to_spice.py
+# The order in which spice/column.sp instantiates the controller
+CONTROLLER_PORTS := clk rst_n line cmp rst_b sel shr shs az xfer cal eq p0 p1 p2 p3 p4 p5 p6 p7 valid ready
+
+$(LOGIC)/column_ctrl.gates.sp: $(LOGIC)/column_ctrl.gates.json synth/gates_to_spice.py Makefile
 	$(PYTHON) synth/gates_to_spice.py $< $@ --top column_ctrl \
-	    --cells $(CELLS)/spice/sg13g2_stdcell.spice
+	    --cells $(CELLS)/spice/sg13g2_stdcell.spice --ports "$(CONTROLLER_PORTS)"
 
 # Icarus can't read the kit's specify blocks, and their delayed nets are only driven there.
 $(LOGIC)/sg13g2_stdcell_nospecify.v: $(CELLS)/verilog/sg13g2_stdcell.v

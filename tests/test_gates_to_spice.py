@@ -59,3 +59,19 @@ def test_open_input_fails():
 def test_open_pin_without_a_direction_fails():
     with pytest.raises(ValueError, match="pin Y"):
         gates_to_spice.convert(with_open_pin("Y", "inout"), "top", KIT_PORTS)
+
+
+def test_ports_follow_the_given_order():
+    text = gates_to_spice.convert(netlist(), "top", KIT_PORTS, ["y", "b", "a"])
+    assert ".subckt top y b a vdd vss" in text
+    assert "xg0 y a b vdd vss sg13g2_nand2_1" in text
+
+
+def test_order_missing_a_port_fails():
+    with pytest.raises(ValueError, match="port order"):
+        gates_to_spice.convert(netlist(), "top", KIT_PORTS, ["y", "a"])
+
+
+def test_order_with_an_unknown_port_fails():
+    with pytest.raises(ValueError, match="port order"):
+        gates_to_spice.convert(netlist(), "top", KIT_PORTS, ["y", "a", "c"])
