@@ -1,4 +1,4 @@
-* Event-driven stand-in for the synthesised controller: the gate-level netlist runs in
+* Event-driven stand-in for the routed controller: its gate-level netlist runs in
 * Icarus through d_cosim, with the same ports as build/logic/column_ctrl.gates.sp.
 * A deck that sets controller_activity=1 after this file runs the copy that writes the
 * switching activity (controller.vcd) from the first rise of ready. ngspice keeps the last .param.

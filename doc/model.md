@@ -47,7 +47,7 @@ The command bench `model_trim` (`model/bench.py --calibration`) extracts the sam
 
 These come from `signoff sim signoff/column.toml model` at each corner on 554d9aa, with the sampler extracted and the other blocks schematic. Each corner took about 5.8 CPU minutes, of which the compare deck is 1.7 and the transistor ramp 3.4. At fast_hot the model keeps code 128 where the transistors keep 130, because its decision point (a quarter step below the design's half step, from the compare deck's grid) and its offset leave the error of code 129 just above the decision. The two codes are 1.1 mV apart at the output, most of that corner's difference.
 
-`model_trim` reads 0.16, 0.07 and 0.62 mV at tt, slow_cold and fast_hot after 52 cycles, with codes 130, 130 and 128, in about 2.5 CPU minutes a corner (`signoff sim signoff/column.toml model_trim` on 554d9aa). With the planted fault applied, the same bench at tt reads 27.2 mV, because the lost C_S unit leaves an offset beyond the trim range and the search ends at code 0.
+`model_trim` reads 0.16, 0.07 and 0.62 mV at tt, slow_cold and fast_hot after 52 cycles, with codes 130, 130 and 128, in about 2.5 CPU minutes a corner (`signoff sim signoff/column.toml model_trim` on 554d9aa). With the reset synchroniser the CI run on a4bf739 read 0.17, 0.07 and 0.57 mV after 54 cycles. With the planted fault applied, the same bench at tt reads 27.2 mV, because the lost C_S unit leaves an offset beyond the trim range and the search ends at code 0.
 
 ## Records on the model
 
