@@ -19,7 +19,7 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's routed gate-level netlist runs event-driven in Icarus through d_cosim. The supply figure adds the controller's current from the kit's Liberty power of that netlist, with its routed parasitics and the switching activity of the same run. The model (`model/column_model.sv`) takes its parameters from block decks at the same corner. The table puts the three side by side.
 
-- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone of a4bf739 with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). It gave SIGNOFF PASS for all three configurations in about 29 minutes on 8 cores, 1500 s of them for `signoff/column.toml` (1275 s for its rows, 223 s for its faults), and no run started from ngspice's transient fallback. The model, flow and crossing figures in the table are also its own.
+- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone of a4bf739 with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). It gave SIGNOFF PASS for all three configurations in about 29 minutes on 8 cores, 1500 s of them for `signoff/column.toml` (1275 s for its rows, 223 s for its faults), and no run started from ngspice's transient fallback. The model, flow and crossing figures in the table are also its own. A second run on 484e81a, which puts the controller's transistor netlist in the column's port order, gave the same figures in 29 minutes.
 - **Schematic** figures of rows judged on the extracted sampler come from `signoff sim signoff/column.toml line cal inl --corner tt --schematic` on 6c2c5eb, which simulates the sampler's schematic with its estimated wire loads. That run predates the reset synchroniser, the routed controller netlist and the bench photodiode's smooth reverse current, and was not repeated. The other schematic figures are from the CI run, where those blocks are schematic anyway.
 - **Model** figures come from the `model` and `model_trim` benches of the same CI run and from the records on the model (`make records-linearity`, `make records-offset`, see `doc/records.md`), which were made on earlier commits.
 
