@@ -81,7 +81,7 @@ The steps come from the trim deck of the model's extraction (the `model_params` 
 | Integral nonlinearity, 257 levels over the swing | tt / slow_cold / fast_hot | 0.107 / 0.052 / 0.190% of full scale | model, `make records-linearity` |
 | Offset after trim, 1,000 draws of the offset terms | tt | at most 1.14 mV, mean 0.18 mV | model, `make records-offset` |
 
-The figures come from the CI run on a clean clone of a4bf739 (`signoff run signoff/column.toml`, signoff 1.6c), except the records, which name their runs. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The controller's routed gate-level netlist runs event-driven in Icarus, so its current comes from the kit's typical Liberty with the switching activity and the routed parasitics of the same run (engineering note "Supply current with the controller counted"). The transistors of the column draw 152.7 uA of the 191.5 uA. With the controller in kit-cell transistors the calibration at tt keeps the same code (see the records of runs outside CI).
+The figures come from the CI run on a clean clone of a4bf739 (`signoff run signoff/column.toml`, signoff 1.6c), except the records, which name their runs. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The controller's routed gate-level netlist runs event-driven in Icarus, so its current comes from the kit's typical Liberty with the switching activity and the routed parasitics of the same run (engineering note "Supply current with the controller counted"). The transistors of the column draw 152.7 uA of the 191.5 uA. With an earlier controller netlist in kit-cell transistors the calibration at tt kept the same code. The run with the routed netlist in transistors stopped at 24.8 us with 'timestep too small' on one flip-flop's output, before ready (see the records of runs outside CI).
 
 The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 

@@ -4,7 +4,7 @@ Runs that are too long for CI are make targets. Their results, failures too, are
 
 | Target | Bench | Corner | Result |
 |---|---|---|---|
-| `make records` | `cal_gates` (controller as kit-cell transistors; supply on from the start, rst_n released at 20.05 us, clock from 19 us, calibration, dark and full-scale lines) | tt | Met: 0.011 mV after trim (residual +0.02 steps), code 130, 52 cycles, gain 0.876, in 58.6 CPU minutes. The event-driven `cal` bench at tt keeps the same code. The first run of this circuit finished its transient in 60.4 CPU minutes, but its measurement failed: the run starts from zero with the supply on, ready and valid rose above half the supply within the first nanosecond, and that glitch was taken as a line. The calibration figures now read ready and the lines after rst_n rises. Earlier versions of the bench were stopped by their 90-minute and 30-minute limits, or failed their operating point. |
+| `make records` | `cal_gates` (controller as kit-cell transistors; supply on from the start, rst_n released at 20.05 us, clock from 19 us, calibration, dark and full-scale lines) | tt | Not finished on the routed controller (484e81a): the transient stopped at 24.8 us with 'timestep too small' on the output node of one flip-flop (`_015_`, the Q of a dfrbpq_1 that drives one inverter), after 46.7 CPU minutes. Up to there the calibration ran as in the event-driven `cal` (shr at 20.3 us, shs at 20.6 us, bit 7 kept and bit 6 cleared), but ready had not risen, so there is no figure. The first run on a4bf739 failed differently: the routed netlist's ports were sorted by name, so the column drove them out of order and nothing moved (note "Controller in transistors with its ports out of order"). On the earlier netlist of ORFS's synthesis, before the reset synchroniser: Met: 0.011 mV after trim (residual +0.02 steps), code 130, 52 cycles, gain 0.876, in 58.6 CPU minutes. The event-driven `cal` bench at tt keeps the same code. The first run of this circuit finished its transient in 60.4 CPU minutes, but its measurement failed: the run starts from zero with the supply on, ready and valid rose above half the supply within the first nanosecond, and that glitch was taken as a line. The calibration figures now read ready and the lines after rst_n rises. Earlier versions of the bench were stopped by their 90-minute and 30-minute limits, or failed their operating point. |
 | `make records-integration` | `integration` (dark and full-scale lines at line periods of 2.5 and 10 us, 85 C, controller event-driven) | fast_hot, tt and slow_cold at 85 C | Met as a record: 0.5% photoresponse error after 3.9 us of integration at fast_hot, 9.2 us at tt and 10.4 us at slow_cold, in 20.9 CPU minutes. See below. |
 | `make records-linearity` | `model_linearity` (block parameters of the corner, then the model on 257 levels from dark to full scale, one a line, 2.5 us lines) | tt, slow_cold, fast_hot | Met: 0.107 / 0.052 / 0.190% of full scale (limit 0.5%), gain 0.878 / 0.874 / 0.884, in 17.8 CPU minutes for the three corners, on d94befa. Model; the parameters come from the schematic blocks and the extracted sampler. See below. |
 | `make records-offset` | `model_params` (nominal) and `model_params_mismatch` (30 mismatch samples), then 1,000 calibrations of the model | tt | Met: offset after trim at most 1.14 mV at the pixel node over 1,000 draws, none over 2 mV, on 6c2c5eb (about 22 CPU minutes for the extractions, 1.6 for the draws). Model. See below. The first attempt, on d94befa, failed: the compare deck gave no decision point in any of 12 mismatch samples, so the mismatch samples now leave the decision point out. |
