@@ -209,19 +209,23 @@ def cycles_between(start, end):
 
 
 # BENCH FIGURES
+def supply_after_ready(waves, vdd):
+    """Mean supply current in A from the first rise of ready to the end of the run."""
+    time = waves["time"]
+    ready = crossings(time, waves["ready"], vdd / 2, True)
+    if ready.size == 0:
+        raise MeasureError("ready never rose")
+    return mean_between(time, waves["idd"], float(ready[0]), float(time[-1]))
+
+
 def figures_line(waves, vdd):
     records = read_lines(waves, vdd)
     if len(records) < 2:
         raise MeasureError("the line bench needs a dark and a bright line")
     dark, bright = records[0], records[-1]
-    time = waves["time"]
-    ready = crossings(time, waves["ready"], vdd / 2, True)
-    if ready.size == 0:
-        raise MeasureError("ready never rose")
-    supply = mean_between(time, waves["idd"], float(ready[0]), float(time[-1]))
     result = {
         "gain": gain(dark, bright),
-        "idd_ua": supply * 1e6,
+        "idd_ua": supply_after_ready(waves, vdd) * 1e6,
         "pixel_swing_mv": bright.pixel_difference * 1e3,
     }
     for index, record in enumerate(records):

@@ -17,15 +17,6 @@ POWER_SCRIPT = ROOT / "benches" / "lib" / "controller_power.tcl"
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 
 
-def column_current(waves, vdd):
-    """Mean transistor-level supply current in A from the first rise of ready to the end of the run."""
-    time = waves["time"]
-    ready = measure.crossings(time, waves["ready"], vdd / 2, True)
-    if ready.size == 0:
-        raise measure.MeasureError("ready never rose")
-    return measure.mean_between(time, waves["idd"], float(ready[0]), float(time[-1]))
-
-
 def total_power(report):
     """Total power in W of one OpenSTA report_power, from its Total row."""
     rows = re.findall(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})(?:\s+{NUMBER}%)?\s*$",
@@ -87,7 +78,7 @@ def main(argv=None):
         run = Path(args.run or os.environ["SIGNOFF_DIR"])
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         waves = measure.read_waves(run / "waves.txt", ("ready", "idd"))
-        column = column_current(waves, vdd)
+        column = measure.supply_after_ready(waves, vdd)
         power, pins = controller_power(run / "controller.vcd")
     except KeyError as error:
         print(f"supply: {error.args[0]} is not set", file=sys.stderr)

@@ -78,12 +78,12 @@ def waves_with_ready(rise, before, after):
 
 
 def test_column_current_is_taken_after_ready():
-    assert supply.column_current(waves_with_ready(1e-6, 100e-6, 150e-6), 1.2) == pytest.approx(150e-6, rel=1e-2)
-    assert supply.column_current(waves_with_ready(1e-6, 150e-6, 100e-6), 1.2) == pytest.approx(100e-6, rel=1e-2)
+    assert measure.supply_after_ready(waves_with_ready(1e-6, 100e-6, 150e-6), 1.2) == pytest.approx(150e-6, rel=1e-2)
+    assert measure.supply_after_ready(waves_with_ready(1e-6, 150e-6, 100e-6), 1.2) == pytest.approx(100e-6, rel=1e-2)
 
 
 def test_column_current_without_ready_fails():
     waves = waves_with_ready(1e-6, 100e-6, 150e-6)
     waves["ready"] = np.zeros_like(waves["time"])
     with pytest.raises(measure.MeasureError, match="ready never rose"):
-        supply.column_current(waves, 1.2)
+        measure.supply_after_ready(waves, 1.2)
