@@ -35,7 +35,8 @@ $(LOGIC)/column_ctrl.gates.json: $(LOGIC)/column_ctrl.gates.v synth/routed_json.
 	yosys -q -c synth/routed_json.tcl
 
 # The order in which spice/column.sp instantiates the controller
-CONTROLLER_PORTS := clk rst_n line cmp rst_b sel shr shs az xfer cal eq p0 p1 p2 p3 p4 p5 p6 p7 valid ready
+CONTROLLER_PORTS := clk rst_n line cmp gain0 gain1 rst_b sel shr shs az xfer cal eq p0 p1 p2 p3 p4 p5 p6 p7 \
+    cfu1 cfu2 cfu3 valid ready
 
 $(LOGIC)/column_ctrl.gates.sp: $(LOGIC)/column_ctrl.gates.json synth/gates_to_spice.py Makefile
 	$(PYTHON) synth/gates_to_spice.py $< $@ --top column_ctrl \

@@ -6,11 +6,15 @@ compare-mode decision point and decision time after an opposite full-scale decis
 * ONE COPY WITH ITS LOADS
 * Both hold capacitors start at the same column level, as with the pixel held in reset.
 * The bench step reaches x through cstep (100 fF).
-.subckt stage az xfer cal eq p0 p7 lo nbias vdd vss step x
+.subckt stage az xfer cal eq cfu_in p0 p7 lo nbias vdd vss step x
 vref_src vref_src 0 0.4
-rref vref_src vref 1k
+* vref through the column bench's source impedance. Through 1 kOhm the plates' charge at the
+* entry to compare mode held vref 4 mV low when x_up_rest is read at fast_hot.
+rref vref_src vref 100
 cref vref vss 10p
-xamp hr br hs x x out vref az xfer cal eq nbias vdd vss cds_amp
+xamp hr br hs x x out vref az xfer cal eq cfu cfu cfu nbias vdd vss cds_amp
+* one driver a copy, as each CF unit line has its own in the column
+xbcfu cfu cfu_in vdd vss sg13g2_buf_1
 xcr1 hr br cap_cmim w=15.76u l=15.76u
 xcr2 hr br cap_cmim w=15.76u l=15.76u
 xcr3 hr br cap_cmim w=15.76u l=15.76u
@@ -21,7 +25,7 @@ xcs3 hs vref cap_cmim w=15.76u l=15.76u
 xcs4 hs vref cap_cmim w=15.76u l=15.76u
 xtrim x vref p0 lo lo lo lo lo lo p7 vdd vss trim_array
 cload out vss 1p
-cw_x x vss 15f      ; estimated wire load
+cw_x x vss 100f     ; estimated wire load
 cw_out out vss 20f  ; estimated wire load
 cstep step x 100f
 xreader out az cal lo cmp vdd vss reader
@@ -39,6 +43,8 @@ xbias nbias pbias vdd vss bias
 vaz az_in 0 pwl(0 {vdd} 300n {vdd} 301n 0)
 vxfer xfer_in 0 pwl(0 0 350n 0 351n {vdd})
 vcal cal_in 0 pwl(0 0 350n 0 351n {vdd})
+* The CF units leave out with cal in compare mode, as the controller moves them.
+vcfu cfu_in 0 pwl(0 {vdd} 350n {vdd} 351n 0)
 veq eq_in 0 pwl(0 0 1000n 0 1001n {vdd} 1100n {vdd} 1101n 0)
 vp0 p0_in 0 pwl(0 0 1500n 0 1501n {vdd})
 vp7 p7_in 0 {vdd}
@@ -62,13 +68,13 @@ vup step_up 0 pwl(0 0 400n 0 410n -0.8 1000n -0.8 1010n {up_final})
 vdown step_down 0 pwl(0 0 400n 0 410n 0.8 1000n 0.8 1010n {down_final})
 rup step_up_s step_up 1k
 rdown step_down_s step_down 1k
-xup az xfer cal eq p0 p7 lo nbias vdd vss step_up_s x_up stage
-xdown az xfer cal eq p0 p7 lo nbias vdd vss step_down_s x_down stage
+xup az xfer cal eq cfu_in p0 p7 lo nbias vdd vss step_up_s x_up stage
+xdown az xfer cal eq cfu_in p0 p7 lo nbias vdd vss step_down_s x_down stage
 
 * LINE COPY
 * The same stage in a line with no signal, for the code of the closed loop's zero. Its
 * trim bit 0 rises at 1500 ns with the others, for one step at out.
-xline az xfer lo lo p0 p7 lo nbias vdd vss 0 x_line stage
+xline az xfer lo lo hi p0 p7 lo nbias vdd vss 0 x_line stage
 
 * DECISION POINT COPIES
 * Five copies take the eq cycle from a quiet start, with charge added at x in quarters of
@@ -81,11 +87,11 @@ vgrid1 grid1 0 pwl(0 0 1000n 0 1010n {grid1})
 vgrid2 grid2 0 pwl(0 0 1000n 0 1010n {grid2})
 vgrid3 grid3 0 pwl(0 0 1000n 0 1010n {grid3})
 vgrid4 grid4 0 pwl(0 0 1000n 0 1010n {grid4})
-xgrid0 az xfer cal eq lo p7 lo nbias vdd vss grid0 x_grid0 stage
-xgrid1 az xfer cal eq lo p7 lo nbias vdd vss grid1 x_grid1 stage
-xgrid2 az xfer cal eq lo p7 lo nbias vdd vss grid2 x_grid2 stage
-xgrid3 az xfer cal eq lo p7 lo nbias vdd vss grid3 x_grid3 stage
-xgrid4 az xfer cal eq lo p7 lo nbias vdd vss grid4 x_grid4 stage
+xgrid0 az xfer cal eq cfu_in lo p7 lo nbias vdd vss grid0 x_grid0 stage
+xgrid1 az xfer cal eq cfu_in lo p7 lo nbias vdd vss grid1 x_grid1 stage
+xgrid2 az xfer cal eq cfu_in lo p7 lo nbias vdd vss grid2 x_grid2 stage
+xgrid3 az xfer cal eq cfu_in lo p7 lo nbias vdd vss grid3 x_grid3 stage
+xgrid4 az xfer cal eq cfu_in lo p7 lo nbias vdd vss grid4 x_grid4 stage
 
 * READER ALONE
 * Zeroed at 0.4 V, then out ramps 40 mV across that level in each direction, for the

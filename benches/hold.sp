@@ -6,16 +6,19 @@ summing-node drift in compare mode with out at a rail
 * ONE COPY WITH ITS LOADS
 * Both hold capacitors start at the same column level, as with the pixel held in reset.
 * The bench step reaches x through cstep (100 fF), and step_mv is the move it makes at x.
-.subckt stage az xfer cal eq p7 lo nbias vdd vss step
+.subckt stage az xfer cal eq cfu_in p7 lo nbias vdd vss step
 vref_src vref_src 0 0.4
 rref vref_src vref 1k
 cref vref vss 10p
-xamp hr br hs x x out vref az xfer cal eq nbias vdd vss cds_amp
+xamp hr br hs x x out vref az xfer cal eq cfu cfu cfu nbias vdd vss cds_amp
+* one driver a copy, as each CF unit line has its own in the column
+xbcfu cfu cfu_in vdd vss sg13g2_buf_1
 xcr hr br cap_cmim w=31.5u l=31.5u
 xcs hs vref cap_cmim w=31.5u l=31.5u
 xtrim x vref lo lo lo lo lo lo lo p7 vdd vss trim_array
 cload out vss 1p
 cstep step x 100f
+cw_x x vss 100f     ; estimated wire load
 xreader out az cal lo cmp vdd vss reader
 ccmp cmp vss 5f    ; estimated wire load
 .ends stage
@@ -30,6 +33,8 @@ xbias nbias pbias vdd vss bias
 vaz az_in 0 pwl(0 {vdd} 300n {vdd} 301n 0)
 vxfer xfer_in 0 pwl(0 0 350n 0 351n {vdd})
 vcal cal_in 0 pwl(0 0 350n 0 351n {vdd})
+* The CF units leave out with cal in compare mode, as the controller moves them.
+vcfu cfu_in 0 pwl(0 {vdd} 350n {vdd} 351n 0)
 veq eq_in 0 0
 vp7 p7_in 0 {vdd}
 vlo lo_in 0 0
@@ -46,8 +51,8 @@ vup step_up 0 pwl(0 0 400n 0 410n 0.8)
 vdown step_down 0 pwl(0 0 400n 0 410n -0.8)
 rup step_up_s step_up 1k
 rdown step_down_s step_down 1k
-xup az xfer cal eq p7 lo nbias vdd vss step_up_s stage
-xdown az xfer cal eq p7 lo nbias vdd vss step_down_s stage
+xup az xfer cal eq cfu_in p7 lo nbias vdd vss step_up_s stage
+xdown az xfer cal eq cfu_in p7 lo nbias vdd vss step_down_s stage
 
 .ic v(xup.hs)=0.8 v(xup.hr)=0.8 v(xdown.hs)=0.8 v(xdown.hr)=0.8
 

@@ -34,6 +34,8 @@ ALIASES = {
     "v(xcol.shs)": "shs",
     "v(xcol.shr)": "shr",
     **{f"v(xcol.p{bit})": f"p{bit}" for bit in range(8)},
+    "v(gain0)": "gain0",
+    "v(gain1)": "gain1",
 }
 
 
@@ -291,7 +293,65 @@ def figures_settle(waves, vdd):
     time = waves["time"]
     times = [settle_time(time, waves["out"], record.shs_fall, record.valid_fall - 5e-9, SETTLE_TOLERANCE)
              for record in records]
-    return {"settle_ns": max(times) * 1e9, "settle_first_ns": times[0] * 1e9, "lines": len(records)}
+    # out when valid rises against out at the end of valid, the worst line
+    errors = [value_at(time, waves["out"], record.valid_rise) - value_at(time, waves["out"], record.valid_fall - 5e-9)
+              for record in records]
+    worst = max(errors, key=abs)
+    return {"settle_ns": max(times) * 1e9, "settle_first_ns": times[0] * 1e9, "lines": len(records),
+            "valid_error_mv": abs(worst) * 1e3, "valid_error_signed_mv": worst * 1e3}
+
+
+# COLUMN GAIN MODES
+GAIN_CODES = {(0, 0): 1, (1, 0): 2, (0, 1): 4, (1, 1): 4}
+
+
+def gain_mode(waves, vdd, at):
+    """Column gain selected by the gain pins at a time."""
+    time = waves["time"]
+    bits = tuple(int(value_at(time, waves[name], at) > vdd / 2) for name in ("gain0", "gain1"))
+    return GAIN_CODES[bits]
+
+
+def calibrations(waves, vdd):
+    """(rst_n rise, ready rise) of every calibration in the run."""
+    time = waves["time"]
+    starts = crossings(time, waves["rst_n"], vdd / 2, True)
+    readies = crossings(time, waves["ready"], vdd / 2, True)
+    windows = []
+    for start in starts:
+        ready = readies[readies > start]
+        if ready.size == 0:
+            raise MeasureError(f"no ready after the reset release at {start:.4g} s")
+        windows.append((float(start), float(ready[0])))
+    return windows
+
+
+def figures_gain(waves, vdd):
+    windows = calibrations(waves, vdd)
+    if len(windows) != 2:
+        raise MeasureError(f"the gain bench calibrates twice, {len(windows)} calibrations seen")
+    (_, ready_first), (start_mode, ready_mode) = windows
+    first = [record for record in read_lines(waves, vdd, after=ready_first) if record.valid_fall < start_mode]
+    mode = read_lines(waves, vdd, after=ready_mode)
+    if len(first) < 2 or len(mode) < 2:
+        raise MeasureError("each calibration needs a dark and a bright line after it")
+    reference = gain_mode(waves, vdd, first[0].valid_rise)
+    selected = gain_mode(waves, vdd, mode[0].valid_rise)
+    if reference != 1 or selected == 1:
+        raise MeasureError(f"the gain bench reads gain 1 and then gain 2 or 4, not {reference} and {selected}")
+    gain_first = gain(first[0], first[-1])
+    gain_selected = gain(mode[0], mode[-1])
+    return {
+        "mode": selected,
+        "gain_first": gain_first,
+        "gain": gain_selected,
+        "gain_error_pct": (gain_selected / (selected * gain_first) - 1) * 100,
+        "offset_mv": abs(pixel_offset(mode[0], gain_selected)) * 1e3,
+        "offset_signed_mv": pixel_offset(mode[0], gain_selected) * 1e3,
+        "offset_first_mv": abs(pixel_offset(first[0], gain_first)) * 1e3,
+        "cal_cycles": cycles_between(start_mode, ready_mode),
+        "pixel_swing_mv": mode[-1].pixel_difference * 1e3,
+    }
 
 
 def figures_integration(waves, vdd):
@@ -314,6 +374,7 @@ REQUIRED = {
     "inl": ("out", "vref", "sn", "valid", "shs", "shr"),
     "settle": ("out", "vref", "sn", "valid", "shs", "shr"),
     "integration": ("out", "vref", "sn", "valid", "shs", "shr"),
+    "gain": ("out", "vref", "sn", "valid", "shs", "shr", "ready", "rst_n", "gain0", "gain1"),
 }
 
 
@@ -329,6 +390,8 @@ def run(bench, path, vdd, step_out=None, skip=0):
         return figures_inl(waves, vdd)
     if bench == "integration":
         return figures_integration(waves, vdd)
+    if bench == "gain":
+        return figures_gain(waves, vdd)
     return figures_settle(waves, vdd)
 
 

@@ -22,9 +22,13 @@ NOISE_TERMS = {
     "reset_uv": "az reset",
 }
 NOISE_TOTAL = "vn_pix_uv"
+NOISE_MODES = {2: ("readout_g2_uv", "vn_pix_g2_uv"), 4: ("readout_g4_uv", "vn_pix_g4_uv")}
 NOISE_LIMIT_UV = 450
+NOISE_MODE_LIMIT_UV = 300
 NOISE_SUM_TOLERANCE = 0.01
 INL_LIMIT_PCT = 0.5
+GAINS = (1, 2, 4)
+MODE_CORNER = "fast_hot"
 SETTLE_LIMIT_NS = 250
 FULL_STEP_SHARE = 0.5
 TRIM_STEP_MV = 0.57
@@ -36,8 +40,13 @@ DPI = 100
 def run_folder(root, bench, corner, conditions=""):
     folder = Path(root) / "spec" / bench / (corner + conditions)
     if not folder.is_dir():
-        raise MeasureError(f"{folder}: no run of {bench} at {corner}")
+        raise MeasureError(f"{folder}: no run of {bench} at {folder.name}")
     return folder
+
+
+def gain_conditions(gain):
+    """Folder suffix that signoff gives a run at a gain mode, empty at gain 1."""
+    return "" if gain == 1 else f"_gain_{gain}"
 
 
 def extracted_cells(folder):
@@ -95,6 +104,21 @@ def noise_terms(log):
     return values
 
 
+def mode_totals(log):
+    """Noise totals at gains 2 and 4, uV rms, each checked against its own readout term."""
+    shared = [name for name in NOISE_TERMS if name != "readout_uv"]
+    names = [*shared, *(name for pair in NOISE_MODES.values() for name in pair)]
+    values = read_printed(log, names)
+    totals = {}
+    for gain, (readout, total) in NOISE_MODES.items():
+        added = math.sqrt(sum(values[name] ** 2 for name in [*shared, readout]))
+        if abs(added - values[total]) > NOISE_SUM_TOLERANCE * values[total]:
+            raise MeasureError(f"{log}: the terms at gain {gain} add to {added:.4g} uV, "
+                               f"the total is {values[total]:.4g} uV")
+        totals[gain] = values[total]
+    return totals
+
+
 def linearity_residual(pixel, output):
     """Distance of each level from the least-squares line, in % of the fitted full scale."""
     pixel = np.asarray(pixel, dtype=float)
@@ -121,6 +145,18 @@ def transfer(waves, vdd):
     output = np.array([record.output_difference for record in records]) * 1e3
     order = np.argsort(pixel)
     return pixel[order], output[order]
+
+
+def mode_transfers(root):
+    """Transfer curve and residual of every gain mode at the mode corner, by gain."""
+    modes = {}
+    for gain in GAINS:
+        folder = run_folder(root, "inl", MODE_CORNER, gain_conditions(gain))
+        vdd = measure.read_supply(folder / "run.sp")
+        pixel, output = transfer(measure.read_waves(folder / "waves.txt", measure.REQUIRED["inl"]), vdd)
+        modes[gain] = {"folder": folder, "pixel_mv": pixel, "output_mv": output,
+                       "residual_pct": linearity_residual(pixel, output)}
+    return modes
 
 
 def settling_traces(waves, vdd):
@@ -214,25 +250,54 @@ def plot_transfer(root, run, out):
            f"(limit {INL_LIMIT_PCT}%)", f"inl at {', '.join(CORNERS)}, {run}; {' / '.join(sorted(netlists))}", out)
 
 
+def plot_modes(root, run, out):
+    fig, (curve, residual) = figure(2, [3, 2])
+    modes = mode_transfers(root)
+    inl = {gain: np.max(np.abs(mode["residual_pct"])) for gain, mode in modes.items()}
+    for gain, mode in modes.items():
+        pixel = mode["pixel_mv"]
+        line, = curve.plot(pixel, mode["output_mv"], "o-", markersize=3,
+                           label=f"gain {gain}, full scale {np.ptp(pixel):.0f} mV, INL {inl[gain]:.3f}%")
+        curve.axvline(pixel.max(), color=line.get_color(), linestyle=":", linewidth=1)
+        residual.plot(pixel, mode["residual_pct"], "o-", markersize=3, color=line.get_color(), label=f"gain {gain}")
+    curve.set_ylabel("out - vref (mV)")
+    curve.legend(loc="lower right")
+    residual.set_ylabel("residual (% of the mode's full scale)")
+    residual.set_xlabel("sense-node difference, reset minus signal sample (mV)")
+    worst = ", ".join(f"{value:.3f}% at gain {gain}" for gain, value in inl.items())
+    netlists = {netlist_words(extracted_cells(mode["folder"])) for mode in modes.values()}
+    finish(fig, f"Gain modes at {MODE_CORNER}, INL {worst} (limit {INL_LIMIT_PCT}%)",
+           f"inl at {MODE_CORNER} and gains 1, 2 and 4, {run}; {' / '.join(sorted(netlists))}", out)
+
+
 def plot_noise(root, run, out):
     fig, axes = figure()
     terms = [*NOISE_TERMS, NOISE_TOTAL]
+    groups = len(terms) + len(NOISE_MODES)
     width = 0.8 / len(CORNERS)
     netlists = set()
     for index, corner in enumerate(CORNERS):
         folder = run_folder(root, "noise", corner, "_temp_85")
         netlists.add(netlist_words(extracted_cells(folder)))
         values = noise_terms(folder / "run.log")
-        places = np.arange(len(terms)) + (index - (len(CORNERS) - 1) / 2) * width
-        bars = axes.bar(places, [values[name] for name in terms], width, label=corner)
+        heights = [*(values[name] for name in terms), *mode_totals(folder / "run.log").values()]
+        places = np.arange(groups) + (index - (len(CORNERS) - 1) / 2) * width
+        bars = axes.bar(places, heights, width, label=corner)
         axes.bar_label(bars, fmt="%.0f", fontsize=7, padding=1)
-    axes.axhline(NOISE_LIMIT_UV, color="red", linestyle="--", linewidth=1)
-    axes.text(len(terms) - 0.6, NOISE_LIMIT_UV + 8, f"limit {NOISE_LIMIT_UV} uV", color="red", ha="right")
-    axes.set_xticks(np.arange(len(terms)), [*NOISE_TERMS.values(), "total"])
+
+    # limits over the totals
+    first = len(NOISE_TERMS)
+    axes.hlines(NOISE_LIMIT_UV, first - 0.45, first + 0.45, color="red", linestyle="--", linewidth=1,
+                label=f"limit {NOISE_LIMIT_UV} uV at gain 1")
+    axes.hlines(NOISE_MODE_LIMIT_UV, first + 0.55, groups - 0.45, color="red", linestyle=":", linewidth=1.2,
+                label=f"limit {NOISE_MODE_LIMIT_UV} uV at gains 2 and 4")
+
+    axes.set_xticks(np.arange(groups), [*NOISE_TERMS.values(), "total, gain 1",
+                                        *(f"total, gain {gain}" for gain in NOISE_MODES)])
     axes.set_ylabel("noise at the pixel node (uV rms)")
     axes.set_ylim(0, NOISE_LIMIT_UV * 1.15)
     axes.legend(loc="upper left")
-    finish(fig, "Readout noise terms at 85 C, estimated from .noise",
+    finish(fig, "Readout noise terms at gain 1 and totals at every gain, 85 C, estimated from .noise",
            f"noise at {', '.join(CORNERS)} and 85 C, {run}; {' / '.join(sorted(netlists))}", out)
 
 
@@ -289,6 +354,7 @@ def plot_trim_search(root, run, out, corner="tt"):
 
 PLOTS = {
     "curve_transfer.png": plot_transfer,
+    "curve_modes.png": plot_modes,
     "curve_noise.png": plot_noise,
     "curve_settling.png": plot_settling,
     "curve_trim_search.png": plot_trim_search,

@@ -8,7 +8,7 @@ from simulation runs of the schematic across corners and crossings. Findings num
 from an independent review of the changed OTA, reader, half-step network, cmp flip-flop and
 pixel select against the specification. Findings numbered W come from a review of the
 landed column (a CI run, runs at further crossings, the netlists and logs read as a designer
-would), and N2 from the review of the plan beyond the specification. Each finding names the
+would), and N1 to N5 from the review of the plan beyond the specification. Each finding names the
 test or run that covers it.
 Figures are from the schematic, with the drawn sampler extracted where a whole-column bench
 made them.
@@ -250,6 +250,16 @@ made them.
        lies within 10 mV of 0.55 V. out rests at 0.549 to 0.550 V.
      - ``ota`` at three corners; a copy with the shift moved to 0.3 V prints no gain.
      - fixed
+   * - N1
+     - A switch that takes a CF unit off the summing node adds its gate current to x, and
+       three of them would take the drift of x in compare mode at fast_hot from 0.190 to
+       about 0.4 mV.
+     - high
+     - Every CF unit's plate on x is wired to x. Only the other plate moves, between out and
+       vref. No new device touches x. Compare mode puts every unit on vref in every mode, so
+       the drift does not depend on the gain.
+     - ``hold`` at fast_hot (``summing_node_hold``), with 100 fF of wire on x.
+     - met: 0.185 mV
    * - N2
      - The ``line`` bench runs the controller event-driven, so its 154 uA at tt had none of
        the controller's current at 10 MHz.
@@ -258,9 +268,44 @@ made them.
        Liberty power of the routed controller with the run's own switching activity and
        SPEF. The first figure, 207.3 uA, missed the row. A clock tree of sg13g2_buf_2 in
        place of sg13g2_buf_8 and the binary state code bring it to 191.5 uA (38.8 uA in
-       the controller).
+       the controller). With the gain mode's five flops and the noise work, which spent no
+       current, it reads 195.0 uA (43.0 uA in the controller).
      - ``supply`` at tt (``supply_current``); ``tests/test_supply.py``.
      - met
+   * - N3
+     - At gains 2 and 4 one or two units would bridge the az switch, and the idle units on x
+       would grow the noise frozen there.
+     - high
+     - Every unit's plate is on out while az is high in every mode. The idle units move to
+       vref on the falling edge with xfer, once az is open (note on the CF unit switch
+       charge). The ``noise`` bench counts everything on x to fixed nodes in the island
+       term and reads the readout at each gain. With all units on out in az, the charge
+       frozen on x and its share at the pixel node do not change with the gain.
+     - ``loop`` with transfer copies at gains 2 and 4 (the locked stability row reads the
+       worst of all four); ``noise`` at each gain (own rows).
+     - met: 68.6 deg worst (az, fast_hot), 93.8 deg worst at gains 2 and 4; 248 and 221 uV
+       worst at gains 2 and 4
+   * - N4
+     - The half step on x is a ratio against the floating node half_mid, and each fF of
+       route there moves the decision point by about 0.035 steps.
+     - medium
+     - The floorplan estimate puts 3.2 fF on half_mid for the network drawn as a compact
+       row beside the trim array (note on the summing-node wire load). Scaling the network
+       up wins back no margin drawn the same way, because the strip's edges grow with it.
+     - ``compare_decision_point`` at every corner on the schematic. With the amplifier
+       extracted it is not yet run, because the amplifier is not drawn.
+     - open: schematic met, +0.125 / -0.125 / +0.125 steps
+   * - N5
+     - The noise budget had no room for the corners, and the schematic carried 15 fF on x
+       where a shielded route through the arrays extracts over 100 fF.
+     - medium
+     - x carries 100 fF in every bench, from a floorplan of the CF and trim arrays
+       (``sizing/summing_node_wire.py``, 101.5 fF). The noise sizes were set at the worst
+       crossing (note on the readout noise to the stretch target).
+     - ``noise`` at three corners and in ``signoff/crossings.toml`` at four crossings, with
+       a stretch row there.
+     - met at 300 uV: 298 uV worst (ss, 1.08 V, 85 C, fast passives); the aim of 270 uV
+       is missed
    * - W1
      - The column benches simulated Yosys's netlist while the flow routed its own synthesis
        of the RTL, so the slack figures were of another design.

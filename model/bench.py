@@ -19,9 +19,19 @@ import measure  # noqa: E402
 STEP_OUT = 0.57e-3
 LEVELS = 5
 SWING = 0.3
+GAINS = (1, 2, 4)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
 MODEL_SOURCES = ("rtl/column_ctrl.sv", "model/column_model.sv")
+CONTROLLER = ROOT / "rtl/column_ctrl.sv"
+
+# BENCH TIMING
+# At gain 1 the line period is 2.5 us, the first level change falls in the first line's reset
+# 1.15 us after its edge, and the run ends 1.85 us after the last line edge.
+CLOCK_NS = 100
 TIMING_NS = {"trst_ns": 2050, "tline0_ns": 7550, "tline_ns": 2500}
+FIRST_CHANGE_NS = 8700
+TAIL_NS = 1850
+INTEGRATION_NS = 1300
 
 
 class BenchError(Exception):
@@ -45,10 +55,51 @@ def assemble(text, root):
     return "\n".join(lines) + "\n"
 
 
-def ramp_deck(folder):
+def check_gain(gain):
+    if gain not in GAINS:
+        raise BenchError(f"gain {gain} is not one of {', '.join(map(str, GAINS))}")
+
+
+def settle_cycles(gain, rtl=CONTROLLER):
+    """Cycles from the shs edge to valid at a gain, from the controller's own parameter."""
+    check_gain(gain)
+    found = re.findall(rf"\bSettleLastGain{gain}\s*=\s*\d+'d(\d+)\s*;", Path(rtl).read_text())
+    if len(found) != 1:
+        raise BenchError(f"{rtl}: {len(found)} values of SettleLastGain{gain}, not one")
+    return int(found[0]) + 1
+
+
+def line_timing(gain, rtl=CONTROLLER):
+    """Bench timing in ns at a gain. The line period grows by the gain's extra settling cycles,
+    so that the integration and the place of the level changes in each line stay those of gain 1."""
+    extra = (settle_cycles(gain, rtl) - settle_cycles(1, rtl)) * CLOCK_NS
+    if extra < 0:
+        raise BenchError(f"gain {gain} settles in fewer cycles than gain 1")
+    timing = dict(TIMING_NS, tline_ns=TIMING_NS["tline_ns"] + extra)
+    return timing, FIRST_CHANGE_NS + extra
+
+
+def level_source(first_change_ns, period_ns, levels=LEVELS):
+    """Points of the level source in quarters of full scale, dark first, each set in a line's reset."""
+    points = ["0 0", f"{first_change_ns}n 0"]
+    for index in range(1, levels):
+        start = first_change_ns + (index - 1) * period_ns
+        share = index / (levels - 1)
+        points.append(f"{start + 1}n {share:g}")
+        if index < levels - 1:
+            points.append(f"{start + period_ns}n {share:g}")
+    return " ".join(points)
+
+
+def ramp_deck(folder, gain=1):
+    """The whole column on the ramp. Full scale at the pixel node is the swing over the gain."""
+    timing, first_change = line_timing(gain)
+    stop = timing["tline0_ns"] + (LEVELS - 1) * timing["tline_ns"] + TAIL_NS + first_change - FIRST_CHANGE_NS
     template = (ROOT / "model/decks/ramp.sp").read_text()
     text = template.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                           pdk_root=os.environ.get("PDK_ROOT", "/opt/pdk"), out=folder)
+                           pdk_root=os.environ.get("PDK_ROOT", "/opt/pdk"), out=folder,
+                           tline=f"{timing['tline_ns']}n", gain=gain, tintegrate=f"{INTEGRATION_NS}n",
+                           levels=level_source(first_change, timing["tline_ns"]), stop=f"{stop}n")
     return assemble(text, ROOT)
 
 
@@ -134,12 +185,13 @@ def compile_model(vvp, testbench):
         raise BenchError(f"iverilog: {build.stderr.strip() or build.stdout.strip()}")
 
 
-def run_model(folder, params, current, stop_ns):
+def run_model(folder, params, current, stop_ns, gain=1):
+    timing, _ = line_timing(gain)
     vvp = Path(folder) / "model.vvp"
     compile_model(vvp, "model/ramp_tb.sv")
     waves = Path(folder) / "model_waves.txt"
-    args = [f"+params={params}", f"+current={current}", f"+waves={waves}", f"+stop_ns={stop_ns}"]
-    args += [f"+{name}={value}" for name, value in TIMING_NS.items()]
+    args = [f"+params={params}", f"+current={current}", f"+waves={waves}", f"+stop_ns={stop_ns}", f"+gain={gain}"]
+    args += [f"+{name}={value}" for name, value in timing.items()]
     result = subprocess.run(["vvp", "-n", str(vvp), *args], capture_output=True, text=True)
     (Path(folder) / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
@@ -211,13 +263,14 @@ def ramp_lines(waves, vdd, levels=LEVELS):
     return lines
 
 
-def figures(folder, vdd):
+def figures(folder, vdd, gain=1):
     transistor = measure.read_waves(Path(folder) / "waves.txt", measure.REQUIRED["cal"])
     model = measure.read_waves(Path(folder) / "model_waves.txt", measure.REQUIRED["cal"])
     reference_lines, model_lines = ramp_lines(transistor, vdd), ramp_lines(model, vdd)
     error, line = worst_difference(reference_lines, model_lines)
-    model_cal = measure.figures_cal(model, vdd, STEP_OUT)
-    transistor_cal = measure.figures_cal(transistor, vdd, STEP_OUT)
+    # the trim acts in charge on x, so its step at out grows with the gain
+    model_cal = measure.figures_cal(model, vdd, STEP_OUT * gain)
+    transistor_cal = measure.figures_cal(transistor, vdd, STEP_OUT * gain)
     pixel = [record.pixel_difference for record in model_lines]
     output = [record.output_difference for record in model_lines]
     return {
@@ -233,12 +286,13 @@ def figures(folder, vdd):
     }
 
 
-def model_calibration(folder, params, vdd):
+def model_calibration(folder, params, vdd, gain=1):
     """The model alone: calibration, then a dark and a full-scale line, on the block parameters."""
-    full_scale = full_scale_current(read_parameters(params))
-    end = level_table(full_scale, 2, Path(folder) / "current.txt")
-    waves = run_model(folder, params, Path(folder) / "current.txt", (end + 1.2e-6) * 1e9)
-    result = measure.figures_cal(measure.read_waves(waves, measure.REQUIRED["cal"]), vdd, STEP_OUT)
+    full_scale = full_scale_current(read_parameters(params), SWING / gain)
+    timing, first_change = line_timing(gain)
+    end = level_table(full_scale, 2, Path(folder) / "current.txt", first_change * 1e-9, timing["tline_ns"] * 1e-9)
+    waves = run_model(folder, params, Path(folder) / "current.txt", (end + 1.2e-6) * 1e9, gain)
+    result = measure.figures_cal(measure.read_waves(waves, measure.REQUIRED["cal"]), vdd, STEP_OUT * gain)
     return {name: result[name] for name in ("offset_mv", "residual_steps", "code", "cal_cycles", "gain")}
 
 
@@ -246,19 +300,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--calibration", action="store_true",
                         help="the model's own calibration alone, without the transistor ramp")
+    parser.add_argument("--gain", type=int, choices=GAINS, default=1,
+                        help="column gain of the transistors and the model (default 1)")
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
         params = extract_parameters(folder, vdd)
         if args.calibration:
-            return report(model_calibration(folder, params, vdd))
+            return report(model_calibration(folder, params, vdd, args.gain))
 
-        run_ngspice(ramp_deck(folder), folder, "ramp")
+        run_ngspice(ramp_deck(folder, args.gain), folder, "ramp")
         waves = measure.read_waves(folder / "waves.txt", measure.REQUIRED["cal"])
         current_table(waves, folder / "current.txt")
-        run_model(folder, params, folder / "current.txt", float(waves["time"][-1]) * 1e9)
-        result = figures(folder, vdd)
+        run_model(folder, params, folder / "current.txt", float(waves["time"][-1]) * 1e9, args.gain)
+        result = figures(folder, vdd, args.gain)
     except KeyError as error:
         print(f"model: {error.args[0]} is not set", file=sys.stderr)
         return 2

@@ -4,6 +4,7 @@ module column_model (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       line,
+    input  logic [1:0] gain,           // read by the controller in reset
     input  real        photo_current,  // A, discharging the sense node
     output real        sn,
     output real        out,
@@ -30,7 +31,7 @@ module column_model (
   real offset_v, offset_col_v, decision_v;
 
   // derived
-  real feedback, gain_loss, settle_tau, held_r_cal, held_s_cal;
+  real c_total, held_r_cal, held_s_cal;
   bit loaded = 1'b0;
 
   task automatic load_parameters();
@@ -113,10 +114,7 @@ module column_model (
     if (vdd <= 0.0 || c_f <= 0.0 || ota_gain <= 0.0 || ota_gbw_hz <= 0.0 || sn_cap0 <= 0.0)
       $fatal(1, "column_model: a parameter of %s is out of range", path);
 
-    // Charge on x at transfer with a finite open-loop gain, and one pole in closed loop
-    feedback   = c_f / (c_f + c_r + c_s + c_x);
-    gain_loss  = 1.0 / (1.0 + 1.0 / (ota_gain * feedback));
-    settle_tau = 1.0 / (2.0 * 3.141592653589793 * ota_gbw_hz * feedback);
+    c_total    = c_f + c_r + c_s + c_x;
     held_r_cal = hold_shift_r + hold_gain_r * offset_col_v;
     held_s_cal = hold_shift_s + hold_gain_s * offset_col_v;
     loaded     = 1'b1;
@@ -124,6 +122,7 @@ module column_model (
 
   // CONTROLLER
   logic rst_b, sel, az, xfer, cal, eq;
+  logic [3:1] cfu;
   logic cmp = 1'b1;
 
   column_ctrl controller (.*);
@@ -143,31 +142,52 @@ module column_model (
     return fol0 + u * (fol1 + u * (fol2 + u * fol3));
   endfunction
 
-  real col, held_r, held_s;
+  real col, held_r, held_s, out_az;
   logic rst_b_last = 1'b0;
 
   // SUBTRACTOR
-  // out = vref + offset + (c_r dV_r - c_s dV_s) / c_f, less the loss of a finite gain, plus
-  // the trim. Held levels count from those of the offset extraction, where both sampled
-  // offset_col_v.
+  // out = vref + offset + (c_r dV_r - c_s dV_s) / c_loop, less the loss of a finite gain, plus
+  // the trim, with c_loop the CF units whose plates are on out. Held levels count from those of
+  // the offset extraction, where both sampled offset_col_v. The trim steps and the offset are
+  // extracted with the whole CF in the loop.
   function automatic real trim(input logic [7:0] code);
     real sum = 0.0;
     for (int k = 0; k < 8; k++) sum += trim_step[k] * (real'(code[k]) - real'(MidScale[k]));
     return sum;
   endfunction
 
-  function automatic real closed_loop_out();
+  function automatic real loop_capacitance();
+    int units = 1;
+    for (int k = 1; k <= 3; k++) if (cfu[k] === 1'b1) units++;
+    return c_f * units / 4.0;
+  endfunction
+
+  function automatic real gain_loss(input real c_loop);
+    return 1.0 / (1.0 + c_total / (ota_gain * c_loop));
+  endfunction
+
+  function automatic real settle_tau(input real c_loop);
+    return c_total / (2.0 * 3.141592653589793 * ota_gbw_hz * c_loop);
+  endfunction
+
+  // Idle units moved their plates from out to vref as az opened, which left their charge on x.
+  function automatic real closed_loop_out(input real c_loop);
     real charge = c_r * (held_r - held_r_cal) - c_s * (held_s - held_s_cal);
-    return vref + offset_v + gain_loss * charge / c_f + trim(p);
+    real idle = (c_f - c_loop) * (out_az - vref);
+    return vref + offset_v + (gain_loss(c_loop) * charge + idle) / c_loop + trim(p) * c_f / c_loop;
   endfunction
 
   // TIME STEP
-  real target;
+  // Compare mode decides on the charge on x, which every unit has left for vref. It is taken
+  // in volts at out with the whole CF in the loop, the scale of decision_v, so the search finds
+  // the same code at every gain.
+  real residual, target, c_loop;
 
   initial begin
     load_parameters();
     sn = vdd;
     out = vref;
+    out_az = vref;
     held_r = 0.0;
     held_s = 0.0;
     forever begin
@@ -179,15 +199,22 @@ module column_model (
       rst_b_last = rst_b;
       col = sel === 1'b1 ? column_level(sn) : 0.0;
 
-      target = closed_loop_out();
-      if (az === 1'b1) out = vref;
-      else if (xfer === 1'b1 && cal === 1'b1) out = target - vref < decision_v ? 0.1 : vdd - 0.1;
-      else if (xfer === 1'b1) out = target + (out - target) * $exp(-TimeStep / settle_tau);
+      residual = closed_loop_out(c_f) - vref;
+      if (az === 1'b1) out = vref + offset_v;
+      else if (xfer === 1'b1 && cal === 1'b1) out = residual < decision_v ? 0.1 : vdd - 0.1;
+      else if (xfer === 1'b1) begin
+        c_loop = loop_capacitance();
+        target = closed_loop_out(c_loop);
+        out = target + (out - target) * $exp(-TimeStep / settle_tau(c_loop));
+      end
 
       // cmp is high while the open-loop output is below its zero, which keeps the bit
-      cmp = !(cal === 1'b1 && target - vref >= decision_v);
+      cmp = !(cal === 1'b1 && residual >= decision_v);
     end
   end
+
+  // az leaves out at vref plus the offset
+  always @(negedge az) if (loaded) out_az = out;
 
   // HOLD SAMPLES
   always @(negedge shr) if (loaded) held_r = hold_shift_r + hold_gain_r * col;

@@ -7,7 +7,7 @@ module offset_tb;
   logic valid, ready, shr, shs;
   logic [7:0] p;
 
-  column_model model (.clk, .rst_n, .line, .photo_current(0.0), .sn, .out, .valid, .ready, .shr, .shs, .p);
+  column_model model (.clk, .rst_n, .line, .gain(2'b00), .photo_current(0.0), .sn, .out, .valid, .ready, .shr, .shs, .p);
 
   always #50 clk = ~clk;
 

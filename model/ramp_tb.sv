@@ -8,6 +8,8 @@ module ramp_tb;
   string current_path, waves_path;
 
   logic clk = 1'b0, rst_n = 1'b0, line = 1'b0;
+  logic [1:0] gain = 2'b00;
+  int gain_setting;
   real photo_current = 0.0, sn, out;
   logic valid, ready, shr, shs;
   logic [7:0] p;
@@ -22,6 +24,13 @@ module ramp_tb;
     if (!$value$plusargs("current=%s", current_path)) $fatal(1, "ramp_tb: no +current= file");
     if (!$value$plusargs("waves=%s", waves_path)) $fatal(1, "ramp_tb: no +waves= file");
     if (!$value$plusargs("wave_step_ns=%f", wave_step_ns)) wave_step_ns = 5.0;
+    if (!$value$plusargs("gain=%d", gain_setting)) gain_setting = 1;
+    case (gain_setting)
+      1: gain = 2'b00;
+      2: gain = 2'b01;
+      4: gain = 2'b10;
+      default: $fatal(1, "ramp_tb: gain %0d is not 1, 2 or 4", gain_setting);
+    endcase
   end
 
   initial begin

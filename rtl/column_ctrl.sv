@@ -4,6 +4,7 @@ module column_ctrl (
     input  logic       rst_n,
     input  logic       line,
     input  logic       cmp,
+    input  logic [1:0] gain,
     output logic       rst_b,
     output logic       sel,
     output logic       shr,
@@ -13,17 +14,22 @@ module column_ctrl (
     output logic       cal,
     output logic       eq,
     output logic [7:0] p,
+    output logic [3:1] cfu,
     output logic       valid,
     output logic       ready
 );
 
   // SEQUENCE TIMING
-  localparam logic [2:0] SampleLast = 3'd2;  // 3 cycles a sample
-  localparam logic [2:0] SettleLast = 3'd2;  // shs edge to valid, 3 cycles
-  localparam logic [2:0] ValidLast = 3'd1;
-  localparam logic [2:0] ResetLast = 3'd1;
-  localparam logic [2:0] BitLast = 3'd4;  // 5 cycles a bit, the first equalized
+  localparam logic [3:0] SampleLast = 4'd2;  // 3 cycles a sample
+  localparam logic [3:0] ValidLast = 4'd1;
+  localparam logic [3:0] ResetLast = 4'd1;
+  localparam logic [3:0] BitLast = 4'd4;  // 5 cycles a bit, the first equalized
   localparam logic [7:0] MidScale = 8'h80;
+
+  // shs edge to valid in each mode
+  localparam logic [3:0] SettleLastGain1 = 4'd2;  // 3 cycles
+  localparam logic [3:0] SettleLastGain2 = 4'd4;  // 5 cycles
+  localparam logic [3:0] SettleLastGain4 = 4'd9;  // 10 cycles
 
   typedef enum logic [3:0] {
     CalStart,
@@ -43,7 +49,7 @@ module column_ctrl (
   } state_t;
 
   state_t state, state_next;
-  logic [2:0] count, count_next;
+  logic [3:0] count, count_next;
   logic [2:0] bit_index, bit_index_next;
   logic [7:0] trial, trial_next;
   logic [7:0] code, code_next;
@@ -72,6 +78,32 @@ module column_ctrl (
 
   assign line_start = line_sync[1] & ~line_sync[2];
 
+  // GAIN
+  // gain is static and is read on every edge while the synchronised reset is asserted, so a
+  // new gain takes effect at the next reset, which also recalibrates. The flops have no reset
+  // of their own, because a reset would clear them while they load.
+  logic [1:0] gain_held;
+  logic [3:1] active;  // units 1 to 3 in the loop
+  logic [3:0] settle_last;
+
+  always_ff @(posedge clk) if (!reset_n) gain_held <= gain;
+
+  always_comb
+    case (gain_held)
+      2'b00: begin
+        active      = 3'b111;
+        settle_last = SettleLastGain1;
+      end
+      2'b01: begin
+        active      = 3'b001;
+        settle_last = SettleLastGain2;
+      end
+      default: begin
+        active      = 3'b000;
+        settle_last = SettleLastGain4;
+      end
+    endcase
+
   // COMPARATOR SAMPLE
   // cmp may still be moving at a close decision, so it enters this flop alone and every
   // decision reads the flop. A split between trial, plates and code is then impossible.
@@ -85,7 +117,7 @@ module column_ctrl (
   // NEXT STATE
   always_comb begin
     state_next     = state;
-    count_next     = count + 3'd1;
+    count_next     = count + 4'd1;
     bit_index_next = bit_index;
     trial_next     = trial;
     code_next      = code;
@@ -153,7 +185,7 @@ module column_ctrl (
           count_next = '0;
         end
       LineSettle:
-        if (count == SettleLast) begin
+        if (count == settle_last) begin
           state_next = LineValid;
           count_next = '0;
         end
@@ -195,10 +227,12 @@ module column_ctrl (
   // SAMPLING CONTROLS
   // Registered from the next state so that no switch sees a decode glitch. az stays open
   // for the cycle after a transfer so that it never closes while xfer is still high.
-  logic transfer_next, transfer_early, compare_early;
+  logic transfer_next, az_next, transfer_early, compare_early;
   logic [7:0] plates_early;
+  logic [3:1] units_early, units_late;
 
   assign transfer_next = (state_next == CalBit || state_next == LineSettle || state_next == LineValid || state_next == LineReset || state_next == LineRelease);
+  assign az_next = !(transfer_next || state_next == CalExit || state_next == ShrGap);
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -207,6 +241,7 @@ module column_ctrl (
       shr            <= 1'b0;
       shs            <= 1'b0;
       az             <= 1'b1;
+      units_early    <= 3'b111;
       eq             <= 1'b0;
       valid          <= 1'b0;
       transfer_early <= 1'b0;
@@ -218,7 +253,8 @@ module column_ctrl (
       sel            <= 1'b1;
       shr            <= (state_next == CalShr || state_next == Shr);
       shs            <= (state_next == CalShs || state_next == LineShs);
-      az             <= !(transfer_next || (state_next == CalExit || state_next == ShrGap));
+      az             <= az_next;
+      units_early    <= {3{az_next}} | (state_next == CalBit ? 3'b000 : active);
       eq             <= state_next == CalBit && count_next == '0;
       valid          <= state_next == LineValid;
       transfer_early <= transfer_next;
@@ -231,12 +267,20 @@ module column_ctrl (
   // shs and az open, and open half a cycle before shr closes.
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
-      xfer <= 1'b0;
-      cal  <= 1'b0;
-      p    <= MidScale;
+      xfer       <= 1'b0;
+      cal        <= 1'b0;
+      p          <= MidScale;
+      units_late <= 3'b111;
     end else begin
-      xfer <= transfer_early;
-      cal  <= compare_early;
-      p    <= plates_early;
+      xfer       <= transfer_early;
+      cal        <= compare_early;
+      p          <= plates_early;
+      units_late <= units_early;
     end
+
+  // CF UNITS
+  // Every unit's plate is on out while az is high, so that the whole CF bridges the az switch
+  // at every gain. A unit leaves out on the falling edge with cal and xfer, once az has opened:
+  // leaving on the az edge itself let its switch charge reach x through the closing az switch.
+  assign cfu = {3{az}} | units_late;
 endmodule

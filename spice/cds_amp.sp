@@ -1,16 +1,43 @@
-.subckt cds_amp hr br hs x xa out vref az xfer cal eq nbias vdd vss
+.subckt cds_amp hr br hs x xa out vref az xfer cal eq cfu1 cfu2 cfu3 nbias vdd vss
 
 * AMPLIFIER
 xota vref xa out cal_b eq nbias vdd vss ota
 
 * FEEDBACK CAPACITOR
-xcf x cf cap_cmim w=31.5u l=31.5u
+* Four units of the hold capacitors' unit. Every unit's plate on x is wired to x, because a
+* switch on the island would add its gate current to the drift of x in compare mode. Only the
+* other plate moves, between out and vref.
+xcf0 x cf0 cap_cmim w=15.76u l=15.76u
+xcf1 x cf1 cap_cmim w=15.76u l=15.76u
+xcf2 x cf2 cap_cmim w=15.76u l=15.76u
+xcf3 x cf3 cap_cmim w=15.76u l=15.76u
 
-* CF PLATE SWITCHES
-xcfo_n cf cal_b out vss sg13_lv_nmos w=16u l=1u ng=4      ; both halves long for the 0.35 to 0.75 V window at slow_cold
-xcfo_p cf cal out vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xcfr_n cf cal vref vss sg13_lv_nmos w=16u l=1u ng=4
-xcfr_p cf cal_b vref vdd sg13_lv_pmos w=16u l=0.5u ng=4
+* UNIT PLATE SWITCHES
+* Unit 0 is in the loop in every mode and leaves it in compare mode alone. Units 1 to 3 follow
+* cfu1 to cfu3 from the controller, which keep every plate on out while az is high so that the
+* whole CF bridges the az switch. Each unit has the full-size gate, because at gain 4 one unit
+* carries the loop alone and must stay under 2 kOhm at slow_cold. The NMOS half of the output
+* switch is four times wider than that needs: in az the plate sits near vref, where the PMOS is off,
+* and this switch's noise across CF was the largest part of the charge frozen on x.
+xcfo0_n cf0 cal_b out vss sg13_lv_nmos w=64u l=1u ng=16    ; both halves long for the 0.35 to 0.75 V window at slow_cold
+xcfo0_p cf0 cal out vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xcfr0_n cf0 cal vref vss sg13_lv_nmos w=16u l=1u ng=4
+xcfr0_p cf0 cal_b vref vdd sg13_lv_pmos w=16u l=0.5u ng=4
+
+xcfo1_n cf1 cfu1_d out vss sg13_lv_nmos w=64u l=1u ng=16
+xcfo1_p cf1 cfu1_b out vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xcfr1_n cf1 cfu1_b vref vss sg13_lv_nmos w=16u l=1u ng=4
+xcfr1_p cf1 cfu1_d vref vdd sg13_lv_pmos w=16u l=0.5u ng=4
+
+xcfo2_n cf2 cfu2_d out vss sg13_lv_nmos w=64u l=1u ng=16
+xcfo2_p cf2 cfu2_b out vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xcfr2_n cf2 cfu2_b vref vss sg13_lv_nmos w=16u l=1u ng=4
+xcfr2_p cf2 cfu2_d vref vdd sg13_lv_pmos w=16u l=0.5u ng=4
+
+xcfo3_n cf3 cfu3_d out vss sg13_lv_nmos w=64u l=1u ng=16
+xcfo3_p cf3 cfu3_b out vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xcfr3_n cf3 cfu3_b vref vss sg13_lv_nmos w=16u l=1u ng=4
+xcfr3_p cf3 cfu3_d vref vdd sg13_lv_pmos w=16u l=0.5u ng=4
 
 * AZ T SWITCH
 * The middle node is held at vref while az is low, so the half on x sees almost no drain voltage.
@@ -56,14 +83,36 @@ xhalf_low half_plate cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 * The plate moves on cal delayed by two inverters, after the reset has opened.
 xhalf_ref half_plate cal_late vref vss sg13_lv_nmos w=0.15u l=2u
 
+* GATE FILTERS
+* The drivers' own noise on the wide switches' gates reached out through their channels. A gate
+* capacitor on each, in inversion while the switch is on, took 5 uV off the readout noise at fast_hot.
+xgf0 vss cal_b vss vss sg13_lv_nmos w=10u l=10u
+xgf1 vss cfu1_d vss vss sg13_lv_nmos w=10u l=10u
+xgf2 vss cfu2_d vss vss sg13_lv_nmos w=10u l=10u
+xgf3 vss cfu3_d vss vss sg13_lv_nmos w=10u l=10u
+
 * CONTROL INVERTERS
 xaz_n az_b az vss vss sg13_lv_nmos w=0.5u l=0.13u
 xaz_p az_b az vdd vdd sg13_lv_pmos w=1u l=0.13u
 xxfer_n xfer_b xfer vss vss sg13_lv_nmos w=0.5u l=0.13u
 xxfer_p xfer_b xfer vdd vdd sg13_lv_pmos w=1u l=0.13u
-xcal_n cal_b cal vss vss sg13_lv_nmos w=0.5u l=0.13u
-xcal_p cal_b cal vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcal_n cal_b cal vss vss sg13_lv_nmos w=2u l=0.13u     ; drives unit 0's wide output switch
+xcal_p cal_b cal vdd vdd sg13_lv_pmos w=4u l=0.13u
 xlate_n cal_late cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xlate_p cal_late cal_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+* Each unit's vref switch closes one inverter before its wide out switch opens, as cal and
+* cal_b order them for unit 0, so the plate never floats with that switch's channel charge.
+xcfu1_n cfu1_b cfu1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcfu1_p cfu1_b cfu1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcfd1_n cfu1_d cfu1_b vss vss sg13_lv_nmos w=2u l=0.13u
+xcfd1_p cfu1_d cfu1_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xcfu2_n cfu2_b cfu2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcfu2_p cfu2_b cfu2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcfd2_n cfu2_d cfu2_b vss vss sg13_lv_nmos w=2u l=0.13u
+xcfd2_p cfu2_d cfu2_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xcfu3_n cfu3_b cfu3 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcfu3_p cfu3_b cfu3 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xcfd3_n cfu3_d cfu3_b vss vss sg13_lv_nmos w=2u l=0.13u
+xcfd3_p cfu3_d cfu3_b vdd vdd sg13_lv_pmos w=4u l=0.13u
 
 .ends cds_amp

@@ -41,7 +41,7 @@ xsource out pbias vdd vdd sg13_lv_pmos w=104u l=1u ng=26  ; gm/ID 14 at L=1u tt:
 xcomp_n n1 comp nz vss sg13_lv_nmos w=8u l=0.5u ng=2
 xcomp_p n1 comp_b nz vdd sg13_lv_pmos w=16u l=0.5u ng=4
 xzero nz nc vss rppd w=2u l=20u                            ; half the resistance of 1u, for its noise; 4u left 53 deg in az at fast_hot
-xmiller nc out cap_cmim w=36u l=36u                        ; 1.95 pF with twice the first-stage gm: 0.94 pF let the readout noise reach 475 uV
+xmiller nc out cap_cmim w=45u l=45u                        ; 3.0 pF: the readout noise falls with the closed-loop band, and 3.3 pF left settling at 247 ns
 
 * EQUALIZER
 * Kept small because its channel charge lands on n1 when eq falls and shifts the decision.

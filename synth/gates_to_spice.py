@@ -33,11 +33,18 @@ def net_names(module):
     return names
 
 
+def bus_index(port, position):
+    """Declared index of a port's bit at a position of Yosys's bit list, which starts at the LSB."""
+    width = len(port["bits"])
+    offset = port.get("offset", 0)
+    return offset + (width - 1 - position if port.get("upto", 0) else position)
+
+
 def port_nets(module, names):
     nets = []
     for name, port in module["ports"].items():
-        for index, bit in enumerate(port["bits"]):
-            flat = name if len(port["bits"]) == 1 else f"{name}{index}"
+        for position, bit in enumerate(port["bits"]):
+            flat = name if len(port["bits"]) == 1 else f"{name}{bus_index(port, position)}"
             nets.append((flat, bit))
     return nets
 

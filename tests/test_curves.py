@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -78,6 +79,23 @@ def test_noise_terms_of_a_run():
     assert values["readout_uv"] == pytest.approx(290.308)
     assert values["reset_uv"] == pytest.approx(227.001)
     assert values["vn_pix_uv"] == pytest.approx(396.476)
+
+
+def test_noise_totals_at_every_gain():
+    assert curves.mode_totals(CASES / "noise_modes_fast_hot.log") == pytest.approx({2: 295.851, 4: 278.027})
+
+
+def test_noise_log_without_the_gain_modes_fails():
+    with pytest.raises(measure.MeasureError, match="readout_g2_uv was not printed"):
+        curves.mode_totals(CASES / "noise_fast_hot.log")
+
+
+def test_gain_four_total_not_in_quadrature_fails(tmp_path):
+    log = tmp_path / "run.log"
+    text = (CASES / "noise_modes_fast_hot.log").read_text()
+    log.write_text(text.replace("vn_pix_g4_uv = 278.027", "vn_pix_g4_uv = 290"))
+    with pytest.raises(measure.MeasureError, match="at gain 4"):
+        curves.mode_totals(log)
 
 
 @pytest.mark.parametrize("case", [
@@ -194,23 +212,41 @@ def fake_run(root, bench, name, waves=None, log=None, cells="cells_extracted.spi
     (folder / "run.sp").write_text(f".param vdd={VDD}\n")
     (folder / "cells.spice").write_text((CASES / cells).read_text())
     if waves is not None:
-        write_waves(folder / "waves.txt", waves)
+        write_waves(folder / "waves.txt", {name: waves[name] for name in ("time", *measure.REQUIRED[bench])})
     if log is not None:
         (folder / "run.log").write_text((CASES / log).read_text())
+
+
+def fake_mode_runs(root, bows=None):
+    for gain in (2, 4):
+        levels = [level / 32 * 0.3 / gain for level in INL_LEVELS]
+        fake_run(root, "inl", f"fast_hot_gain_{gain}", waves=column_waves(levels, line_gain=0.85 * gain, bows=bows))
 
 
 def fake_runs(root):
     levels = [level / 32 * 0.3 for level in INL_LEVELS]
     for corner in curves.CORNERS:
         fake_run(root, "inl", corner, waves=column_waves(levels))
-        fake_run(root, "noise", f"{corner}_temp_85", log="noise_fast_hot.log", cells="cells_schematic.spice")
+        fake_run(root, "noise", f"{corner}_temp_85", log="noise_modes_fast_hot.log", cells="cells_schematic.spice")
+    fake_mode_runs(root)
     fake_run(root, "settle", "slow_cold", waves=column_waves([0.0, 0.3, 0.0]))
     fake_run(root, "cal", "tt", waves=column_waves([0.0, 0.3], pixel_offset=0.2e-3, code=130))
 
 
-def test_script_writes_four_small_pictures(tmp_path):
-    fake_runs(tmp_path / "runs")
-    assert curves.main([str(tmp_path / "runs"), "--out", str(tmp_path / "png")]) == 0
+@pytest.fixture(scope="module")
+def signoff_runs(tmp_path_factory):
+    root = tmp_path_factory.mktemp("signoff") / "runs"
+    fake_runs(root)
+    return root
+
+
+@pytest.fixture
+def runs(signoff_runs, tmp_path):
+    return Path(shutil.copytree(signoff_runs, tmp_path / "runs"))
+
+
+def test_script_writes_five_small_pictures(signoff_runs, tmp_path):
+    assert curves.main([str(signoff_runs), "--out", str(tmp_path / "png")]) == 0
     pictures = sorted((tmp_path / "png").glob("*.png"))
     assert [picture.name for picture in pictures] == sorted(curves.PLOTS)
     for picture in pictures:
@@ -220,19 +256,56 @@ def test_script_writes_four_small_pictures(tmp_path):
         assert picture.stat().st_size < 100_000
 
 
-def test_script_fails_on_a_missing_corner(tmp_path):
-    fake_runs(tmp_path / "runs")
-    (tmp_path / "runs" / "spec" / "inl" / "fast_hot" / "waves.txt").unlink()
-    assert curves.main([str(tmp_path / "runs"), "--out", str(tmp_path / "png")]) == 1
+def test_script_fails_on_a_missing_corner(runs, tmp_path):
+    (runs / "spec" / "inl" / "fast_hot" / "waves.txt").unlink()
+    assert curves.main([str(runs), "--out", str(tmp_path / "png")]) == 1
 
 
-def test_script_fails_on_an_unreadable_report(tmp_path):
-    fake_runs(tmp_path / "runs")
-    (tmp_path / "runs" / "report.json").write_text("{not json")
-    assert curves.main([str(tmp_path / "runs"), "--out", str(tmp_path / "png")]) == 1
+def test_script_fails_on_a_missing_gain_mode(runs, tmp_path, capsys):
+    shutil.rmtree(runs / "spec" / "inl" / "fast_hot_gain_4")
+    assert curves.main([str(runs), "--out", str(tmp_path / "png")]) == 1
+    assert "no run of inl at fast_hot_gain_4" in capsys.readouterr().err
+    assert not (tmp_path / "png" / "curve_modes.png").exists()
+
+
+def test_script_fails_on_an_unreadable_report(runs, tmp_path):
+    (runs / "report.json").write_text("{not json")
+    assert curves.main([str(runs), "--out", str(tmp_path / "png")]) == 1
 
 
 def test_run_is_named_from_its_report(tmp_path):
     assert curves.run_words(tmp_path) == "signoff sim"
     (tmp_path / "report.json").write_text('{"name": "column", "version": "1.6c", "verdict": "OPEN"}')
     assert curves.run_words(tmp_path) == "signoff run of column (signoff 1.6c)"
+
+
+# GAIN MODES
+def test_mode_runs_are_named_by_their_gain(signoff_runs):
+    assert [curves.gain_conditions(gain) for gain in curves.GAINS] == ["", "_gain_2", "_gain_4"]
+    modes = curves.mode_transfers(signoff_runs)
+    assert [mode["folder"].name for mode in modes.values()] == ["fast_hot", "fast_hot_gain_2", "fast_hot_gain_4"]
+    for gain, mode in modes.items():
+        assert np.ptp(mode["pixel_mv"]) == pytest.approx(300 / gain, abs=0.5)
+        assert np.ptp(mode["output_mv"]) == pytest.approx(255, abs=0.5)
+
+
+def test_bowed_gain_mode_residual_in_its_own_full_scale(tmp_path):
+    # A bow symmetric about mid-scale with zero mean over the levels leaves the least-squares line
+    # of the unbowed column, so the residual is the bow over the 255 mV full scale of every mode.
+    share = np.array(INL_LEVELS) / 32
+    bow = 4 * share * (1 - share)
+    bows = 1e-3 * (bow - bow.mean())
+    fake_run(tmp_path, "inl", "fast_hot", waves=column_waves([0.3 * value for value in share]))
+    fake_mode_runs(tmp_path, bows=bows)
+    modes = curves.mode_transfers(tmp_path)
+    expected = bows / (0.85 * 0.3) * 100
+    for gain in (2, 4):
+        assert modes[gain]["residual_pct"] == pytest.approx(expected, abs=2e-3)
+    assert np.max(np.abs(modes[4]["residual_pct"])) == pytest.approx(0.211, abs=0.005)
+    assert np.max(np.abs(modes[1]["residual_pct"])) < 2e-3
+
+
+def test_missing_gain_four_run_fails(runs):
+    shutil.rmtree(runs / "spec" / "inl" / "fast_hot_gain_4")
+    with pytest.raises(measure.MeasureError, match="fast_hot_gain_4"):
+        curves.mode_transfers(runs)

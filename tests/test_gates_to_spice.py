@@ -75,3 +75,33 @@ def test_order_missing_a_port_fails():
 def test_order_with_an_unknown_port_fails():
     with pytest.raises(ValueError, match="port order"):
         gates_to_spice.convert(netlist(), "top", KIT_PORTS, ["y", "a", "c"])
+
+
+def bus_netlist(port):
+    return {"modules": {"top": {
+        "ports": {"a": {"direction": "input", "bits": [2]}, "c": port},
+        "netnames": {"a": {"bits": [2]}},
+        "cells": {"g1": {"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [3]}},
+                  "g2": {"type": "sg13g2_inv_1", "connections": {"A": [3], "Y": [4]}}},
+    }}}
+
+
+def test_bus_bits_take_their_declared_index():
+    # c[3:1]: Yosys lists c[1] first and gives the offset
+    text = gates_to_spice.convert(bus_netlist({"direction": "output", "offset": 1, "bits": [3, 4]}), "top",
+                                  KIT_PORTS, ["a", "c1", "c2"])
+    assert ".subckt top a c1 c2 vdd vss" in text
+    assert "xg0 c1 a vdd vss sg13g2_inv_1" in text and "xg1 c2 c1 vdd vss sg13g2_inv_1" in text
+
+
+def test_ascending_bus_bits_count_from_the_other_end():
+    # c[0:1]: the first bit that Yosys lists is c[1]
+    text = gates_to_spice.convert(bus_netlist({"direction": "output", "upto": 1, "bits": [3, 4]}), "top",
+                                  KIT_PORTS, ["a", "c0", "c1"])
+    assert "xg0 c1 a vdd vss sg13g2_inv_1" in text and "xg1 c0 c1 vdd vss sg13g2_inv_1" in text
+
+
+def test_bus_order_from_zero_fails_on_an_offset_bus():
+    with pytest.raises(ValueError, match="port order"):
+        gates_to_spice.convert(bus_netlist({"direction": "output", "offset": 1, "bits": [3, 4]}), "top",
+                               KIT_PORTS, ["a", "c0", "c1"])

@@ -9,7 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 KNOWN = ROOT / "tests" / "cases" / "loop_known.sp"
 BENCH = ROOT / "benches" / "loop.sp"
-FIGURES = ("pm_az_deg", "pm_xfer_deg", "pm_deg", "ugf_az_mhz", "ugf_xfer_mhz", "loop_gain_db")
+FIGURES = ("pm_az_deg", "pm_xfer_deg", "pm_xfer2_deg", "pm_xfer4_deg", "pm_deg", "ugf_az_mhz", "ugf_xfer_mhz",
+           "ugf_xfer2_mhz", "ugf_xfer4_mhz", "loop_gain_db")
 
 # KNOWN LOOPS
 # Values as in the deck: T(0) = gm1 r1 gm2 r2 / 2, the halving coming from the 10k/10k divider.
@@ -17,6 +18,8 @@ GM1, R1, GM2 = 1e-3, 100e3, 1e-3
 LOOPS = {
     "az": {"r2": 40e3, "f1": 1e3, "f2": 2.5e6},
     "xfer": {"r2": 6e3, "f1": 10e3, "f2": 5e6},
+    "xfer2": {"r2": 6e3, "f1": 10e3, "f2": 20e6},
+    "xfer4": {"r2": 6e3, "f1": 10e3, "f2": 40e6},
 }
 GAIN_AT_HZ = 1e3
 
@@ -91,7 +94,7 @@ def test_known_loops(tmp_path):
         assert values[f"ugf_{name}_mhz"] == pytest.approx(ugf / 1e6, rel=0.02)
     _, _, gain = analytic(**LOOPS["xfer"])
     assert values["loop_gain_db"] == pytest.approx(gain, abs=0.5)
-    assert values["pm_deg"] == min(values["pm_az_deg"], values["pm_xfer_deg"])
+    assert values["pm_deg"] == min(values[f"pm_{name}_deg"] for name in LOOPS)
 
 
 def test_worst_in_both_orders(tmp_path):
@@ -102,6 +105,13 @@ def test_worst_in_both_orders(tmp_path):
     assert straight["pm_deg"] == pytest.approx(straight["pm_az_deg"])
     assert reverse["pm_deg"] == pytest.approx(reverse["pm_xfer_deg"])
     assert reverse["pm_xfer_deg"] == pytest.approx(straight["pm_az_deg"], abs=0.01)
+
+
+def test_worst_of_the_gain_four_loop(tmp_path):
+    text = KNOWN.read_text().replace(".param r2_xfer4=6k f1_xfer4=10k f2_xfer4=40meg", ".param r2_xfer4=40k f1_xfer4=1k f2_xfer4=1meg")
+    values = figures(run_deck(text, tmp_path))
+    assert values["pm_xfer4_deg"] < values["pm_az_deg"]
+    assert values["pm_deg"] == pytest.approx(values["pm_xfer4_deg"])
 
 
 def test_loop_without_crossing_prints_nothing(tmp_path):

@@ -285,3 +285,72 @@ def test_ngspice_names_and_supply_sign(tmp_path):
     figures = measure.run("line", path, VDD)
     assert figures["gain"] == pytest.approx(0.85, abs=2e-3)
     assert figures["idd_ua"] == pytest.approx(120, abs=0.1)
+
+
+# GAIN MODES
+def two_calibrations(mode, mode_gain, pixel_offset=0.0):
+    """Gain 1 over a dark and a full-scale line, then a new reset at the selected mode."""
+    first = column_waves([0.0, 0.3])
+    second = column_waves([0.0, 0.3 / mode], line_gain=mode_gain, pixel_offset=pixel_offset)
+    second["time"] = second["time"] + first["time"][-1] + 1e-9
+    for part, bits in ((first, (0, 0)), (second, {1: (0, 0), 2: (1, 0), 4: (0, 1)}[mode])):
+        part["gain0"] = np.full_like(part["time"], VDD * bits[0])
+        part["gain1"] = np.full_like(part["time"], VDD * bits[1])
+    return {name: np.concatenate([first[name], second[name]]) for name in first}
+
+
+def test_gain_four_of_a_known_column():
+    figures = measure.figures_gain(two_calibrations(4, 4 * 0.85, pixel_offset=0.4e-3), VDD)
+    assert figures["mode"] == 4
+    assert figures["gain_first"] == pytest.approx(0.85, abs=2e-3)
+    assert figures["gain"] == pytest.approx(3.4, abs=1e-2)
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=0.3)
+    assert figures["offset_signed_mv"] == pytest.approx(0.4, abs=0.02)
+
+
+@pytest.mark.parametrize("share", [1.02, 0.98])
+def test_gain_error_keeps_its_sign(share):
+    figures = measure.figures_gain(two_calibrations(2, 2 * 0.85 * share), VDD)
+    assert figures["mode"] == 2
+    assert figures["gain_error_pct"] == pytest.approx((share - 1) * 100, abs=0.3)
+
+
+def test_a_unit_left_in_the_loop_halves_the_gain():
+    figures = measure.figures_gain(two_calibrations(4, 2 * 0.85), VDD)
+    assert figures["gain_error_pct"] == pytest.approx(-50, abs=0.5)
+
+
+def test_gain_bench_needs_two_calibrations():
+    waves = column_waves([0.0, 0.3])
+    waves["gain0"] = np.zeros_like(waves["time"])
+    waves["gain1"] = np.full_like(waves["time"], VDD)
+    with pytest.raises(measure.MeasureError, match="calibrates twice"):
+        measure.figures_gain(waves, VDD)
+
+
+def test_gain_bench_without_gain_pins_fails(tmp_path):
+    waves = two_calibrations(4, 4 * 0.85)
+    del waves["gain1"]
+    path = write_waves(tmp_path / "waves.txt", waves)
+    with pytest.raises(measure.MeasureError, match="missing gain1"):
+        measure.run("gain", path, VDD)
+
+
+def test_mode_that_never_left_gain_one_fails():
+    waves = two_calibrations(4, 4 * 0.85)
+    waves["gain1"][:] = 0.0
+    with pytest.raises(measure.MeasureError, match="gain 1 and then"):
+        measure.figures_gain(waves, VDD)
+
+
+# SETTLED BEFORE VALID
+def test_valid_error_of_a_slow_output():
+    # 0.3 V at 0.85 settles from 0.9 us after the shs edge with tau 100 ns: e^-3 of 255 mV remains at valid
+    figures = measure.figures_settle(column_waves([0.0, 0.3], tau=100e-9), VDD)
+    assert figures["valid_error_mv"] == pytest.approx(255 * (math.exp(-3) - math.exp(-5)), rel=0.02)
+    assert figures["valid_error_signed_mv"] < 0
+
+
+def test_valid_error_of_a_fast_output_is_small():
+    figures = measure.figures_settle(column_waves([0.0, 0.3], tau=20e-9), VDD)
+    assert figures["valid_error_mv"] < 0.01

@@ -124,12 +124,12 @@ def test_read_parameters_fails_on_garbled_lines(tmp_path):
 
 
 # MODEL
-def run_ramp(tmp_path, params_text, current=2.0e-9):
+def run_ramp(tmp_path, params_text, current=2.0e-9, gain=1):
     params = tmp_path / "params.txt"
     params.write_text(params_text)
     table = tmp_path / "current.txt"
     table.write_text(f"0 0\n8.7e-6 0\n8.701e-6 {current}\n20e-6 {current}\n")
-    waves = bench.run_model(tmp_path, params, table, 16000)
+    waves = bench.run_model(tmp_path, params, table, 16000, gain)
     return measure.read_waves(waves, measure.REQUIRED["cal"])
 
 
@@ -197,3 +197,88 @@ def test_model_calibration_fails_on_a_sense_node_that_never_reaches_full_scale(t
     params.write_text(with_parameter("sn_cap0", 1.0))
     with pytest.raises(bench.BenchError):
         bench.model_calibration(tmp_path, params, 1.2)
+
+
+# GAIN
+def loss(units):
+    feedback = 1.5 * units / 4 / (1.5 + 1.5 + 1.5 + 0.1)
+    return 1 / (1 + 1 / (5000 * feedback))
+
+
+@pytest.mark.parametrize("gain, units", [(2, 2), (4, 1)])
+def test_model_gain_known_answer_and_same_code(tmp_path, gain, units):
+    waves = run_ramp(tmp_path, with_parameter("offset_v", 0.010), current=0.5e-9, gain=gain)
+    figures = measure.figures_cal(waves, 1.2, 0.57e-3 * gain)
+    assert figures["gain"] == pytest.approx(0.87 * 4 / units * loss(units), rel=2e-3)
+    # the search acts in charge on x, so it keeps the code of gain 1
+    assert figures["code"] == 128 - 18
+
+
+def test_model_gain_4_leaves_the_offset_at_the_pixel_node_of_gain_1(tmp_path):
+    params = tmp_path / "params.txt"
+    params.write_text(with_parameter("offset_v", 0.010))
+    first = bench.model_calibration(tmp_path, params, 1.2)
+    fourth = bench.model_calibration(tmp_path, params, 1.2, gain=4)
+    assert fourth["code"] == first["code"] == 110
+    assert fourth["gain"] == pytest.approx(4 * first["gain"] * loss(1) / loss(4), rel=2e-3)
+    assert fourth["offset_mv"] == pytest.approx(first["offset_mv"], rel=0.02)
+
+
+def test_model_rejects_a_gain_that_is_not_a_mode(tmp_path):
+    with pytest.raises(bench.BenchError, match="gain 3"):
+        run_ramp(tmp_path, NOMINAL.read_text(), gain=3)
+    with pytest.raises(SystemExit):
+        bench.main(["--gain", "3"])
+    with pytest.raises(SystemExit):
+        bench.main(["--gain", "four"])
+
+
+@pytest.fixture
+def corner(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
+
+
+def controller(tmp_path, gain4="4'd9"):
+    path = tmp_path / "controller.sv"
+    path.write_text("  localparam logic [3:0] SettleLastGain1 = 4'd2;  // 3 cycles\n"
+                    "  localparam logic [3:0] SettleLastGain2 = 4'd4;\n"
+                    f"  localparam logic [3:0] SettleLastGain4 = {gain4};\n")
+    return path
+
+
+def test_settle_cycles_and_line_period_of_each_gain(tmp_path):
+    rtl = controller(tmp_path)
+    assert [bench.settle_cycles(gain, rtl) for gain in (1, 2, 4)] == [3, 5, 10]
+    timing, first_change = bench.line_timing(4, rtl)
+    # seven more cycles of 100 ns in every line, and in the first line before the first level change
+    assert timing["tline_ns"] == 3200 and first_change == 9400
+    assert bench.line_timing(1, rtl) == (bench.TIMING_NS, 8700)
+
+
+def test_settle_cycles_fail_on_a_missing_or_garbled_parameter(tmp_path):
+    with pytest.raises(bench.BenchError, match="SettleLastGain4"):
+        bench.settle_cycles(4, controller(tmp_path, gain4="nine"))
+    with pytest.raises(bench.BenchError, match="gain 3"):
+        bench.settle_cycles(3, controller(tmp_path))
+
+
+def test_level_source_of_gain_1_is_the_ramp_of_the_decks():
+    assert bench.level_source(8700, 2500) == ("0 0 8700n 0 8701n 0.25 11200n 0.25 11201n 0.5 13700n 0.5 "
+                                              "13701n 0.75 16200n 0.75 16201n 1")
+
+
+def test_ramp_deck_at_gain_4_sets_the_gain_after_the_bench_defaults(tmp_path, corner):
+    deck = bench.ramp_deck(tmp_path, 4)
+    tline = bench.line_timing(4)[0]["tline_ns"]
+    # ngspice keeps the last .param, and the bench's own default of gain and tintegrate come first
+    assert ".param gain=4 tintegrate=1300n" in deck
+    assert deck.index(".param gain=4 ") > deck.index(".param gain=1 ")
+    assert deck.index(".param gain=4 ") > deck.index("tintegrate={tline-1.2u")
+    assert f"tline={tline}n" in deck and f"tran 1n {7550 + 4 * tline + 1850 + tline - 2500}n" in deck
+
+
+def test_ramp_deck_at_gain_1_keeps_the_timing_of_the_decks(tmp_path, corner):
+    deck = bench.ramp_deck(tmp_path)
+    assert ".param gain=1 tintegrate=1300n" in deck
+    assert "tline=2500n" in deck and "tran 1n 19400n" in deck

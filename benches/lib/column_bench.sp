@@ -11,17 +11,26 @@ rref vref_s vref 100
 * CLOCK, RESET AND LINE
 vclk clk_s 0 pulse(0 {vdd} {tclk0} 1n 1n 49n 100n)
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 {trst} 0 {trst+1n} {vdd})
+vrst rst_s 0 pwl(0 0 {trst} 0 {trst+1n} {vdd} {tgain-0.25u} {vdd} {tgain-0.25u+1n} 0 {tgain+0.25u} 0 {tgain+0.25u+1n} {vdd})
 rrst rst_s rst_n 1k
 vline line_s 0 pulse(0 {vdd} {tline0} 1n 1n 200n {tline})
 rline line_s line 1k
+
+* GAIN
+* gain selects 1, 2 or 4 (gain1 gain0 = 00, 01, 10). A deck that changes the mode during its
+* run sets gain_first and the time tgain, which must fall while rst_n is low.
+.param gain=1 gain_first={gain} tgain=1
+vgain0 gain0_s 0 pwl(0 {gain_first == 2 ? vdd : 0} {tgain} {gain_first == 2 ? vdd : 0} {tgain+1n} {gain == 2 ? vdd : 0})
+vgain1 gain1_s 0 pwl(0 {gain_first == 4 ? vdd : 0} {tgain} {gain_first == 4 ? vdd : 0} {tgain+1n} {gain == 4 ? vdd : 0})
+rgain0 gain0_s gain0 1k
+rgain1 gain1_s gain1 1k
 
 * PHOTODIODE
 .include benches/photodiode.sp
 xpd pd 0 photodiode
 
 * COLUMN AND LOADS
-xcol pd out vref clk rst_n line valid ready vdd 0 column
+xcol pd out vref clk rst_n line gain0 gain1 valid ready vdd 0 column
 cout out 0 1p
 cvalid valid 0 10f
 cready ready 0 10f
@@ -50,4 +59,4 @@ rdc_hs xcol.hs vref 1t noisy=0
 * over a search. Without it the operating point failed at tt once the OTA's first stage was doubled.
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(pd) v(out) v(vref) v(valid) v(ready) v(rst_n) i(vdd) v(xcol.shs) v(xcol.shr)
-+ v(xcol.p0) v(xcol.p1) v(xcol.p2) v(xcol.p3) v(xcol.p4) v(xcol.p5) v(xcol.p6) v(xcol.p7)
++ v(xcol.p0) v(xcol.p1) v(xcol.p2) v(xcol.p3) v(xcol.p4) v(xcol.p5) v(xcol.p6) v(xcol.p7) v(gain0) v(gain1)

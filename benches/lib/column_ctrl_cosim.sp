@@ -4,15 +4,17 @@
 * switching activity (controller.vcd) from the first rise of ready. ngspice keeps the last .param.
 .param controller_activity=0
 
-.subckt column_ctrl clk rst_n line cmp rst_b sel shr shs az xfer cal eq
-+ p0 p1 p2 p3 p4 p5 p6 p7 valid ready vdd vss
-ain [clk rst_n line] [clk_d rst_n_d line_d] to_logic
+.subckt column_ctrl clk rst_n line cmp gain0 gain1 rst_b sel shr shs az xfer cal eq
++ p0 p1 p2 p3 p4 p5 p6 p7 cfu1 cfu2 cfu3 valid ready vdd vss
+ain [clk rst_n line gain0 gain1] [clk_d rst_n_d line_d gain0_d gain1_d] to_logic
 acmp [cmp] [cmp_d] to_logic_cmp
-actl [clk_d rst_n_d line_d cmp_d]
-+ [rst_b_d sel_d shr_d shs_d az_d xfer_d cal_d eq_d p0_d p1_d p2_d p3_d p4_d p5_d p6_d p7_d valid_d ready_d]
+actl [clk_d rst_n_d line_d cmp_d gain0_d gain1_d]
++ [rst_b_d sel_d shr_d shs_d az_d xfer_d cal_d eq_d p0_d p1_d p2_d p3_d p4_d p5_d p6_d p7_d
++ cfu1_d cfu2_d cfu3_d valid_d ready_d]
 + controller
-aout [rst_b_d sel_d shr_d shs_d az_d xfer_d cal_d eq_d p0_d p1_d p2_d p3_d p4_d p5_d p6_d p7_d valid_d ready_d]
-+ [rst_b sel shr shs az xfer cal eq p0 p1 p2 p3 p4 p5 p6 p7 valid ready] to_cells
+aout [rst_b_d sel_d shr_d shs_d az_d xfer_d cal_d eq_d p0_d p1_d p2_d p3_d p4_d p5_d p6_d p7_d
++ cfu1_d cfu2_d cfu3_d valid_d ready_d]
++ [rst_b sel shr shs az xfer cal eq p0 p1 p2 p3 p4 p5 p6 p7 cfu1 cfu2 cfu3 valid ready] to_cells
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
 * cmp alone has a dead band, so that a cmp still between the rails at a clock edge reaches
 * the logic as unknown instead of as a clean level. Clock and reset edges would pass

@@ -1,7 +1,10 @@
 * FULL SCALE
 * Full scale puts sn 0.30 V below its reset level at the signal sample at every corner. The deck
 * sets tline and a source vlevel from level to ground that gives each line's share of full scale.
-.param swing=0.3 tintegrate={tline-1.2u} qprobe=7.5f
+* At gain 2 and 4 the same output swing takes a half and a quarter of the pixel swing.
+* The controller holds valid back by 2 and 7 cycles at gains 2 and 4, which the integration loses.
+.param settle_extra={gain == 4 ? 0.7u : gain == 2 ? 0.2u : 0}
+.param swing={0.3/gain} tintegrate={tline-1.2u-settle_extra} qprobe=7.5f
 
 * CAPACITANCE PROBE
 * Two pixel copies on their own supply leave reset together, and one of them takes qprobe in

@@ -5,6 +5,8 @@ module column_ctrl_cosim (
     input  wire rst_n,
     input  wire line,
     input  wire cmp,
+    input  wire gain0,
+    input  wire gain1,
     output wire rst_b,
     output wire sel,
     output wire shr,
@@ -21,6 +23,9 @@ module column_ctrl_cosim (
     output wire p5,
     output wire p6,
     output wire p7,
+    output wire cfu1,
+    output wire cfu2,
+    output wire cfu3,
     output wire valid,
     output wire ready
 );
@@ -30,6 +35,7 @@ module column_ctrl_cosim (
       .rst_n(rst_n),
       .line(line),
       .cmp(cmp),
+      .gain({gain1, gain0}),
       .rst_b(rst_b),
       .sel(sel),
       .shr(shr),
@@ -39,6 +45,7 @@ module column_ctrl_cosim (
       .cal(cal),
       .eq(eq),
       .p({p7, p6, p5, p4, p3, p2, p1, p0}),
+      .cfu({cfu3, cfu2, cfu1}),
       .valid(valid),
       .ready(ready)
   );

@@ -8,13 +8,15 @@ module column_tb;
   real step_mv = 0.57;
 
   logic clk = 1'b0, rst_n = 1'b1, line = 1'b0;
+  logic [1:0] gain = 2'b00;
   real light = 0.0, sn, out;
   logic shr, shs, valid, ready;
   logic [7:0] p;
   wire rst_b = model.rst_b, sel = model.sel, az = model.az, xfer = model.xfer;
   wire cal = model.cal, eq = model.eq;
+  wire [3:1] cfu = model.cfu;
 
-  column_model model (.clk, .rst_n, .line, .photo_current(light), .sn, .out, .valid, .ready, .shr, .shs, .p);
+  column_model model (.clk, .rst_n, .line, .gain, .photo_current(light), .sn, .out, .valid, .ready, .shr, .shs, .p);
 
   always #50 clk = ~clk;
 
@@ -53,16 +55,63 @@ module column_tb;
   always @(posedge eq) if (!cal && ready) fail("eq outside calibration");
 
   // every sample window is three clock cycles
-  realtime shr_rise, shs_rise;
+  realtime shr_rise, shs_rise, shs_fall;
   always @(posedge shr) shr_rise = $realtime;
   always @(posedge shs) shs_rise = $realtime;
   always @(negedge shr) if (rst_n && $realtime - shr_rise != 300.0) fail($sformatf("shr high for %0.1f ns", $realtime - shr_rise));
   always @(negedge shs) if (rst_n && $realtime - shs_rise != 300.0) fail($sformatf("shs high for %0.1f ns", $realtime - shs_rise));
+  always @(negedge shs) shs_fall = $realtime;
+
+  // GAIN MODES
+  // The gain present when rst_n rises is the mode until the next reset. These cycle counts
+  // from the shs edge to valid are those of the RTL's settling parameters.
+  logic [1:0] mode = 2'b00;
+  int valid_checks[4], transfer_checks[4], compare_checks[4];
+
+  always @(posedge rst_n) mode = gain;
+
+  function automatic logic [3:1] active_units(input logic [1:0] code);
+    return code == 2'b00 ? 3'b111 : code == 2'b01 ? 3'b001 : 3'b000;
+  endfunction
+
+  function automatic int settle_cycles(input logic [1:0] code);
+    return code == 2'b00 ? 3 : code == 2'b01 ? 5 : 10;
+  endfunction
+
+  always @(posedge valid) begin
+    valid_checks[mode]++;
+    if ($realtime - shs_fall != 100.0 * settle_cycles(mode))
+      fail($sformatf("gain code %b: valid %0.1f ns after the shs edge, expected %0d cycles", mode,
+                     $realtime - shs_fall, settle_cycles(mode)));
+  end
+
+  // Units are checked a quarter cycle after each edge, when the outputs of both edges have
+  // settled. Compare mode and transfer are checked after the falling edge, which moves cal
+  // and xfer: cal falls half a cycle after the units return for the exit from compare mode.
+  always @(clk) begin
+    #25;
+    if (az === 1'b1 && cfu !== 3'b111) fail($sformatf("cfu %b while az is high", cfu));
+    if (clk === 1'b0 && cal === 1'b1) begin
+      compare_checks[mode]++;
+      if (cfu !== 3'b000) fail($sformatf("cfu %b in compare mode", cfu));
+    end
+    if (clk === 1'b0 && xfer === 1'b1 && cal === 1'b0) begin
+      transfer_checks[mode]++;
+      if (cfu !== active_units(mode)) fail($sformatf("gain code %b: cfu %b in transfer", mode, cfu));
+    end
+  end
+
+  // a unit leaves out on a falling edge once az is open, never with az
+  always @(negedge cfu[1] or negedge cfu[2] or negedge cfu[3])
+    if (rst_n === 1'b1) begin
+      if (az !== 1'b0) fail($sformatf("cfu %b fell while az is high", cfu));
+      if (clk !== 1'b0) fail($sformatf("cfu %b fell away from a falling clock edge", cfu));
+    end
 
   // RESET TEST
   task automatic check_known(input string when);
-    logic [16:0] outputs;
-    outputs = {rst_b, sel, shr, shs, az, xfer, cal, eq, p, valid};
+    logic [19:0] outputs;
+    outputs = {rst_b, sel, shr, shs, az, xfer, cal, eq, p, cfu, valid};
     if ($isunknown(outputs) || $isunknown(ready)) begin
       unknown_outputs++;
       $display("UNKNOWN %0t (%s): %b %b", $time, when, outputs, ready);
@@ -162,7 +211,32 @@ module column_tb;
     if (lines_read != count) fail($sformatf("%s: %0d lines, expected %0d", what, lines_read, count));
   endtask
 
-  int cycles;
+  // The first line takes its reset sample under the new light, and the second, started at the
+  // same time after its reset sample in every mode, is read.
+  task automatic read_light(input real current, output real reading);
+    light = current;
+    pulse_line(1);
+    @(negedge shr);
+    repeat (4) @(negedge clk);
+    pulse_line(1);
+    @(posedge valid);
+    @(negedge clk);
+    reading = out - model.vref;
+    @(negedge shr);
+  endtask
+
+  task automatic reset_with_gain(input logic [1:0] code);
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #7 gain = code;
+    repeat (2) @(posedge clk);
+    #7 rst_n = 1'b1;
+    wait (ready === 1'b1);
+  endtask
+
+  int cycles, gain1_cycles;
+  logic [1:0] gain_codes[3] = '{2'b01, 2'b10, 2'b11};
+  real dark[2], bright[2], ratio;
   initial begin
     #0.5 rst_n = 1'b0;
     #1 check_known("just after reset is asserted");
@@ -176,6 +250,7 @@ module column_tb;
     calibrate(0.28, cycles);
     calibrate(-0.29, cycles);
     $display("cal_cycles = %0d", cycles);
+    gain1_cycles = cycles;
     calibrate_racing();
 
     // a one-cycle line pulse reads one line
@@ -217,6 +292,49 @@ module column_tb;
       repeat (18) @(posedge clk);
     end
     expect_lines(5, "back-to-back lines");
+
+    // each mode trims to the code of gain 1 in the same number of cycles, and reads lines
+    foreach (gain_codes[index]) begin
+      gain = gain_codes[index];
+      calibrate(10.3, cycles);
+      if (cycles != gain1_cycles) fail($sformatf("gain code %b: calibration took %0d cycles", gain, cycles));
+      calibrate(-40.0, cycles);
+      lines_read = 0;
+      repeat (3) begin
+        pulse_line(1);
+        repeat (40) @(posedge clk);
+      end
+      expect_lines(3, $sformatf("gain code %b", gain));
+    end
+
+    // gain changed outside reset waits for the next reset, and is read while rst_n is low
+    gain = 2'b01;
+    lines_read = 0;
+    pulse_line(1);
+    repeat (40) @(posedge clk);
+    expect_lines(1, "gain changed outside reset");
+    reset_with_gain(2'b00);
+    lines_read = 0;
+    pulse_line(1);
+    repeat (40) @(posedge clk);
+    expect_lines(1, "gain changed under reset");
+
+    // a light level read at gain 4 and at gain 1
+    foreach (dark[index]) begin
+      gain = index == 0 ? 2'b00 : 2'b10;
+      calibrate(10.3, cycles);
+      read_light(0.0, dark[index]);
+      read_light(0.5e-9, bright[index]);
+    end
+    ratio = (bright[1] - dark[1]) / (bright[0] - dark[0]);
+    $display("gain 4 reading %0.2f mV over gain 1 reading %0.2f mV = %0.4f", (bright[1] - dark[1]) * 1e3,
+             (bright[0] - dark[0]) * 1e3, ratio);
+    if (!(ratio > 3.92 && ratio < 4.08)) fail($sformatf("gain 4 reads %0.4f times gain 1", ratio));
+
+    for (int code = 0; code < 4; code++)
+      if (valid_checks[code] == 0 || transfer_checks[code] == 0 || compare_checks[code] == 0)
+        fail($sformatf("gain code %b: %0d valid, %0d transfer and %0d compare checks", code, valid_checks[code],
+                       transfer_checks[code], compare_checks[code]));
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);

@@ -35,9 +35,9 @@ cw_col col vss 30f  ; estimated wire load
 
 * SAMPLER AND ITS LOADS
 xsamp col shr shs hr br hs vref vdd vss sampler
-xamp hr br hs x x out vref az lo lo lo nbias vdd vss cds_amp
+xamp hr br hs x x out vref az lo lo lo az az az nbias vdd vss cds_amp
 cload out vss 1p
-cw_x x vss 15f      ; estimated wire load
+cw_x x vss 100f      ; estimated wire load
 cw_out out vss 20f  ; estimated wire load
 
 * OPERATING POINT

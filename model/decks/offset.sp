@@ -40,11 +40,11 @@ cw_col col vss 30f  ; estimated wire load
 
 * SAMPLING AND SUBTRACTION
 xsamp col shr shs hr br hs vref vdd vss sampler
-xamp hr br hs x x out vref az xfer lo lo nbias vdd vss cds_amp
+xamp hr br hs x x out vref az xfer lo lo hi hi hi nbias vdd vss cds_amp
 xtrim x vref lo lo lo lo lo lo lo hi vdd vss trim_array
 xread out az lo lo cmp vdd vss reader
 cload out vss 1p
-cw_x x vss 15f      ; estimated wire load
+cw_x x vss 100f      ; estimated wire load
 cw_out out vss 20f  ; estimated wire load
 
 * OPERATING POINT

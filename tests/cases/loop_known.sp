@@ -6,6 +6,8 @@ two-pole loops of known gain and phase margin, broken by double injection
 .param gm1=1m r1=100k gm2=1m rload=10k
 .param r2_az=40k f1_az=1k f2_az=2.5meg
 .param r2_xfer=6k f1_xfer=10k f2_xfer=5meg
+.param r2_xfer2=6k f1_xfer2=10k f2_xfer2=20meg
+.param r2_xfer4=6k f1_xfer4=10k f2_xfer4=40meg
 
 * LOOP AZ
 vinj_az xa_az x_az dc 0 ac 0
@@ -33,25 +35,55 @@ c2_xfer n2_xfer 0 {1/(2*3.141592653589793*r2_xfer*f2_xfer)}
 eret_xfer ret_xfer 0 n2_xfer 0 1
 rr_xfer ret_xfer x_xfer {rload}
 
+vinj_xfer2 xa_xfer2 x_xfer2 dc 0 ac 0
+iinj_xfer2 0 x_xfer2 dc 0 ac 0
+rf_xfer2 xa_xfer2 0 {rload}
+g1_xfer2 n1_xfer2 0 xa_xfer2 0 {gm1}
+r1_xfer2 n1_xfer2 0 {r1}
+c1_xfer2 n1_xfer2 0 {1/(2*3.141592653589793*r1*f1_xfer2)}
+g2_xfer2 0 n2_xfer2 n1_xfer2 0 {gm2}
+r2_xfer2 n2_xfer2 0 {r2_xfer2}
+c2_xfer2 n2_xfer2 0 {1/(2*3.141592653589793*r2_xfer2*f2_xfer2)}
+eret_xfer2 ret_xfer2 0 n2_xfer2 0 1
+rr_xfer2 ret_xfer2 x_xfer2 {rload}
+
+vinj_xfer4 xa_xfer4 x_xfer4 dc 0 ac 0
+iinj_xfer4 0 x_xfer4 dc 0 ac 0
+rf_xfer4 xa_xfer4 0 {rload}
+g1_xfer4 n1_xfer4 0 xa_xfer4 0 {gm1}
+r1_xfer4 n1_xfer4 0 {r1}
+c1_xfer4 n1_xfer4 0 {1/(2*3.141592653589793*r1*f1_xfer4)}
+g2_xfer4 0 n2_xfer4 n1_xfer4 0 {gm2}
+r2_xfer4 n2_xfer4 0 {r2_xfer4}
+c2_xfer4 n2_xfer4 0 {1/(2*3.141592653589793*r2_xfer4*f2_xfer4)}
+eret_xfer4 ret_xfer4 0 n2_xfer4 0 1
+rr_xfer4 ret_xfer4 x_xfer4 {rload}
+
 .control
 set noaskquit
 op
 * DOUBLE INJECTION
-* Both copies are broken at once, first by the series voltage and then by the shunt current.
+* Every copy is broken at once, first by the series voltage and then by the shunt current.
 alter @vinj_az[acmag] = 1
 alter @vinj_xfer[acmag] = 1
+alter @vinj_xfer2[acmag] = 1
+alter @vinj_xfer4[acmag] = 1
 ac dec 40 100 1g
 alter @vinj_az[acmag] = 0
 alter @vinj_xfer[acmag] = 0
+alter @vinj_xfer2[acmag] = 0
+alter @vinj_xfer4[acmag] = 0
 alter @iinj_az[acmag] = 1
 alter @iinj_xfer[acmag] = 1
+alter @iinj_xfer2[acmag] = 1
+alter @iinj_xfer4[acmag] = 1
 ac dec 40 100 1g
 
 * LOOP GAIN
 * Middlebrook: T = (Tv Ti - 1)/(Tv + Ti + 2), Tv = -v(x)/v(xa) from ac1, Ti = -(1 + i(vinj))/i(vinj) from ac2.
 * A measure that fails keeps its sentinel, and the loop is then left unprinted.
 let valid = 1
-foreach cfg az xfer
+foreach cfg az xfer xfer2 xfer4
   let tv = -ac1.x_$cfg/ac1.xa_$cfg
   let iv = i(vinj_$cfg)
   let ti = -(1 + iv)/iv
@@ -82,15 +114,16 @@ foreach cfg az xfer
 end
 
 if valid > 0
-  let pm_deg = pm_az
-  if pm_xfer < pm_az
-    let pm_deg = pm_xfer
-  end
+  let pm_deg = min(min(pm_az, pm_xfer), min(pm_xfer2, pm_xfer4))
   echo "pm_az_deg = $&pm_az"
   echo "pm_xfer_deg = $&pm_xfer"
+  echo "pm_xfer2_deg = $&pm_xfer2"
+  echo "pm_xfer4_deg = $&pm_xfer4"
   echo "pm_deg = $&pm_deg"
   echo "ugf_az_mhz = $&ugf_az"
   echo "ugf_xfer_mhz = $&ugf_xfer"
+  echo "ugf_xfer2_mhz = $&ugf_xfer2"
+  echo "ugf_xfer4_mhz = $&ugf_xfer4"
   echo "loop_gain_db = $&gain_xfer"
 else
   echo "loop gain: a measure failed, no figures"

@@ -16,6 +16,7 @@ so the output rises with light from the bench reference vref. The reset kT/C noi
 | clk | in | 10 MHz clock |
 | rst_n | in | active-low reset, asserted asynchronously and released through two flip-flops; calibration starts on the second clock edge after it rises |
 | line | in | a rising edge starts one line |
+| gain0, gain1 | in | static gain select (table below), read while rst_n is low |
 | valid | out | high while out holds a settled line |
 | ready | out | high once calibration has finished |
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -38,6 +39,28 @@ The cycles below count from the clock edge on which the synchronised edge is see
 A line takes 15 cycles, and the next edge may come from cycle 15 on, so the shortest line period is 18 cycles (1.8 us) with the synchroniser. The reset is released on the edge that closes shr, so the pixel integrates for only 0.3 us before its reset sample ends. The integration time, from the end of shr to the end of the next line's shs, is the line period less 1.2 us (1.3 us for a 2.5 us line). The output holds its value from the end of valid until cycle 11. Every benchmark figure below was made with a 2.5 us line period.
 
 Full scale is the photocurrent that puts sn 0.30 V below its reset level at the signal sample. At full scale sn falls about 70 mV from its level after the reset before the reset sample ends, so the signal sample lies about 0.37 V below that level. The column then spans 0.285 V (slow_cold, full-scale signal sample) to 0.904 V (fast_hot, reset level), inside the 0.25 to 1.05 V over which the bootstrapped switches are checked.
+
+## Gain modes
+
+CF is four equal units of the hold capacitors' size. Every unit's plate on the summing node is wired to it, and only the other plate moves, between out and vref. The gain pins select how many units stay in the loop during transfer. They are read while rst_n is low and held until the next reset, so a change of gain needs a reset, which also recalibrates. While az is high every unit's plate is on out in every mode. The idle units move to vref on the falling clock edge that closes xfer. The trim acts on the summing node in charge, so its step at the pixel node and the search are the same in every mode. The loop is slower with fewer units, so the controller holds valid back by a number of cycles set for each mode.
+
+| gain1 gain0 | Gain | CF units in the loop | Full-scale pixel swing | shs edge to valid | Line length | Shortest line period | Integration at a 2.5 us line |
+|---|---|---|---|---|---|---|---|
+| 0 0 | 1 | 4 | 0.30 V | 3 cycles | 15 cycles | 1.8 us | 1.3 us |
+| 0 1 | 2 | 2 | 0.15 V | 5 cycles | 17 cycles | 2.0 us | 1.1 us |
+| 1 0 or 1 1 | 4 | 1 | 0.075 V | 10 cycles | 22 cycles | 2.5 us | 0.6 us |
+
+The integration is the line period less the line's overhead after the signal sample, so at gains 2 and 4 it is 0.2 and 0.7 us shorter than at gain 1 for the same line period.
+
+| Parameter | Condition | Gain 1 | Gain 2 | Gain 4 | Source |
+|---|---|---|---|---|---|
+| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 282 / 276 / 289 uV | 241 / 237 / 248 uV | 215 / 212 / 221 uV | schematic, `noise` (estimate) |
+| Gain against the mode's multiple of the gain-1 figure | tt | | -0.13% | -0.12% | sampler extracted, `gain` |
+| Offset after trim at the pixel node | tt | 0.04 mV | 0.11 mV | 0.10 mV | sampler extracted, `gain` |
+| Output change while valid is high | slow_cold | 0.03 mV | 0.27 mV | 0.10 mV | sampler extracted, `settle` |
+| Phase margin in transfer | worst corner | 84.6 deg | 93.8 deg | 94.0 deg | schematic, `loop` |
+
+The noise figures come from `signoff sim signoff/column.toml noise --corner tt,slow_cold,fast_hot --at temp=85 --schematic`, the others from `signoff sim` of the `gain`, `settle` and `loop` benches at the corners named, all on the design as committed. With every unit on out in az, the charge frozen on x and its share at the pixel node are the same at every gain, so only the readout term falls with the gain.
 
 ## Calibration
 
