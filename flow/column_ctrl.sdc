@@ -30,9 +30,16 @@ set_load 0.01 [all_outputs]
 # Outputs of the two clock edges are half a cycle apart in the sampling sequence. Each must
 # settle within 40 ns of the edge that launches it, to leave the switch drivers 10 ns before
 # the other edge moves its own outputs.
-set rising_outputs [get_ports {rst_b sel shr shs az cfu[*] eq valid ready}]
+set rising_outputs [get_ports {rst_b sel shr shs az eq valid ready}]
 set falling_outputs [get_ports {xfer cal p[*]}]
 set_output_delay -max 60 -clock clk $rising_outputs
 set_output_delay -min 0 -clock clk $rising_outputs
 set_output_delay -max 60 -clock clk -clock_fall $falling_outputs
 set_output_delay -min 0 -clock clk -clock_fall $falling_outputs
+
+# cfu is az OR a falling-edge flop, so it moves on both edges. Timed against the falling edge
+# with 10 ns, a change launched by the rising edge must settle within 40 ns like the other
+# outputs, and one launched by the falling edge within 90 ns.
+set_output_delay -max 10 -clock clk -clock_fall [get_ports {cfu[*]}]
+set_output_delay -min 0 -clock clk -clock_fall [get_ports {cfu[*]}]
+

@@ -12,6 +12,7 @@
   where V_hr,cal and V_hs,cal are the held levels of the offset extraction (both samples at `offset_col_v`), L = 1 / (1 + 1 / (A beta)) is the loss of the finite open-loop gain A with the feedback factor beta = c_f / (c_f + c_r + c_s + c_x), and the pole is at beta times the OTA's unity-gain frequency.
 - trim(p) adds `trim_stepk` for every bit k that differs from mid-scale (128) upwards and subtracts it for every bit below.
 - In compare mode cmp is high, which keeps the bit, while the closed-loop error out - vref lies below `decision_v`.
+- The gain is a parameter of the same equation. The controller's unit outputs (cfu) say which CF units have their plates on out, and c_f in the equation, in beta and in the trim term becomes c_loop = c_f x (units in the loop) / 4. The idle units left out for vref after az, which leaves their charge (c_f - c_loop) (out_az - vref) on x, with out_az the output when az opened. The compare decision is taken on the charge on x in volts at the output of the whole CF, so the search finds the same code in every mode.
 
 ## Parameters
 
@@ -36,6 +37,8 @@ Each fit and reader in `model/extract.py` has tests in `tests/test_model_extract
 ## Comparison with the transistors
 
 The command bench `model` (`model/bench.py`) extracts the parameters, runs the whole column at the same corner on a full-scale ramp of five levels (`model/decks/ramp.sp`: calibration, then a dark line and four lines in quarters of full scale, controller event-driven, sampler extracted), and runs the model in Icarus (`model/ramp_tb.sv`) with the photocurrent that the transistor run recorded and the same clock, reset and line edges. Both outputs are read with the line measurement of the column benches. `err_mv` is the largest difference of out - vref over the five lines and is held to 2 mV by the specification's row. The bench also prints the model's gain and code beside the transistors' ones. It writes its files into its own run folder only.
+
+The command bench `model_gain4` (`model/bench.py --gain 4`) runs the same comparison at gain 4 with a quarter of the pixel swing. Its lines are longer by the 7 cycles that valid is held back at gain 4, so that the integration and the place of each level change stay those of gain 1. Its `err_mv` is held to 2 mV by the project's row `model_agreement_gain4`.
 
 The command bench `model_trim` (`model/bench.py --calibration`) extracts the same parameters and runs the model alone: calibration, then a dark and a full-scale line at the full-scale photocurrent of the model's own sense-node equation. Its offset after trim at the pixel node is the row `model_offset` (2 mV), on which the planted fault of an unconnected C_S unit is judged, so that the fault reruns the block decks and not the transistor ramp.
 
