@@ -1,6 +1,6 @@
 # goucdscolumn
 
-goucdscolumn is a self-calibrating correlated double sampling (CDS) column readout for a photodiode line-scan sensor in IHP SG13G2. It runs from one 1.2 V supply (1.08 to 1.32 V) over -20 to 85 C. A three-transistor pixel drives the column line, two bootstrapped switches store the reset and signal levels of one integration on two cap_cmim hold capacitors, and a switched-capacitor subtractor around a two-stage Miller OTA gives the reset-minus-signal difference above a bench reference. At start-up a successive-approximation search in the controller sets an 8-bit capacitor trim on the summing node from the sign of the OTA switched open-loop.
+goucdscolumn is a self-calibrating correlated double sampling (CDS) column readout for a photodiode line-scan sensor in IHP SG13G2. It runs from one 1.2 V supply (1.08 to 1.32 V) over -20 to 85 C. A three-transistor pixel drives the column line, two bootstrapped switches store the reset and signal levels of one integration on two cap_cmim hold capacitors, and a switched-capacitor subtractor around a two-stage Miller OTA gives the reset-minus-signal difference above a bench reference. At start-up a successive-approximation search in the controller sets an 8-bit capacitor trim on the summing node from the sign of the OTA switched open-loop. Two static pins select a column gain of 1, 2 or 4 (full-scale pixel swing 0.3, 0.15 or 0.075 V at the same output swing), by the number of the four CF units that stay in the feedback loop.
 
 ```
             vdd                                   vref                      vref
@@ -11,7 +11,7 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
      diode)              |                                    |  [trim]    |        |
                       [col_sink]<--nbias--[bias]              +---||CF||---+--------+
                                                                    az, xfer, cal switches
-  clk, rst_n, line --> [column_ctrl] --> rst_b sel shr shs az xfer cal eq p[7:0] valid ready
+  clk, rst_n, line, gain --> [column_ctrl] --> rst_b sel shr shs az xfer cal eq p[7:0] cfu[3:1] valid ready
                                ^--------- cmp ---[reader]--- out
 ```
 
@@ -19,44 +19,51 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's routed gate-level netlist runs event-driven in Icarus through d_cosim. The supply figure adds the controller's current from the kit's Liberty power of that netlist, with its routed parasitics and the switching activity of the same run. The model (`model/column_model.sv`) takes its parameters from block decks at the same corner. The table puts the three side by side.
 
-- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone of a4bf739 with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/report.json` and `build/signoff/column/spec/table.md`). It gave SIGNOFF PASS for all three configurations in about 29 minutes on 8 cores, 1500 s of them for `signoff/column.toml` (1275 s for its rows, 223 s for its faults), and no run started from ngspice's transient fallback. The model, flow and crossing figures in the table are also its own. A second run on 484e81a, which puts the controller's transistor netlist in the column's port order, gave the same figures in 29 minutes.
-- **Schematic** figures of rows judged on the extracted sampler come from `signoff sim signoff/column.toml line cal inl --corner tt --schematic` on 6c2c5eb, which simulates the sampler's schematic with its estimated wire loads. That run predates the reset synchroniser, the routed controller netlist and the bench photodiode's smooth reverse current, and was not repeated. The other schematic figures are from the CI run, where those blocks are schematic anyway.
-- **Model** figures come from the `model` and `model_trim` benches of the same CI run and from the records on the model (`make records-linearity`, `make records-offset`, see `doc/records.md`), which were made on earlier commits.
+- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone of 4924a9b with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/spec/table.md`). Its rows of `signoff/column.toml` took 2166 s on 8 cores. Two rows failed there: the setup slack of the controller (-11.1 ns, mended in fb67f03, note "Negative setup slack on the CF unit outputs") and `model_agreement_gain4` at fast_hot, which stands in `signoff/pending`. The model figures in the table are also its own. The flow figures come from `make logic` on fb67f03.
+- **Schematic** figures are those of blocks that every bench simulates as schematic, from the same CI run, and the noise figures at the crossings from `signoff sim signoff/crossings.toml noise --schematic` on 4924a9b. The sampler's own schematic figures (gain 0.847, offset after trim 0.87 mV and INL 0.047% at tt) come from `signoff sim signoff/column.toml line cal inl --corner tt --schematic` on 6c2c5eb, before the reset synchroniser and the gain mode, and were not repeated. The schematic's gain was 3% below the extraction's, because the extraction puts 44 fF from hs to fixed nodes onto x at transfer, which adds to C_S.
+- **Model** figures come from the `model`, `model_gain4` and `model_trim` benches of the same CI run and from the records on the model (`make records-linearity`, `make records-offset`, see `doc/records.md`), which were made on earlier commits, before the gain mode.
 
-The schematic's gain is 3% below the extraction's because the extraction puts 44 fF from hs to fixed nodes onto x at transfer, which adds to C_S.
+Every bench carries 100 fF of wire on the summing node, from a floorplan of the CF and trim arrays (`sizing/summing_node_wire.py`, note "Summing-node wire load from a floorplan of the CF and trim arrays"), where the figures before this change carried 15 fF.
 
 | Row | Limit | Schematic | Sampler extracted | Model | Status |
 |---|---|---|---|---|---|
-| Readout noise at the pixel node, 85 C (`noise`, estimate from `.noise`) | at most 450 uV | 397 / 405 / 396 uV at tt / slow_cold / fast_hot | | | met |
-| Readout noise, stretch row | at most 300 uV | 405 uV | | | missed (stretch) |
-| Offset after trim (`cal`; model: `model_trim`) | at most 2 mV | 0.87 mV at tt | 0.04 / 0.18 / 0.38 mV | 0.17 / 0.07 / 0.57 mV | met |
-| Offset after trim under mismatch | at most 2 mV | | 0.77 mV worst of 10 samples a corner; residual -0.75 to +1.19 steps | 1.14 mV worst of 1,000 draws at tt | met |
-| Offset before trim, sigma | reported | | 7.61 mV at the pixel node, 10 samples at tt; 7.77 / 7.98 / 7.24 mV from 100 samples a corner of the offset deck (`make records-offset-spread`) | 7.21 mV at the output, 30 block samples at tt | reported |
-| Calibration cycles | at most 64 | 54 | 54 | 54 | met |
-| Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | | 170 ns | | met |
-| Integral nonlinearity (`inl`, 17 levels; model: 257 levels) | at most 0.5% | 0.047% at tt | 0.036 to 0.132%, worst at fast_hot | 0.052 to 0.190%, worst at fast_hot | met |
-| Supply current at tt with the controller (`supply`) | at most 200 uA | | 191.5 uA: 152.7 uA in the transistors, 38.8 uA in the routed controller (Liberty power with the run's activity) | | met |
-| Pixel-to-output gain (`line`; model: `model`) | 0.7 to 1.0 | 0.847 at tt | 0.876 at tt, 0.873 to 0.881 at the corners | 0.877 at tt, 0.873 to 0.883 | met |
-| Model against transistors on a full-scale ramp (`model`) | at most 2 mV | | | 0.58 / 0.25 / 1.00 mV against the column with the sampler extracted | met |
-| Phase margin, az and transfer (`loop`) | at least 50 deg | 75.1 deg at fast_hot | | | met |
+| Readout noise at the pixel node, 85 C (`noise`, estimate from `.noise`) | at most 450 uV | 282 / 276 / 289 uV at tt / slow_cold / fast_hot | | | met |
+| Readout noise, stretch row | at most 300 uV | 289 uV (fast_hot); 298 uV at the worst crossing | | | met (stretch); the aim of 270 uV at the worst crossing is missed, note "Readout noise to the stretch target" |
+| Offset after trim (`cal`; model: `model_trim`) | at most 2 mV | | 0.03 / 0.14 / 0.49 mV | 0.22 / 0.05 / 0.49 mV | met |
+| Offset after trim under mismatch | at most 2 mV | | 0.89 mV worst of 10 samples a corner; residual -0.83 to +1.37 steps | 1.14 mV worst of 1,000 draws at tt (records, before the gain mode) | met |
+| Offset before trim, sigma | reported | | 9.48 mV at the pixel node, 10 samples at tt | | reported |
+| Calibration cycles | at most 64 | | 54 | 54 | met |
+| Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | | 199 ns | | met |
+| Integral nonlinearity (`inl`, 17 levels; model: 257 levels) | at most 0.5% | | 0.056 / 0.036 / 0.134% | 0.052 to 0.190%, worst at fast_hot (records, before the gain mode) | met |
+| Supply current at tt with the controller (`supply`) | at most 200 uA | | 195.7 uA: 152.8 uA in the transistors, 43.0 uA in the routed controller (Liberty power with the run's activity) | | met |
+| Pixel-to-output gain (`line`; model: `model`) | 0.7 to 1.0 | | 0.872 at tt, 0.869 to 0.877 at the corners | | met |
+| Model against transistors on a full-scale ramp (`model`) | at most 2 mV | | | 0.54 / 0.21 / 1.02 mV against the column with the sampler extracted | met |
+| Phase margin, az and transfer at every gain (`loop`) | at least 50 deg | 68.6 deg at fast_hot (az) | | | met |
 | Bias start-up (`startup`) | at most 20 us | 8.1 us at slow_cold | | | met |
-| Logic bench failures and unknown outputs (`logic`, around the model) | 0 and 0 | | | 0 and 0, RTL and gates in Icarus | met |
+| Logic bench failures and unknown outputs (`logic`, around the model) | 0 and 0 | | | 0 and 0, RTL and gates in Icarus, three gains | met |
 | Controller routing DRC and antenna violations (`flow`) | 0 | 0, routed layout | | | met |
-| Controller setup and hold slack, slow and fast with a 5% derate (`flow`) | at least 0 | 38.982 ns and 0.115 ns, recovery and removal included, routed layout with OpenRCX extraction | | | met |
-| Offset after a supply step, slow_cold (`supply_step`, own row) | at most 2 mV | | 1.11 mV | | met |
-| Offset after trim with a bench offset of -100 and +100 trim steps, tt (`cal_range`, own row) | at most 2 mV | | 0.15 / 0.12 mV, codes 29 and 230 | | met |
+| Controller setup and hold slack, slow and fast with a 5% derate (`flow`) | at least 0 | 38.852 ns and 0.108 ns, recovery and removal included, routed layout with OpenRCX extraction | | | met |
+| Gain at gain 4 against four times gain 1 (`gain`, own row) | within 2% | | -0.12 / +0.44 / -0.21% | | met |
+| Gain at gain 2 against twice gain 1, tt (`gain`, own row) | within 2% | | -0.14% | | met |
+| Offset after trim at gain 4 / at gain 2, tt (`gain`, own rows) | at most 2 mV | | 0.02 / 0.12 / 0.16 mV; 0.04 mV | | met |
+| Output change while valid is high at gains 2 and 4, slow_cold (`settle`, own row) | within 0.5 mV | | 0.28 / 0.10 mV | | met |
+| INL at gains 2 and 4 over the mode's full scale, fast_hot (`inl`, own row) | at most 0.5% | | 0.137 / 0.069% | | met |
+| Readout noise at gains 2 and 4, 85 C (`noise`, own rows) | at most 300 uV, below gain 1 | 241 / 237 / 248 uV and 215 / 212 / 221 uV, 0.85 and 0.77 of gain 1 | | | met |
+| Model against transistors at gain 4 (`model_gain4`, own row) | at most 2 mV | | | 0.84 / 0.45 / 3.23 mV | missed at fast_hot, pending |
+| Offset after a supply step, slow_cold (`supply_step`, own row) | at most 2 mV | | 1.20 mV | | met |
+| Offset after trim with a bench offset of -100 and +100 trim steps, tt (`cal_range`, own row) | at most 2 mV | | 0.25 / 0.16 mV | | met |
 | Droop of a held sample over 100 us (`sampler`, own row) | within 0.5 mV | | -0.081 mV worst (fast_hot) | | met |
-| Model's own offset after trim (`model_trim`, own row) | at most 2 mV | | | 0.17 / 0.07 / 0.57 mV, 54 cycles | met |
-| OTA open-loop gain (`ota`, own row) | at least 70 dB | 77.9 dB at tt, 73.6 dB at fast_hot | | | met |
-| Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / -0.125 step | | | met |
-| Compare-mode decision time (`compare`, own row) | at most 350 ns | 77 ns at slow_cold | | | met |
-| Summing-node drift in compare mode, fast_hot (`hold`, own row) | at most 0.2 mV | 0.190 mV | | | met |
+| Model's own offset after trim (`model_trim`, own row) | at most 2 mV | | | 0.22 / 0.05 / 0.49 mV, 54 cycles | met |
+| OTA open-loop gain (`ota`, own row) | at least 70 dB | 73.6 dB at fast_hot | | | met |
+| Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / +0.125 step | | | met |
+| Compare-mode decision time (`compare`, own row) | at most 350 ns | 82 ns at slow_cold | | | met |
+| Summing-node drift in compare mode, fast_hot (`hold`, own row) | at most 0.2 mV | 0.185 mV | | | met |
 | Pixel gain at both ends of the swing (`pixel`, own rows) | at least 0.75 | 0.839 (reset end, fast_hot) | | | met |
 | Bootstrapped switch, mid-supply switches (own rows) | 2 kOhm, 1.65 V | 1010 Ohm, 1.38 V, 1423 Ohm | | | met |
-| Readout noise at four crossings (`signoff/crossings.toml`) | at most 450 uV | 426 uV (ss at 1.08 V and 85 C with bcs passives) | | | met |
+| Readout noise at four crossings (`signoff/crossings.toml`) | at most 450 uV | 298 uV (ss at 1.08 V and 85 C with bcs passives) | | | met |
 | Sampler step error (`signoff/sampler.toml`) | within 0.5 mV | | -0.297 mV worst (fast_hot); DRC clean, LVS matched | | met |
 
-Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors, the calibration from a supply ramp, `cal` with mismatch at ss, 1.08 V, 85 C with slow passives, the longest integration at 85 C and the records on the model are make targets (`make records`), with their results in `doc/records.md`. Four planted faults, each a patch under `tests/faults/` applied to a copy, are rerun by signoff: a shorted zero resistor (caught by the phase margin), a lost via in the sampler's layout (LVS), a skipped reset sample in the controller (the logic bench) and a C_S unit left unconnected in the sampler's layout (the model's own offset after trim).
+Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors, the calibration from a supply ramp, `cal` with mismatch at ss, 1.08 V, 85 C with slow passives, the longest integration at 85 C and the records on the model are make targets (`make records`), with their results in `doc/records.md`. Five planted faults, each a patch under `tests/faults/` applied to a copy, are rerun by signoff: a shorted zero resistor (caught by the phase margin), a lost via in the sampler's layout (LVS), a skipped reset sample in the controller (the logic bench), a C_S unit left unconnected in the sampler's layout (the model's own offset after trim) and a CF unit whose control pin is wired to vdd, so that it stays in the loop at gains 2 and 4 (the gain row at gain 2, a single run at tt).
 
 ## Set-up and use
 
@@ -82,7 +89,7 @@ The project needs these tools, all of which are on the machine image: ngspice 45
 | `synth/` | Yosys script onto the kit's standard cells, and the writer of the routed controller's transistor netlist |
 | `flow/` | the controller's OpenROAD flow (`run.sh`, ORFS configuration, SDC), its report session and figures |
 | `benches/` | one ngspice deck a bench, the controller's d_cosim wrapper, the photodiode model, the waveform measurements (`measure.py`, `supply.py` with the controller's power session, and `integration.py` for the longest integration) and the controller's testbench |
-| `sizing/gmid.py` | gm/ID tables of the kit's low-voltage devices at the three corners, written to `build/gmid/` |
+| `sizing/` | gm/ID tables of the kit's low-voltage devices at the three corners (`gmid.py`, written to `build/gmid/`) and the summing node's wire load from a floorplan of the CF and trim arrays (`summing_node_wire.py`) |
 | `signoff/` | `column.toml` with the locked `column.limits.toml`, `sampler.toml` (the drawn sampler, kind analog), `crossings.toml` (noise at the crossings) and the pending list |
 | `tests/` | tests of the measurements, the loop-gain formula and the generators; `tests/cases/` holds their inputs |
 | `doc/` | datasheet with its curves and the script that draws them, design review table, records and design notes |

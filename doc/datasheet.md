@@ -55,12 +55,18 @@ The integration is the line period less the line's overhead after the signal sam
 | Parameter | Condition | Gain 1 | Gain 2 | Gain 4 | Source |
 |---|---|---|---|---|---|
 | Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 282 / 276 / 289 uV | 241 / 237 / 248 uV | 215 / 212 / 221 uV | schematic, `noise` (estimate) |
-| Gain against the mode's multiple of the gain-1 figure | tt | | -0.13% | -0.12% | sampler extracted, `gain` |
-| Offset after trim at the pixel node | tt | 0.04 mV | 0.11 mV | 0.10 mV | sampler extracted, `gain` |
-| Output change while valid is high | slow_cold | 0.03 mV | 0.27 mV | 0.10 mV | sampler extracted, `settle` |
+| Gain against the mode's multiple of the gain-1 figure | tt / slow_cold / fast_hot | | -0.14% (tt) | -0.12 / +0.44 / -0.21% | sampler extracted, `gain` |
+| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.03 / 0.14 / 0.49 mV | 0.04 mV (tt) | 0.02 / 0.12 / 0.16 mV | sampler extracted, `cal` and `gain` |
+| Integral nonlinearity over the mode's full scale | fast_hot | 0.134% | 0.137% | 0.069% | sampler extracted, `inl` |
+| Output change while valid is high | slow_cold | 0.03 mV | 0.28 mV | 0.10 mV | sampler extracted, `settle` |
 | Phase margin in transfer | worst corner | 84.6 deg | 93.8 deg | 94.0 deg | schematic, `loop` |
+| Model against transistors, full-scale ramp | tt / slow_cold / fast_hot | 0.54 / 0.21 / 1.02 mV | | 0.84 / 0.45 / 3.23 mV | model against sampler extracted, `model` and `model_gain4` |
 
-The noise figures come from `signoff sim signoff/column.toml noise --corner tt,slow_cold,fast_hot --at temp=85 --schematic`, the others from `signoff sim` of the `gain`, `settle` and `loop` benches at the corners named, all on the design as committed. With every unit on out in az, the charge frozen on x and its share at the pixel node are the same at every gain, so only the readout term falls with the gain.
+The figures come from the CI run on a clean clone of 4924a9b. At fast_hot the model's search ends two codes below the transistors' at both gains, and at gain 4 those two codes are 3.2 mV at the output, over the 2 mV of the project's row. With every unit on out in az, the charge frozen on x and its share at the pixel node are the same at every gain, so only the readout term of the noise falls with the gain.
+
+![Transfer curve of each mode](curve_modes.png)
+
+Output against the sense-node difference at fast_hot at gains 1, 2 and 4, each over its own full scale, with the residual from a least-squares line, from the `inl` runs of the CI run (sampler extracted, other blocks schematic).
 
 ## Calibration
 
@@ -76,41 +82,43 @@ The offset before trim comes almost entirely from the OTA's input offset, which 
 | slow_cold | 0.634 mV | 81.2 mV | 7.98 mV | 39.9 mV | 10.2 |
 | fast_hot | 0.651 mV | 83.3 mV | 7.24 mV | 36.2 mV | 11.5 |
 
-The steps come from the trim deck of the model's extraction (the `model_params` record bench, run at each corner) over the line gain of the nominal `cal` run. The sigma comes from 100 mismatch samples a corner of the offset deck at mid code (`make records-offset-spread`, 99 at tt, where one sample failed its operating point). Both are from the sampler extracted and the other blocks schematic.
+The steps come from the trim deck of the model's extraction (the `model_params` record bench, run at each corner) over the line gain of the nominal `cal` run. The sigma comes from 100 mismatch samples a corner of the offset deck at mid code (`make records-offset-spread`, 99 at tt, where one sample failed its operating point). Both are from the sampler extracted and the other blocks schematic, on commits before the gain mode and the floorplan's 100 fF on x, and were not repeated. The CI run on 4924a9b reads a sigma of 9.48 mV over its 10 samples at tt, against 7.61 mV on a4bf739, which leaves the 128 steps at 8.7 sigma. The rise was not analysed here. The new devices of the CF units move the order of the mismatch draws, which the note on the offset sigma before trim found to explain an earlier rise of the same kind.
 
 ## Performance
 
 | Parameter | Condition | Value | Source |
 |---|---|---|---|
-| Pixel-to-output gain | tt | 0.876 | sampler extracted, `line` |
+| Pixel-to-output gain | tt | 0.872 | sampler extracted, `line` |
 | Output for a 0.30 V pixel swing | tt | 0.403 V dark, 0.664 V full scale | sampler extracted, `line` |
-| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.056 / 0.036 / 0.132% of full scale | sampler extracted, `inl` |
-| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 397 / 405 / 396 uV rms | schematic, `noise` (estimate) |
-| Noise terms at fast_hot: hold kT/C, follower, readout | 85 C | 101, 106, 290 uV rms | schematic, `noise` (estimate) |
-| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.04 / 0.18 / 0.38 mV | sampler extracted, `cal` |
-| Offset after trim, 10 mismatch samples a corner | tt / slow_cold / fast_hot | 0.01 to 0.64 / 0.09 to 0.36 / 0.07 to 0.77 mV | sampler extracted, `cal` |
-| Offset before trim, sigma of 10 samples | tt | 7.61 mV | sampler extracted, `cal` |
+| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.056 / 0.036 / 0.134% of full scale | sampler extracted, `inl` |
+| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 282 / 276 / 289 uV rms | schematic, `noise` (estimate) |
+| Readout noise at the pixel node, 85 C, worst crossing | ss, 1.08 V, fast passives | 298 uV rms | schematic, `noise` in `signoff/crossings.toml` (estimate) |
+| Noise terms at fast_hot: hold kT/C, follower, readout, across CF, island | 85 C | 101, 106, 218, 101, 69 uV rms | schematic, `noise` (estimate) |
+| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.03 / 0.14 / 0.49 mV | sampler extracted, `cal` |
+| Offset after trim, 10 mismatch samples a corner | tt / slow_cold / fast_hot | at most 0.50 / 0.54 / 0.89 mV | sampler extracted, `cal` |
+| Offset before trim, sigma of 10 samples | tt | 9.48 mV | sampler extracted, `cal` |
 | Offset before trim, sigma of 100 samples at the pixel node | tt / slow_cold / fast_hot | 7.77 / 7.98 / 7.24 mV | sampler extracted, offset deck, `make records-offset-spread` |
-| Offset after trim, bench offset of -100 and +100 trim steps | tt | 0.15 / 0.12 mV | sampler extracted, `cal_range` |
+| Offset after trim, bench offset of -100 and +100 trim steps | tt | 0.25 / 0.16 mV | sampler extracted, `cal_range` |
 | Calibration time | from rst_n rising to ready | 54 cycles | sampler extracted, `cal` |
-| Settling to 0.5 mV after the sample edge | slow_cold | 170 ns | sampler extracted, `settle` |
+| Settling to 0.5 mV after the sample edge | slow_cold | 199 ns | sampler extracted, `settle` |
 | Droop of a held sample over 100 us, column 0.3 V below it | tt / slow_cold / fast_hot | -0.006 / -0.002 / -0.081 mV | sampler extracted, `sampler` |
-| Supply current at 10 MHz, 2.5 us lines, controller included | tt | 191.5 uA | sampler extracted with the controller's Liberty power, `supply` |
-| Controller's share of it | tt | 38.8 uA (20%) | routed netlist, Liberty power with the run's activity, `supply` |
+| Supply current at 10 MHz, 2.5 us lines, controller included | tt | 195.7 uA | sampler extracted with the controller's Liberty power, `supply` |
+| Controller's share of it | tt | 43.0 uA (22%) | routed netlist, Liberty power with the run's activity, `supply` |
 | Bias start-up to 2% | worst corner (slow_cold) | 8.1 us | schematic, `startup` |
 | OTA open-loop gain | worst (fast_hot) | 73.6 dB | schematic, `ota` |
-| OTA phase margin, az and transfer | worst (fast_hot) | 75.1 deg | schematic, `loop` |
-| Model against transistors, full-scale ramp of 5 levels | tt / slow_cold / fast_hot | 0.58 / 0.25 / 1.00 mV at the output | model against sampler extracted, `model` |
-| Integral nonlinearity, 257 levels over the swing | tt / slow_cold / fast_hot | 0.107 / 0.052 / 0.190% of full scale | model, `make records-linearity` |
-| Offset after trim, 1,000 draws of the offset terms | tt | at most 1.14 mV, mean 0.18 mV | model, `make records-offset` |
+| OTA phase margin, az and transfer at every gain | worst (fast_hot, az) | 68.6 deg | schematic, `loop` |
+| Model against transistors, full-scale ramp of 5 levels | tt / slow_cold / fast_hot | 0.54 / 0.21 / 1.02 mV at the output | model against sampler extracted, `model` |
+| The same at gain 4 | tt / slow_cold / fast_hot | 0.84 / 0.45 / 3.23 mV at the output (2 mV not met at fast_hot) | model against sampler extracted, `model_gain4` |
+| Integral nonlinearity, 257 levels over the swing | tt / slow_cold / fast_hot | 0.107 / 0.052 / 0.190% of full scale | model, `make records-linearity` (before the gain mode) |
+| Offset after trim, 1,000 draws of the offset terms | tt | at most 1.14 mV, mean 0.18 mV | model, `make records-offset` (before the gain mode) |
 
-The figures come from the CI run on a clean clone of a4bf739 (`signoff run signoff/column.toml`, signoff 1.6c), except the records, which name their runs. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The controller's routed gate-level netlist runs event-driven in Icarus, so its current comes from the kit's typical Liberty with the switching activity and the routed parasitics of the same run (engineering note "Supply current with the controller counted"). The transistors of the column draw 152.7 uA of the 191.5 uA. With an earlier controller netlist in kit-cell transistors the calibration at tt kept the same code. The run with the routed netlist in transistors stopped at 24.8 us with 'timestep too small' on one flip-flop's output, before ready (see the records of runs outside CI).
+The figures come from the CI run on a clean clone of 4924a9b (`signoff run signoff/column.toml`, signoff 1.6c), except the records and the crossing, which name their runs. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The controller's routed gate-level netlist runs event-driven in Icarus, so its current comes from the kit's typical Liberty with the switching activity and the routed parasitics of the same run (engineering note "Supply current with the controller counted"). The transistors of the column draw 152.8 uA of the 195.7 uA. With an earlier controller netlist in kit-cell transistors the calibration at tt kept the same code. The run with the routed netlist in transistors stopped at 24.8 us with 'timestep too small' on one flip-flop's output, before ready (see the records of runs outside CI).
 
 The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 
 ## Curves
 
-The curves are drawn by `make curves RUNS=FOLDER` (`doc/curves.py`) from a signoff output folder. The ones below come from `signoff sim signoff/column.toml inl noise settle cal --samples 0`, which runs the CI's benches with the same netlists and corners. CI draws the same curves from its own run into `build/curves`.
+The curves are drawn by `make curves RUNS=FOLDER` (`doc/curves.py`) from a signoff output folder. The ones below, and the transfer curve of each mode above, were drawn by CI into `build/curves` from its own run on a clean clone of 4924a9b.
 
 ![Transfer curve and INL residual](curve_transfer.png)
 
@@ -118,7 +126,7 @@ Output against the sense-node difference at tt, slow_cold and fast_hot, with the
 
 ![Noise terms at 85 C](curve_noise.png)
 
-Noise terms at the pixel node at 85 C beside their total and the 450 uV limit, as printed by the `noise` runs at the three corners (schematic, estimate from `.noise`).
+Noise terms at the pixel node at 85 C beside the totals at gains 1, 2 and 4 and their limits (450 uV at gain 1, 300 uV at gains 2 and 4), as printed by the `noise` runs at the three corners (schematic, estimate from `.noise`).
 
 ![Settling after a full-scale step](curve_settling.png)
 

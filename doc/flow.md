@@ -36,34 +36,36 @@ The flow's `make lvs` fails as installed and is not used.
 | clk | 100 ns clock, driven by sg13g2_buf_2 | 10 MHz from the bench, through the column's input buffer |
 | line, cmp | false path | asynchronous; line enters a two-flop synchroniser and cmp a single falling-edge flop whose output alone feeds every decision |
 | rst_n | false path | clears only the two flops of the reset synchroniser |
+| gain[1:0] | false path | static, loaded only while the synchronised reset is asserted |
 | rst_b, sel, shr, shs, az, eq, valid, ready | output delay 60 ns (min 0) after the rising edge, 10 fF | launched on the rising edge |
 | xfer, cal, p[7:0] | output delay 60 ns (min 0) after the falling edge, 10 fF | launched on the falling edge |
+| cfu[3:1] | output delay 10 ns (min 0) after the falling edge, 10 fF | az OR a falling-edge flop, so launched on both edges |
 | all | derate 0.95 early, 1.05 late | on cells and nets at both corners |
 
 The outputs of the two clock edges are half a cycle (50 ns) apart in every sampling sequence, for example shs opens on a rising edge and xfer closes on the next falling edge. We give each output 40 ns from the edge that launches it, which leaves the column's switch drivers (sg13g2_buf_1 and sg13g2_buf_2, 2.6 fF of input capacitance at most) 10 ns before the other edge moves. The 10 fF load is that input plus its wire.
 
-rst_n clears every flop at once, but only the two flops of the reset synchroniser see its release. The synchroniser's output (`reset_n` in the RTL) releases the other 57 flops one clock edge after it leaves reset, and OpenSTA times that net as recovery and removal at both corners like any other path. Calibration starts two cycles after rst_n rises, so it takes 54 cycles of the 64 allowed.
+rst_n clears every flop at once, but only the two flops of the reset synchroniser see its release. The synchroniser's output (`reset_n` in the RTL) releases the state flops one clock edge after it leaves reset, and OpenSTA times that net as recovery and removal at both corners like any other path. Calibration starts two cycles after rst_n rises, so it takes 54 cycles of the 64 allowed.
 
 ## Results
 
-The figures come from the extracted layout (the routed block with OpenRCX parasitics) and were made on 8fc3f93 by `signoff sim signoff/column.toml flow --corner tt --samples 0 --out build/scratch/flow` (signoff 1.6c, OpenROAD 26Q2, Yosys 0.69). `make logic` gave the same figures.
+The figures come from the extracted layout (the routed block with OpenRCX parasitics) and were made on fb67f03 by `make logic` (OpenROAD 26Q2, Yosys 0.69), which prints the same figures as the `flow` bench.
 
 | Row | Limit | Figure | Status |
 |---|---|---|---|
 | Routing DRC and antenna violations after the final step (`flow_violations`) | 0 | 0 | met |
-| Worst setup or recovery slack, slow and fast, 5% derate (`setup_slack`) | at least 0 | 38.982 ns | met |
-| Worst hold or removal slack, slow and fast, 5% derate (`hold_slack`) | at least 0 | 0.115 ns | met |
+| Worst setup or recovery slack, slow and fast, 5% derate (`setup_slack`) | at least 0 | 38.852 ns | met |
+| Worst hold or removal slack, slow and fast, 5% derate (`hold_slack`) | at least 0 | 0.108 ns | met |
 
 | Corner | Setup | Recovery | Hold | Removal |
 |---|---|---|---|---|
-| slow | 38.982 ns (`p[7]` flop to the port `p[7]`) | 48.866 ns | 0.272 ns | 0.663 ns |
-| fast | 39.581 ns (`p[7]` flop to the port `p[7]`) | 49.561 ns | 0.115 ns | 0.254 ns |
+| slow | 38.852 ns (to the port `cfu[2]`) | 48.748 ns | 0.253 ns | 0.720 ns |
+| fast | 39.539 ns (to the port `cfu[2]`) | 49.520 ns | 0.108 ns | 0.274 ns |
 
-Every setup figure is set by the 60 ns output delays. The worst hold path at both corners runs from the first to the second flop of the reset synchroniser, and the worst recovery and removal paths run from the synchroniser's output to state flops on the falling and rising edge.
+Every setup figure is set by the output delays. The CF unit outputs (cfu) are the OR of az and a falling-edge flop, so they change on both clock edges and are timed against the falling edge with 10 ns of output delay: a change launched by the rising edge must settle within 40 ns, as the other outputs must, and one launched by the falling edge within 90 ns. The gain pins are static and read only while the synchronised reset is asserted, so they are a false path like line. The worst hold path at both corners runs from the first to the second flop of the reset synchroniser, and the worst recovery and removal paths run from the synchroniser's output to state flops on the falling and rising edge.
 
 Other results of the same run:
 
-- 319 standard cells (59 flip-flops, 21 clock buffers of sg13g2_buf_2 and two clock-tree load cells, 16 buffers from timing repair, 20 port buffers) and their filler cells. The synthesised netlist has 257 cells.
+- The routed netlist of `make logic` on fb67f03 has 366 cell instances with 66 flip-flops. The figures of the earlier netlist without the gain mode were: 319 standard cells (59 flip-flops, 21 clock buffers of sg13g2_buf_2 and two clock-tree load cells, 16 buffers from timing repair, 20 port buffers) and their filler cells. The synthesised netlist has 257 cells.
 - The detailed router ended with no violation.
 - The kit's minimal KLayout deck was not run on this layout. On the earlier layout of ORFS's own synthesis it reported only the 15 density rules of active, poly and metal, each once over the whole block. They apply to a chip after its fill, and the block has none.
 

@@ -27,7 +27,7 @@ The summing node x sits on the top plate of every CF and trim unit. In the kit's
 | route | 11.8 | 110.6 um of shielded Metal3 |
 | total | 101.5 | |
 
-The figures rest on the nominal section (`variants ()`) of Magic's `libs.tech/magic/ihp-sg13g2-extract.tech`: TopMetal1 over Metal5 42.7 aF/um2, TopMetal1 edge onto Metal5 65.9 aF/um, Metal5 edge onto TopMetal1 36.4 aF/um, TopMetal1 sidewall 162.2/(s + 0.343) aF/um, Metal3 over Metal1 23.1 aF/um2 with 37.0 aF/um of fringe and 37.7/(s - 0.045) aF/um of sidewall. Each edge's fringe is spread over distance as Magic spreads it and is cut off by the next shape on its own layer. The rules come from the KLayout DRC documents (`main_rules.md`, `extra_rules.md`), and the unit model (1.5 fF/um2 and 40 aF/um, 2.13 fF for the trim unit) from the kit's ngspice capacitor libraries. As a check, Magic 8.3.629 extracted the same shapes drawn as plain rectangles: a 6 x 6 patch of the trim array read 5% below the script, the CF block 3% below, and a shielded Metal3 line within 1%.
+The figures rest on the nominal section (`variants ()`) of Magic's `libs.tech/magic/ihp-sg13g2-extract.tech`: TopMetal1 over Metal5 42.7 aF/um2, TopMetal1 edge onto Metal5 65.9 aF/um, Metal5 edge onto TopMetal1 36.4 aF/um, TopMetal1 sidewall 162.2/(s + 0.343) aF/um, Metal3 over Metal1 23.1 aF/um2 with 37.0 aF/um of fringe and 37.7/(s - 0.045) aF/um of sidewall. Each edge's fringe is spread over distance as Magic spreads it and is cut off by the next shape on its own layer. The rules come from the KLayout DRC documents (`main_rules.md`, `extra_rules.md`), and the unit model (1.5 fF/um2 and 40 aF/um, 2.13 fF for the trim unit) from the kit's ngspice capacitor libraries. As a check, Magic 8.3.629 extracted the same shapes drawn as plain rectangles, in a one-off run whose files are not kept: a 6 x 6 patch of the trim array read 5% below the script, the CF block 3% below, and a shielded Metal3 line within 1%.
 
 The two largest parts are the sheet over the plate margins and the sheet edge. Moving the ring's vss line out to 4 um would save about 5 fF. The sheet over the margins also adds 0.21 fF to each trim unit toward its own plate, so the trim step and range grow by about 10% (about 0.63 mV at the output instead of 0.57 mV).
 
@@ -48,4 +48,4 @@ We take the network as a row beside the trim array. Its five units on half_mid s
 
 At about 0.035 steps per fF this moves the compare decision point by about 0.11 steps, which is close to the whole margin of the `compare_decision_point` row (-0.125 against ±0.25 steps, review N4). About a sixth of it lands on half_plate and pulls the other way. Half of the total is the strip's edge fringe, which grows with the number of units. The network of N4 (1, 12 and 11 units) drawn the same way would carry about 11 fF at 0.01 steps per fF, so scaling it up does not by itself win back margin. The unit on x also couples only 0.11 fF to x outside its model, while every binary unit gains 0.21 fF under the sheet, and this lowers the half step by about 0.02 steps unless that unit sits under the sheet too.
 
-We should put 100 fF on x in the schematic in place of the 15 fF estimate (cw_x in `spice/column.sp`, cw_x_b and cw_x_c in `benches/noise.sp`, and the copies in the `compare`, `loop` and `offset_spread` benches), and about 3 fF from half_mid to vss.
+Every bench now carries 100 fF on x in place of the 15 fF estimate (cw_x in `spice/column.sp`, the noise bench's copies, and the `compare`, `loop`, `hold`, `offset_spread` benches and the model's decks). The 3 fF on half_mid was not added to the schematic. It is left to the drawn amplifier's extraction, on which review N4 judges the decision point.
