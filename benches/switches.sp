@@ -3,7 +3,8 @@ on-resistance of the mid-supply transmission gates at slow_cold
 * DEVICES UNDER TEST
 * Same devices and sizes as the cells, each gate driven at the rails. The az half on x
 * is measured at vref alone and stays out of ron_max_ohm.
-* cf plate switches (cds_amp xcfo, xcfr) and az output half (xazo)
+* cf plate switches (cds_amp xcfr; xcfo has an NMOS half four times wider, so its resistance is lower)
+* and az output half (xazo)
 xcf_n a_cf vdd b_cf vss sg13_lv_nmos w=16u l=1u ng=4
 xcf_p a_cf vss b_cf vdd sg13_lv_pmos w=16u l=0.5u ng=4
 * az half on x (cds_amp xazx), NMOS only because x stays within tens of mV of vref
