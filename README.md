@@ -19,7 +19,7 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's routed gate-level netlist runs event-driven in Icarus through d_cosim. The supply figure adds the controller's current from the kit's Liberty power of that netlist, with its routed parasitics and the switching activity of the same run. The model (`model/column_model.sv`) takes its parameters from block decks at the same corner. The table puts the three side by side.
 
-- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone of 4924a9b with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/spec/table.md`). Its rows of `signoff/column.toml` took 2166 s on 8 cores. Two rows failed there: the setup slack of the controller (-11.1 ns, mended in fb67f03, note "Negative setup slack on the CF unit outputs") and `model_agreement_gain4` at fast_hot, which stands in `signoff/pending`. The CI run on a clean clone of d9d639e with an empty HOME then passed (exit 0) in 50 minutes on 8 cores, with SIGNOFF OPEN for `signoff/column.toml` (2542 s: rows 2159 s, faults 382 s, every fault caught, only the pending row failing) and SIGNOFF PASS for the crossings and the sampler. Its row figures equal those of the run on 4924a9b, and no run started from ngspice's transient fallback. CI now takes about 50 minutes against the 30 that it aims at, because the gain mode's runs (the `gain`, `model_gain4` and mode `inl` runs and the fault's rerun) add about 90 CPU minutes. The model figures in the table are also its own. The flow figures come from `make logic` on fb67f03.
+- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone of 4924a9b with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/spec/table.md`). Its rows of `signoff/column.toml` took 2166 s on 8 cores. Two rows failed there: the setup slack of the controller (-11.1 ns, mended in fb67f03, note "Negative setup slack on the CF unit outputs") and `model_agreement_gain4` at fast_hot, which stands in `signoff/pending`. The CI run on a clean clone of d9d639e with an empty HOME then passed (exit 0) in 50 minutes on 8 cores, with SIGNOFF OPEN for `signoff/column.toml` (2542 s: rows 2159 s, faults 382 s, every fault caught, only the pending row failing) and SIGNOFF PASS for the crossings and the sampler. Its row figures equal those of the run on 4924a9b except the flow's slack (38.852 and 0.108 ns) and the supply current, 196.1 uA with the controller routed under the new constraints, and no run started from ngspice's transient fallback. CI now takes about 50 minutes against the 30 that it aims at, because the gain mode's runs (the `gain`, `model_gain4` and mode `inl` runs and the fault's rerun) add about 90 CPU minutes. The model figures in the table are also its own. The flow figures come from `make logic` on fb67f03.
 - **Schematic** figures are those of blocks that every bench simulates as schematic, from the same CI run, and the noise figures at the crossings from `signoff sim signoff/crossings.toml noise --schematic` on 4924a9b. The sampler's own schematic figures (gain 0.847, offset after trim 0.87 mV and INL 0.047% at tt) come from `signoff sim signoff/column.toml line cal inl --corner tt --schematic` on 6c2c5eb, before the reset synchroniser and the gain mode, and were not repeated. The schematic's gain was 3% below the extraction's, because the extraction puts 44 fF from hs to fixed nodes onto x at transfer, which adds to C_S.
 - **Model** figures come from the `model`, `model_gain4` and `model_trim` benches of the same CI run and from the records on the model (`make records-linearity`, `make records-offset`, see `doc/records.md`), which were made on earlier commits, before the gain mode.
 
