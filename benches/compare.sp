@@ -2,6 +2,9 @@ compare-mode decision point and decision time after an opposite full-scale decis
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .option method=gear reltol=1e-4
+* Both transients cap the step at 1 ns. In the CI run on d9d639e the model's copy of this deck
+* at 1 ns read the same decision offset as this deck at 0.2 ns at all three corners, and a
+* decision time at most 1.0 ns apart (81.4 against 82.5 ns at slow_cold), in a third of the time.
 
 * ONE COPY WITH ITS LOADS
 * Both hold capacitors start at the same column level, as with the pixel held in reset.
@@ -115,7 +118,7 @@ set noaskquit
 * COUPLING, TRIM STEP, LINE ZERO AND READER ERROR
 save v(half) v(x_up) v(x_down) v(xup.cmp) v(xdown.cmp) v(cmp_up) v(cmp_down) v(xline.out)
 + v(xgrid0.cmp) v(xgrid1.cmp) v(xgrid2.cmp) v(xgrid3.cmp) v(xgrid4.cmp)
-tran 0.2n 1600n
+tran 1n 1600n
 let x_balance = -1
 let x_up_rest = -1
 let x_up_full = -1
@@ -187,7 +190,7 @@ alterparam grid3 = $&grid_level
 let grid_level = (centre + 0.5)*trim_step/coupling_up*(-1)
 alterparam grid4 = $&grid_level
 reset
-tran 0.2n 1500n
+tran 1n 1500n
 let centre = $centre_v
 
 * DECISION POINT

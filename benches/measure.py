@@ -15,6 +15,7 @@ SETTLE_TOLERANCE = 0.5e-3
 MIN_SETTLED_SPAN = 20e-9
 TRIM_MID_SCALE = 128
 INL_LEVELS = 17
+INL_MODE_LEVELS = 9     # the inl_modes deck at gains 2 and 4
 
 
 class MeasureError(Exception):
@@ -275,10 +276,10 @@ def figures_cal(waves, vdd, step_out, skip=0):
     }
 
 
-def figures_inl(waves, vdd):
+def figures_inl(waves, vdd, levels=INL_LEVELS):
     records = read_lines(waves, vdd)
-    if len(records) != INL_LEVELS:
-        raise MeasureError(f"linearity needs {INL_LEVELS} levels, {len(records)} read")
+    if len(records) != levels:
+        raise MeasureError(f"linearity needs {levels} levels, {len(records)} read")
     pixel = [record.pixel_difference for record in records]
     output = [record.output_difference for record in records]
     return {
@@ -378,7 +379,7 @@ REQUIRED = {
 }
 
 
-def run(bench, path, vdd, step_out=None, skip=0):
+def run(bench, path, vdd, step_out=None, skip=0, levels=INL_LEVELS):
     waves = read_waves(path, REQUIRED[bench])
     if bench == "line":
         return figures_line(waves, vdd)
@@ -387,7 +388,7 @@ def run(bench, path, vdd, step_out=None, skip=0):
             raise MeasureError("the cal figures need --step-mv")
         return figures_cal(waves, vdd, step_out, skip)
     if bench == "inl":
-        return figures_inl(waves, vdd)
+        return figures_inl(waves, vdd, levels)
     if bench == "integration":
         return figures_integration(waves, vdd)
     if bench == "gain":
@@ -407,12 +408,13 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=None, help="supply (default: $SIGNOFF_VDD)")
     parser.add_argument("--step-mv", type=float, default=None, help="one trim step at the output")
     parser.add_argument("--skip-lines", type=int, default=0, help="lines read before the judged ones (cal)")
+    parser.add_argument("--levels", type=int, default=INL_LEVELS, help="levels of the inl deck (inl)")
     args = parser.parse_args(argv)
     try:
         path = args.waves or Path(os.environ["SIGNOFF_DIR"]) / "waves.txt"
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
         step = None if args.step_mv is None else args.step_mv * 1e-3
-        figures = run(args.bench, path, vdd, step, args.skip_lines)
+        figures = run(args.bench, path, vdd, step, args.skip_lines, args.levels)
     except KeyError as error:
         print(f"measure: {error.args[0]} is not set", file=sys.stderr)
         return 2

@@ -136,11 +136,11 @@ def linearity_residual(pixel, output):
     return (output - (slope * pixel + intercept)) / full_scale * 100
 
 
-def transfer(waves, vdd):
+def transfer(waves, vdd, levels=measure.INL_LEVELS):
     """Pixel and output differences of every level, in mV, in order of the pixel difference."""
     records = measure.read_lines(waves, vdd)
-    if len(records) != measure.INL_LEVELS:
-        raise MeasureError(f"the transfer curve needs {measure.INL_LEVELS} levels, {len(records)} read")
+    if len(records) != levels:
+        raise MeasureError(f"the transfer curve needs {levels} levels, {len(records)} read")
     pixel = np.array([record.pixel_difference for record in records]) * 1e3
     output = np.array([record.output_difference for record in records]) * 1e3
     order = np.argsort(pixel)
@@ -151,9 +151,10 @@ def mode_transfers(root):
     """Transfer curve and residual of every gain mode at the mode corner, by gain."""
     modes = {}
     for gain in GAINS:
-        folder = run_folder(root, "inl", MODE_CORNER, gain_conditions(gain))
+        bench, levels = ("inl", measure.INL_LEVELS) if gain == 1 else ("inl_modes", measure.INL_MODE_LEVELS)
+        folder = run_folder(root, bench, MODE_CORNER, gain_conditions(gain))
         vdd = measure.read_supply(folder / "run.sp")
-        pixel, output = transfer(measure.read_waves(folder / "waves.txt", measure.REQUIRED["inl"]), vdd)
+        pixel, output = transfer(measure.read_waves(folder / "waves.txt", measure.REQUIRED["inl"]), vdd, levels)
         modes[gain] = {"folder": folder, "pixel_mv": pixel, "output_mv": output,
                        "residual_pct": linearity_residual(pixel, output)}
     return modes
@@ -267,7 +268,7 @@ def plot_modes(root, run, out):
     worst = ", ".join(f"{value:.3f}% at gain {gain}" for gain, value in inl.items())
     netlists = {netlist_words(extracted_cells(mode["folder"])) for mode in modes.values()}
     finish(fig, f"Gain modes at {MODE_CORNER}, INL {worst} (limit {INL_LIMIT_PCT}%)",
-           f"inl at {MODE_CORNER} and gains 1, 2 and 4, {run}; {' / '.join(sorted(netlists))}", out)
+           f"inl at {MODE_CORNER} (gain 1), inl_modes at gains 2 and 4, {run}; {' / '.join(sorted(netlists))}", out)
 
 
 def plot_noise(root, run, out):

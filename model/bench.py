@@ -296,25 +296,60 @@ def model_calibration(folder, params, vdd, gain=1):
     return {name: result[name] for name in ("offset_mv", "residual_steps", "code", "cal_cycles", "gain")}
 
 
+def suffixed(name, gain):
+    """A figure's name for a further gain: err_mv becomes err_gain4_mv, gain becomes gain_gain4."""
+    for unit in ("_mv", "_pct"):
+        if name.endswith(unit):
+            return f"{name[:-len(unit)]}_gain{gain}{unit}"
+    return f"{name}_gain{gain}"
+
+
+def ramp(folder, params, vdd, gain):
+    """The transistors and the model on the ramp at one gain, in folder."""
+    run_ngspice(ramp_deck(folder, gain), folder, "ramp")
+    waves = measure.read_waves(Path(folder) / "waves.txt", measure.REQUIRED["cal"])
+    current_table(waves, Path(folder) / "current.txt")
+    run_model(folder, params, Path(folder) / "current.txt", float(waves["time"][-1]) * 1e9, gain)
+    return figures(folder, vdd, gain)
+
+
+def ramps(folder, params, vdd, gains, run=ramp):
+    """One ramp a gain on the same parameters. The first gain's figures keep their names; each
+    further gain's are suffixed, with its transistor gain against the first scaled by the gains."""
+    if not gains or len(set(gains)) != len(gains):
+        raise BenchError(f"gains {gains} are not distinct")
+    result = {}
+    for gain in gains:
+        where = Path(folder) if gain == gains[0] else Path(folder) / f"gain{gain}"
+        where.mkdir(exist_ok=True)
+        found = run(where, params, vdd, gain)
+        if gain == gains[0]:
+            result.update(found)
+            continue
+        result.update({suffixed(name, gain): value for name, value in found.items()})
+        ratio = found["gain_transistor"] / result["gain_transistor"] * gains[0] / gain
+        result[f"gain_error_gain{gain}_pct"] = (ratio - 1) * 100
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--calibration", action="store_true",
                         help="the model's own calibration alone, without the transistor ramp")
-    parser.add_argument("--gain", type=int, choices=GAINS, default=1,
-                        help="column gain of the transistors and the model (default 1)")
+    parser.add_argument("--gain", type=int, choices=GAINS, action="append",
+                        help="column gain of a ramp (default 1); given again, one more ramp on the same "
+                             "parameters, whose figures are suffixed _gain<N>")
     args = parser.parse_args(argv)
+    gains = args.gain or [1]
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        if args.calibration and len(gains) != 1:
+            raise BenchError("the model's own calibration takes one gain")
         params = extract_parameters(folder, vdd)
         if args.calibration:
-            return report(model_calibration(folder, params, vdd, args.gain))
-
-        run_ngspice(ramp_deck(folder, args.gain), folder, "ramp")
-        waves = measure.read_waves(folder / "waves.txt", measure.REQUIRED["cal"])
-        current_table(waves, folder / "current.txt")
-        run_model(folder, params, folder / "current.txt", float(waves["time"][-1]) * 1e9, args.gain)
-        result = figures(folder, vdd, args.gain)
+            return report(model_calibration(folder, params, vdd, gains[0]))
+        result = ramps(folder, params, vdd, gains)
     except KeyError as error:
         print(f"model: {error.args[0]} is not set", file=sys.stderr)
         return 2

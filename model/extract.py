@@ -283,11 +283,6 @@ def compare_deck():
     title, _, body = COMPARE_DECK.read_text().partition("\n")
     body = body.replace("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice", "@STDCELLS@")
     body = body.replace("$ROOT", "@ROOT@")
-    # A 1 ns step limit reads the same decision point as the bench's 0.2 ns (+0.125 step at tt)
-    # in a third of the time. Only the decision time needs the finer step, and it is not used here.
-    if body.count("\ntran 0.2n ") != 2:
-        raise ExtractError(f"{COMPARE_DECK}: not the two transients of 0.2 ns that the step change expects")
-    body = body.replace("\ntran 0.2n ", "\ntran 1n ")
     return f"{title}\n.include @HEADER@\n.include @NETLIST@\n{body}"
 
 

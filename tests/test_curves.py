@@ -212,15 +212,21 @@ def fake_run(root, bench, name, waves=None, log=None, cells="cells_extracted.spi
     (folder / "run.sp").write_text(f".param vdd={VDD}\n")
     (folder / "cells.spice").write_text((CASES / cells).read_text())
     if waves is not None:
-        write_waves(folder / "waves.txt", {name: waves[name] for name in ("time", *measure.REQUIRED[bench])})
+        # inl_modes is the inl deck at other levels, measured by measure.py inl
+        required = measure.REQUIRED["inl" if bench == "inl_modes" else bench]
+        write_waves(folder / "waves.txt", {name: waves[name] for name in ("time", *required)})
     if log is not None:
         (folder / "run.log").write_text((CASES / log).read_text())
 
 
+# the inl_modes deck's levels in 16ths of the mode's full scale
+MODE_LEVELS = [0, 1, 2, 4, 8, 12, 14, 15, 16]
+
+
 def fake_mode_runs(root, bows=None):
     for gain in (2, 4):
-        levels = [level / 32 * 0.3 / gain for level in INL_LEVELS]
-        fake_run(root, "inl", f"fast_hot_gain_{gain}", waves=column_waves(levels, line_gain=0.85 * gain, bows=bows))
+        levels = [level / 16 * 0.3 / gain for level in MODE_LEVELS]
+        fake_run(root, "inl_modes", f"fast_hot_gain_{gain}", waves=column_waves(levels, line_gain=0.85 * gain, bows=bows))
 
 
 def fake_runs(root):
@@ -262,9 +268,9 @@ def test_script_fails_on_a_missing_corner(runs, tmp_path):
 
 
 def test_script_fails_on_a_missing_gain_mode(runs, tmp_path, capsys):
-    shutil.rmtree(runs / "spec" / "inl" / "fast_hot_gain_4")
+    shutil.rmtree(runs / "spec" / "inl_modes" / "fast_hot_gain_4")
     assert curves.main([str(runs), "--out", str(tmp_path / "png")]) == 1
-    assert "no run of inl at fast_hot_gain_4" in capsys.readouterr().err
+    assert "no run of inl_modes at fast_hot_gain_4" in capsys.readouterr().err
     assert not (tmp_path / "png" / "curve_modes.png").exists()
 
 
@@ -280,6 +286,14 @@ def test_run_is_named_from_its_report(tmp_path):
 
 
 # GAIN MODES
+def test_a_mode_run_with_the_gain_1_level_count_fails(runs):
+    shutil.rmtree(runs / "spec" / "inl_modes" / "fast_hot_gain_2")
+    fake_run(runs, "inl_modes", "fast_hot_gain_2",
+             waves=column_waves([level / 32 * 0.15 for level in INL_LEVELS], line_gain=1.7))
+    with pytest.raises(measure.MeasureError, match="needs 9 levels, 17 read"):
+        curves.mode_transfers(runs)
+
+
 def test_mode_runs_are_named_by_their_gain(signoff_runs):
     assert [curves.gain_conditions(gain) for gain in curves.GAINS] == ["", "_gain_2", "_gain_4"]
     modes = curves.mode_transfers(signoff_runs)
@@ -292,20 +306,20 @@ def test_mode_runs_are_named_by_their_gain(signoff_runs):
 def test_bowed_gain_mode_residual_in_its_own_full_scale(tmp_path):
     # A bow symmetric about mid-scale with zero mean over the levels leaves the least-squares line
     # of the unbowed column, so the residual is the bow over the 255 mV full scale of every mode.
-    share = np.array(INL_LEVELS) / 32
+    share = np.array(MODE_LEVELS) / 16
     bow = 4 * share * (1 - share)
     bows = 1e-3 * (bow - bow.mean())
-    fake_run(tmp_path, "inl", "fast_hot", waves=column_waves([0.3 * value for value in share]))
+    fake_run(tmp_path, "inl", "fast_hot", waves=column_waves([0.3 * level / 32 for level in INL_LEVELS]))
     fake_mode_runs(tmp_path, bows=bows)
     modes = curves.mode_transfers(tmp_path)
     expected = bows / (0.85 * 0.3) * 100
     for gain in (2, 4):
         assert modes[gain]["residual_pct"] == pytest.approx(expected, abs=2e-3)
-    assert np.max(np.abs(modes[4]["residual_pct"])) == pytest.approx(0.211, abs=0.005)
+    assert np.max(np.abs(modes[4]["residual_pct"])) == pytest.approx(0.225, abs=0.005)
     assert np.max(np.abs(modes[1]["residual_pct"])) < 2e-3
 
 
 def test_missing_gain_four_run_fails(runs):
-    shutil.rmtree(runs / "spec" / "inl" / "fast_hot_gain_4")
+    shutil.rmtree(runs / "spec" / "inl_modes" / "fast_hot_gain_4")
     with pytest.raises(measure.MeasureError, match="fast_hot_gain_4"):
         curves.mode_transfers(runs)

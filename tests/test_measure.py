@@ -225,6 +225,34 @@ def test_linearity_needs_every_level(count):
         measure.figures_inl(waves, VDD)
 
 
+# the inl_modes bench's levels in 16ths of the mode's full scale (0.075 V at gain 4)
+MODE_LEVELS = [0, 1, 2, 4, 8, 12, 14, 15, 16]
+
+
+def test_nine_levels_of_a_mode_give_the_known_nonlinearity():
+    bows = [0.0] * 9
+    bows[4] = 0.5e-3
+    waves = column_waves([level / 16 * 0.075 for level in MODE_LEVELS], bows=bows)
+    # a displaced point at the mean level shifts the fitted line by 1/9 of it
+    expected = (8 / 9) * 0.5e-3 / (0.85 * 0.075) * 100
+    figures = measure.figures_inl(waves, VDD, levels=9)
+    assert figures["inl_pct"] == pytest.approx(expected, rel=0.01)
+    assert figures["pixel_swing_mv"] == pytest.approx(75, abs=0.5)
+
+
+@pytest.mark.parametrize("count", [8, 10, 17])
+def test_the_mode_deck_needs_its_nine_levels(count):
+    waves = column_waves([index / count * 0.075 for index in range(count)])
+    with pytest.raises(measure.MeasureError, match="needs 9 levels"):
+        measure.figures_inl(waves, VDD, levels=9)
+
+
+def test_levels_option_reaches_the_inl_figures(tmp_path):
+    path = write_waves(tmp_path / "waves.txt", column_waves([level / 16 * 0.075 for level in MODE_LEVELS]))
+    assert measure.main(["inl", "--waves", str(path), "--vdd", str(VDD), "--levels", "9"]) == 0
+    assert measure.main(["inl", "--waves", str(path), "--vdd", str(VDD)]) == 1
+
+
 # FILES
 def test_round_trip_through_a_file(tmp_path):
     path = write_waves(tmp_path / "waves.txt", column_waves([0.0, 0.3]))

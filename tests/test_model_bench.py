@@ -233,6 +233,55 @@ def test_model_rejects_a_gain_that_is_not_a_mode(tmp_path):
         bench.main(["--gain", "four"])
 
 
+# RAMPS AT SEVERAL GAINS
+def test_further_gains_get_the_suffix_before_the_unit():
+    assert bench.suffixed("err_mv", 4) == "err_gain4_mv"
+    assert bench.suffixed("inl_pct", 2) == "inl_gain2_pct"
+    assert bench.suffixed("gain_transistor", 4) == "gain_transistor_gain4"
+
+
+def stub_ramp(gains_read):
+    """A ramp runner that returns a transistor gain per column gain, and logs where it ran."""
+    def run(folder, params, vdd, gain):
+        gains_read.append((gain, Path(folder)))
+        return {"err_mv": 0.1 * gain, "gain_transistor": gains_read_value[gain]}
+    gains_read_value = {1: 0.870, 2: 1.700, 4: 3.519}
+    return run
+
+
+@pytest.mark.parametrize("order", [(1, 4), (4, 1)])
+def test_ramps_keep_the_first_gain_and_scale_the_ratio(tmp_path, order):
+    seen = []
+    result = bench.ramps(tmp_path, "params", 1.2, list(order), run=stub_ramp(seen))
+    first, second = order
+    assert [gain for gain, _ in seen] == list(order)
+    assert seen[0][1] == tmp_path and seen[1][1] == tmp_path / f"gain{second}"
+    assert result["err_mv"] == pytest.approx(0.1 * first)
+    assert result[f"err_gain{second}_mv"] == pytest.approx(0.1 * second)
+    # 3.519 against 4 x 0.870 is +1.121 %; read the other way round, -1.109 %
+    expected = 3.519 / (4 * 0.870) - 1 if first == 1 else (0.870 * 4) / 3.519 - 1
+    assert result[f"gain_error_gain{second}_pct"] == pytest.approx(expected * 100, rel=1e-6)
+
+
+def test_ramps_at_gain_2_scale_by_two(tmp_path):
+    result = bench.ramps(tmp_path, "params", 1.2, [1, 2], run=stub_ramp([]))
+    assert result["gain_error_gain2_pct"] == pytest.approx((1.700 / 1.740 - 1) * 100, rel=1e-6)
+
+
+def test_ramps_refuse_a_repeated_or_missing_gain(tmp_path):
+    with pytest.raises(bench.BenchError, match="not distinct"):
+        bench.ramps(tmp_path, "params", 1.2, [4, 4], run=stub_ramp([]))
+    with pytest.raises(bench.BenchError, match="not distinct"):
+        bench.ramps(tmp_path, "params", 1.2, [], run=stub_ramp([]))
+
+
+def test_the_model_calibration_takes_one_gain(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert bench.main(["--calibration", "--gain", "1", "--gain", "4"]) == 1
+    assert "one gain" in capsys.readouterr().err
+
+
 @pytest.fixture
 def corner(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
@@ -275,10 +324,10 @@ def test_ramp_deck_at_gain_4_sets_the_gain_after_the_bench_defaults(tmp_path, co
     assert ".param gain=4 tintegrate=1300n" in deck
     assert deck.index(".param gain=4 ") > deck.index(".param gain=1 ")
     assert deck.index(".param gain=4 ") > deck.index("tintegrate={tline-1.2u")
-    assert f"tline={tline}n" in deck and f"tran 1n {7550 + 4 * tline + 1850 + tline - 2500}n" in deck
+    assert f"tline={tline}n" in deck and f"tran 5n {7550 + 4 * tline + 1850 + tline - 2500}n" in deck
 
 
 def test_ramp_deck_at_gain_1_keeps_the_timing_of_the_decks(tmp_path, corner):
     deck = bench.ramp_deck(tmp_path)
     assert ".param gain=1 tintegrate=1300n" in deck
-    assert "tline=2500n" in deck and "tran 1n 19400n" in deck
+    assert "tline=2500n" in deck and "tran 5n 19400n" in deck

@@ -2,6 +2,12 @@
 * edge), tline (line period), trst (rst_n release), the supply program (vdd_start, tramp,
 * vdd_step, tstep) and the photocurrent, either through benches/lib/full_scale.sp or as its
 * own source iph from pd to vss.
+*
+* TIME STEP
+* The decks that read levels cap the step at 5 ns (tran 5n); the error control still takes
+* steps of picoseconds at every edge. Against a 1 ns cap, cal at tt read the offset 2.5 uV
+* apart and the gain 1e-5 apart, with 18% fewer iterations. settle keeps 1 ns, because its
+* figure is a time.
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 pwl(0 {vdd_start} {tramp} {vdd} {tstep} {vdd} {tstep+0.3u} {vdd+vdd_step})

@@ -38,7 +38,7 @@ Each fit and reader in `model/extract.py` has tests in `tests/test_model_extract
 
 The command bench `model` (`model/bench.py`) extracts the parameters, runs the whole column at the same corner on a full-scale ramp of five levels (`model/decks/ramp.sp`: calibration, then a dark line and four lines in quarters of full scale, controller event-driven, sampler extracted), and runs the model in Icarus (`model/ramp_tb.sv`) with the photocurrent that the transistor run recorded and the same clock, reset and line edges. Both outputs are read with the line measurement of the column benches. `err_mv` is the largest difference of out - vref over the five lines and is held to 2 mV by the specification's row. The bench also prints the model's gain and code beside the transistors' ones. It writes its files into its own run folder only.
 
-The command bench `model_gain4` (`model/bench.py --gain 4`) runs the same comparison at gain 4 with a quarter of the pixel swing. Its lines are longer by the 7 cycles that valid is held back at gain 4, so that the integration and the place of each level change stay those of gain 1. Its `err_mv` is held to 2 mV by the project's row `model_agreement_gain4`.
+With `--gain 1 --gain 4`, as signoff runs it, the same bench then runs the comparison again at gain 4 with a quarter of the pixel swing, on the same parameters, in the subfolder `gain4` of its run folder. Those lines are longer by the 7 cycles that valid is held back at gain 4, so that the integration and the place of each level change stay those of gain 1. The figures of a further gain carry its suffix (`err_gain4_mv`, `offset_transistor_gain4_mv`, `gain_transistor_gain4`), and `gain_error_gain4_pct` is the transistors' gain at gain 4 against four times theirs at gain 1. The project's rows hold `err_gain4_mv` to 2 mV (`model_agreement_gain4`), `gain_error_gain4_pct` within 2% (`gain_ratio_gain4`) and `offset_transistor_gain4_mv` to 2 mV (`offset_after_trim_gain4`). One extraction serves both gains; until the CI run on d9d639e the gain-4 comparison was a bench of its own with its own extraction, and the gain-4 rows of gain and offset came from the `gain` bench.
 
 The command bench `model_trim` (`model/bench.py --calibration`) extracts the same parameters and runs the model alone: calibration, then a dark and a full-scale line at the full-scale photocurrent of the model's own sense-node equation. Its offset after trim at the pixel node is the row `model_offset` (2 mV), on which the planted fault of an unconnected C_S unit is judged, so that the fault reruns the block decks and not the transistor ramp.
 
