@@ -6,7 +6,7 @@ column readout: trim search, then dark and full-scale lines, controller event-dr
 .include benches/lib/cal_lines.sp
 
 .control
-tran 5n 11.2u
+tran 1n 11.2u
 .endc
 .include benches/lib/column_waves.sp
 .end

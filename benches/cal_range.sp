@@ -17,7 +17,7 @@ rinject inject_s inject 1k
 cinject inject xcol.x {abs(inject_steps) * 2.13f * 0.4 / vdd}
 
 .control
-tran 5n 11.2u
+tran 1n 11.2u
 .endc
 .include benches/lib/column_waves.sp
 .end

@@ -15,7 +15,7 @@ vlevel level 0 pwl(0 0 8.7u 0 8.701u 1 11.2u 1 11.201u 0 18.7u 0 18.701u {(tline
 
 * The lines at 12.55 and 15.05 us fall in the second calibration and are ignored.
 .control
-tran 5n 22.3u
+tran 1n 22.3u
 .endc
 .include benches/lib/column_waves.sp
 .end

@@ -18,7 +18,7 @@ vlevel level 0 pwl(0 0 8.7u 0 8.701u {1/32} 11.2u {1/32} 11.201u {2/32} 13.7u {2
 + 46.201u 1)
 
 .control
-tran 5n 49.4u
+tran 1n 49.4u
 .endc
 .include benches/lib/column_waves.sp
 .end

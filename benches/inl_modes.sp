@@ -16,7 +16,7 @@ vlevel level 0 pwl(0 0 8.7u 0 8.701u {1/16} 11.2u {1/16} 11.201u {2/16} 13.7u {2
 + 23.7u {14/16} 23.701u {15/16} 26.2u {15/16} 26.201u 1)
 
 .control
-tran 5n 29.4u
+tran 1n 29.4u
 .endc
 .include benches/lib/column_waves.sp
 .end

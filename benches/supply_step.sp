@@ -13,7 +13,7 @@ column readout: trim at one supply, read after a step to the other end of its ra
 vlevel level 0 pwl(0 0 18.7u 0 18.701u 1)
 
 .control
-tran 5n 21.3u
+tran 1n 21.3u
 .endc
 .include benches/lib/column_waves.sp
 .end

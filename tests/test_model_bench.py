@@ -324,10 +324,10 @@ def test_ramp_deck_at_gain_4_sets_the_gain_after_the_bench_defaults(tmp_path, co
     assert ".param gain=4 tintegrate=1300n" in deck
     assert deck.index(".param gain=4 ") > deck.index(".param gain=1 ")
     assert deck.index(".param gain=4 ") > deck.index("tintegrate={tline-1.2u")
-    assert f"tline={tline}n" in deck and f"tran 5n {7550 + 4 * tline + 1850 + tline - 2500}n" in deck
+    assert f"tline={tline}n" in deck and f"tran 1n {7550 + 4 * tline + 1850 + tline - 2500}n" in deck
 
 
 def test_ramp_deck_at_gain_1_keeps_the_timing_of_the_decks(tmp_path, corner):
     deck = bench.ramp_deck(tmp_path)
     assert ".param gain=1 tintegrate=1300n" in deck
-    assert "tline=2500n" in deck and "tran 5n 19400n" in deck
+    assert "tline=2500n" in deck and "tran 1n 19400n" in deck

@@ -4,10 +4,9 @@
 * own source iph from pd to vss.
 *
 * TIME STEP
-* The decks that read levels cap the step at 5 ns (tran 5n); the error control still takes
-* steps of picoseconds at every edge. Against a 1 ns cap, cal at tt read the offset 2.5 uV
-* apart and the gain 1e-5 apart, with 18% fewer iterations. settle keeps 1 ns, because its
-* figure is a time.
+* Every whole-column deck caps the step at 1 ns (tran 1n). With a 5 ns cap, two of about 60
+* runs stopped on 'timestep too small' 2.6 ns after a rising clock edge, where the controller's
+* outputs change (note "CI at 50 minutes with the gain modes").
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 pwl(0 {vdd_start} {tramp} {vdd} {tstep} {vdd} {tstep+0.3u} {vdd+vdd_step})

@@ -11,6 +11,6 @@
 vlevel level 0 pwl(0 0 8.7u 0 8.701u 0.5 11.2u 0.5 11.201u 1)
 
 .control
-tran 5n 13.8u
+tran 1n 13.8u
 .endc
 .include benches/lib/column_waves.sp

@@ -21,7 +21,7 @@ vlevel level 0 pwl({levels})
 
 .control
 set num_threads=1
-tran 5n {stop}
+tran 1n {stop}
 set wr_singlescale
 set wr_vecnames
 wrdata {out}/waves.txt v(pd) v(out) v(vref) v(valid) v(ready) v(rst_n) v(xcol.shs) v(xcol.shr) v(xcol.p0) v(xcol.p1) v(xcol.p2) v(xcol.p3) v(xcol.p4) v(xcol.p5) v(xcol.p6) v(xcol.p7) @bph[i]

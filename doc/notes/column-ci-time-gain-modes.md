@@ -19,9 +19,9 @@ A profile of `cal` at tt (perf, 3 us of the run) put 80% of the time in the PSP 
 
 ## Fix
 
-- The whole-column decks that read levels cap the step at 5 ns instead of 1 ns (`benches/lib/column_bench.sp`, section TIME STEP). Against a 1 ns cap, `cal` at tt read the offset after trim 35.4 against 32.8 uV and the same gain to 1e-5, with 18% fewer iterations and 25% less CPU time. `settle` keeps 1 ns: its figure is the time of the last sample outside the band, which a coarser step would read early. `reltol` stays at 1e-4 (3e-4 cut another 25% of the iterations, but moved the offset by 6 uV and is an accuracy setting, not a bench's length).
+- Tried and taken back: the whole-column decks that read levels capped the step at 5 ns instead of 1 ns. Against 1 ns, `cal` at tt read the offset after trim 35.4 against 32.8 uV and the same gain to 1e-5, with 18% fewer iterations and 25% less CPU time, and the CI run on 6d68e7e took 1590 s (rows 1141 s, faults 292 s, 8,730 CPU seconds of runs). But two of its about 60 whole-column runs stopped on 'timestep too small', both 2.6 ns after a rising clock edge, where the controller's outputs change: `cal` at fast_hot, mismatch sample 3, at 7.0026 us (node xcol.rst_b), and `inl_modes` at fast_hot and gain 2 at 21.7026 us (node vfs_dark#branch); the second stops at the same place when rerun. Both runs had finished at 1 ns in every earlier CI run (`inl` at gain 2 with 17 levels), so every whole-column deck is back at 1 ns. The cause in the solver was not found. `reltol` stays at 1e-4 (3e-4 cut another 25% of the iterations, but moved the offset by 6 uV and is an accuracy setting, not a bench's length).
 - `compare` runs at a 1 ns step limit. In the CI run on d9d639e the model's copy of the deck at 1 ns read the same decision offset as the bench at 0.2 ns at all three corners, and decision times 0.3, 1.0 and 0.2 ns apart at tt, slow_cold and fast_hot, in 155 instead of 445 CPU seconds. The extraction now takes the deck as it stands.
-- The model bench runs the ramp at gain 1 and then at gain 4 on one extraction (`model/bench.py --gain 1 --gain 4`), and the rows `gain_ratio_gain4` and `offset_after_trim_gain4` read the transistors' gain and offset of those two ramps. The `gain` bench runs once, at gain 2 and tt, where the CF unit fault is judged. At fast_hot the one run took 630 CPU seconds, against 1,012 for `model` and `model_gain4`, and read 1.025 and 3.25 mV (1.02 and 3.23 mV before). Its gain at gain 4 against four times that of gain 1 reads -0.92% there, where the `gain` bench read -0.21% from a single run; the ramp's lines integrate for 1.3 us at every gain, while the `gain` bench's gain-4 lines integrate for 0.6 us with a larger photocurrent.
-- `linearity_modes` reads a deck of 9 levels over the mode's swing (`benches/inl_modes.sp`, 29.4 us) instead of the 17-level `inl` deck (49.4 us). At fast_hot and gain 4 it reads 0.070% (0.069% with 17 levels) in 346 instead of 695 CPU seconds.
+- The model bench runs the ramp at gain 1 and then at gain 4 on one extraction (`model/bench.py --gain 1 --gain 4`), and the rows `gain_ratio_gain4` and `offset_after_trim_gain4` read the transistors' gain and offset of those two ramps. The `gain` bench runs once, at gain 2 and tt, where the CF unit fault is judged. At fast_hot the one run took 630 CPU seconds at the 5 ns cap, against 1,012 for `model` and `model_gain4` at 1 ns, and read 1.025 and 3.25 mV (1.02 and 3.23 mV before). Its gain at gain 4 against four times that of gain 1 reads -0.92% there, where the `gain` bench read -0.21% from a single run; the ramp's lines integrate for 1.3 us at every gain, while the `gain` bench's gain-4 lines integrate for 0.6 us with a larger photocurrent.
+- `linearity_modes` reads a deck of 9 levels over the mode's swing (`benches/inl_modes.sp`, 29.4 us) instead of the 17-level `inl` deck (49.4 us). At fast_hot and gain 4 it reads 0.070% (0.069% with 17 levels), in 249 CPU seconds at the 5 ns cap, against 695 for the 17-level deck at 1 ns.
 
 What the fix gives is in the README's figures of the next CI run. The runs that stay are those of the locked rows (30 mismatch runs of `cal`, `inl` at three corners) and the project's rows; none was dropped, and no sample.
