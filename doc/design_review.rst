@@ -294,7 +294,7 @@ made them.
        up wins back no margin drawn the same way, because the strip's edges grow with it.
      - ``compare_decision_point`` at every corner on the schematic. With the amplifier
        extracted it is not yet run, because the amplifier is not drawn.
-     - open: schematic met, +0.125 / -0.125 / +0.125 steps
+     - open: schematic met, +0.125 / -0.125 / -0.125 steps (CI run on 3b022ae)
    * - N5
      - The noise budget had no room for the corners, and the schematic carried 15 fF on x
        where a shielded route through the arrays extracts over 100 fF.

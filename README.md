@@ -19,9 +19,9 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 The sampler is drawn (`layout/sampler.py`) and every whole-column bench simulates its extraction (Magic, capacitance only). Every other block is schematic (transistor level, kit devices, estimated wire loads), and the controller's routed gate-level netlist runs event-driven in Icarus through d_cosim. The supply figure adds the controller's current from the kit's Liberty power of that netlist, with its routed parasitics and the switching activity of the same run. The model (`model/column_model.sv`) takes its parameters from block decks at the same corner. The table puts the three side by side.
 
-- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone of 4924a9b with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/spec/table.md`). Its rows of `signoff/column.toml` took 2166 s on 8 cores. Two rows failed there: the setup slack of the controller (-11.1 ns, mended in fb67f03, note "Negative setup slack on the CF unit outputs") and `model_agreement_gain4` at fast_hot, which stands in `signoff/pending`. The CI run on a clean clone of d9d639e with an empty HOME then passed (exit 0) in 50 minutes on 8 cores, with SIGNOFF OPEN for `signoff/column.toml` (2542 s: rows 2159 s, faults 382 s, every fault caught, only the pending row failing) and SIGNOFF PASS for the crossings and the sampler. Its row figures equal those of the run on 4924a9b except the flow's slack (38.852 and 0.108 ns) and the supply current, 196.1 uA with the controller routed under the new constraints, and no run started from ngspice's transient fallback. CI now takes about 50 minutes against the 30 that it aims at, because the gain mode's runs (the `gain`, `model_gain4` and mode `inl` runs and the fault's rerun) add about 90 CPU minutes. The model figures in the table are also its own. The flow figures come from `make logic` on fb67f03.
+- **Sampler extracted** figures come from a CI run of `.ci/run` on a clean clone of 4924a9b with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/spec/table.md`). Its rows of `signoff/column.toml` took 2166 s on 8 cores. Two rows failed there: the setup slack of the controller (-11.1 ns, mended in fb67f03, note "Negative setup slack on the CF unit outputs") and `model_agreement_gain4` at fast_hot, which stands in `signoff/pending`. The CI run on a clean clone of 3b022ae with an empty HOME then passed (exit 0) in 36 minutes on 8 cores (2155 s), with SIGNOFF OPEN for `signoff/column.toml` (1807 s: rows 1545 s, faults 261 s, every fault caught, only the pending row failing) and SIGNOFF PASS for the crossings and the sampler. Its row figures equal those of the run on 4924a9b except the flow's slack (38.852 and 0.108 ns), the supply current (196.1 uA, with the controller routed under the new constraints) and the rows that moved to other benches: the gain-4 gain and offset rows are read from the transistor ramps of the `model` bench, and the modes' INL from a 9-level deck (`inl_modes`). CI took 50 minutes on d9d639e. One model extraction for both gains, the mode rows on shorter runs and the compare bench at a 1 ns step brought it to 36 minutes, still above the 30 that it aims at (note "CI at 50 minutes with the gain modes"). The model figures in the table are also its own. The flow figures come from `make logic` on fb67f03.
 - **Schematic** figures are those of blocks that every bench simulates as schematic, from the same CI run, and the noise figures at the crossings from `signoff sim signoff/crossings.toml noise --schematic` on 4924a9b. The sampler's own schematic figures (gain 0.847, offset after trim 0.87 mV and INL 0.047% at tt) come from `signoff sim signoff/column.toml line cal inl --corner tt --schematic` on 6c2c5eb, before the reset synchroniser and the gain mode, and were not repeated. The schematic's gain was 3% below the extraction's, because the extraction puts 44 fF from hs to fixed nodes onto x at transfer, which adds to C_S.
-- **Model** figures come from the `model`, `model_gain4` and `model_trim` benches of the same CI run and from the records on the model (`make records-linearity`, `make records-offset`, see `doc/records.md`), which were made on earlier commits, before the gain mode.
+- **Model** figures come from the `model` and `model_trim` benches of the same CI run and from the records on the model (`make records-linearity`, `make records-offset`, see `doc/records.md`), which were made on earlier commits, before the gain mode.
 
 Every bench carries 100 fF of wire on the summing node, from a floorplan of the CF and trim arrays (`sizing/summing_node_wire.py`, note "Summing-node wire load from a floorplan of the CF and trim arrays"), where the figures before this change carried 15 fF.
 
@@ -35,7 +35,7 @@ Every bench carries 100 fF of wire on the summing node, from a floorplan of the 
 | Calibration cycles | at most 64 | | 54 | 54 | met |
 | Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | | 199 ns | | met |
 | Integral nonlinearity (`inl`, 17 levels; model: 257 levels) | at most 0.5% | | 0.056 / 0.036 / 0.134% | 0.052 to 0.190%, worst at fast_hot (records, before the gain mode) | met |
-| Supply current at tt with the controller (`supply`) | at most 200 uA | | 195.7 uA: 152.8 uA in the transistors, 43.0 uA in the routed controller (Liberty power with the run's activity) | | met |
+| Supply current at tt with the controller (`supply`) | at most 200 uA | | 196.1 uA: 152.8 uA in the transistors, 43.3 uA in the routed controller (Liberty power with the run's activity) | | met |
 | Pixel-to-output gain (`line`; model: `model`) | 0.7 to 1.0 | | 0.872 at tt, 0.869 to 0.877 at the corners | | met |
 | Model against transistors on a full-scale ramp (`model`) | at most 2 mV | | | 0.54 / 0.21 / 1.02 mV against the column with the sampler extracted | met |
 | Phase margin, az and transfer at every gain (`loop`) | at least 50 deg | 68.6 deg at fast_hot (az) | | | met |
@@ -43,19 +43,19 @@ Every bench carries 100 fF of wire on the summing node, from a floorplan of the 
 | Logic bench failures and unknown outputs (`logic`, around the model) | 0 and 0 | | | 0 and 0, RTL and gates in Icarus, three gains | met |
 | Controller routing DRC and antenna violations (`flow`) | 0 | 0, routed layout | | | met |
 | Controller setup and hold slack, slow and fast with a 5% derate (`flow`) | at least 0 | 38.852 ns and 0.108 ns, recovery and removal included, routed layout with OpenRCX extraction | | | met |
-| Gain at gain 4 against four times gain 1 (`gain`, own row) | within 2% | | -0.12 / +0.44 / -0.21% | | met |
+| Gain at gain 4 against four times gain 1 (`model` transistor ramps, own row) | within 2% | | -0.45 / -0.05 / -0.92% | | met |
 | Gain at gain 2 against twice gain 1, tt (`gain`, own row) | within 2% | | -0.14% | | met |
-| Offset after trim at gain 4 / at gain 2, tt (`gain`, own rows) | at most 2 mV | | 0.02 / 0.12 / 0.16 mV; 0.04 mV | | met |
+| Offset after trim at gain 4 (`model` transistor ramps) / at gain 2, tt (`gain`), own rows | at most 2 mV | | 0.01 / 0.14 / 0.36 mV; 0.04 mV | | met |
 | Output change while valid is high at gains 2 and 4, slow_cold (`settle`, own row) | within 0.5 mV | | 0.28 / 0.10 mV | | met |
-| INL at gains 2 and 4 over the mode's full scale, fast_hot (`inl`, own row) | at most 0.5% | | 0.137 / 0.069% | | met |
+| INL at gains 2 and 4 over the mode's full scale, fast_hot (`inl_modes`, 9 levels, own row) | at most 0.5% | | 0.120 / 0.067% | | met |
 | Readout noise at gains 2 and 4, 85 C (`noise`, own rows) | at most 300 uV, below gain 1 | 241 / 237 / 248 uV and 215 / 212 / 221 uV, 0.85 and 0.77 of gain 1 | | | met |
-| Model against transistors at gain 4 (`model_gain4`, own row) | at most 2 mV | | | 0.84 / 0.45 / 3.23 mV | missed at fast_hot, pending |
+| Model against transistors at gain 4 (`model`, own row) | at most 2 mV | | | 0.84 / 0.45 / 3.23 mV | missed at fast_hot, pending |
 | Offset after a supply step, slow_cold (`supply_step`, own row) | at most 2 mV | | 1.20 mV | | met |
 | Offset after trim with a bench offset of -100 and +100 trim steps, tt (`cal_range`, own row) | at most 2 mV | | 0.25 / 0.16 mV | | met |
 | Droop of a held sample over 100 us (`sampler`, own row) | within 0.5 mV | | -0.081 mV worst (fast_hot) | | met |
 | Model's own offset after trim (`model_trim`, own row) | at most 2 mV | | | 0.22 / 0.05 / 0.49 mV, 54 cycles | met |
 | OTA open-loop gain (`ota`, own row) | at least 70 dB | 73.6 dB at fast_hot | | | met |
-| Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / +0.125 step | | | met |
+| Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / -0.125 step | | | met |
 | Compare-mode decision time (`compare`, own row) | at most 350 ns | 82 ns at slow_cold | | | met |
 | Summing-node drift in compare mode, fast_hot (`hold`, own row) | at most 0.2 mV | 0.185 mV | | | met |
 | Pixel gain at both ends of the swing (`pixel`, own rows) | at least 0.75 | 0.839 (reset end, fast_hot) | | | met |

@@ -55,18 +55,18 @@ The integration is the line period less the line's overhead after the signal sam
 | Parameter | Condition | Gain 1 | Gain 2 | Gain 4 | Source |
 |---|---|---|---|---|---|
 | Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 282 / 276 / 289 uV | 241 / 237 / 248 uV | 215 / 212 / 221 uV | schematic, `noise` (estimate) |
-| Gain against the mode's multiple of the gain-1 figure | tt / slow_cold / fast_hot | | -0.14% (tt) | -0.12 / +0.44 / -0.21% | sampler extracted, `gain` |
-| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.03 / 0.14 / 0.49 mV | 0.04 mV (tt) | 0.02 / 0.12 / 0.16 mV | sampler extracted, `cal` and `gain` |
-| Integral nonlinearity over the mode's full scale | fast_hot | 0.134% | 0.137% | 0.069% | sampler extracted, `inl` |
+| Gain against the mode's multiple of the gain-1 figure | tt / slow_cold / fast_hot | | -0.14% (tt) | -0.45 / -0.05 / -0.92% | sampler extracted, `gain` (gain 2) and the transistor ramps of `model` (gain 4) |
+| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.03 / 0.14 / 0.49 mV | 0.04 mV (tt) | 0.01 / 0.14 / 0.36 mV | sampler extracted, `cal`, `gain` and `model` |
+| Integral nonlinearity over the mode's full scale | fast_hot | 0.134% (17 levels) | 0.120% (9 levels) | 0.067% (9 levels) | sampler extracted, `inl` and `inl_modes` |
 | Output change while valid is high | slow_cold | 0.03 mV | 0.28 mV | 0.10 mV | sampler extracted, `settle` |
 | Phase margin in transfer | worst corner | 84.6 deg | 93.8 deg | 94.0 deg | schematic, `loop` |
-| Model against transistors, full-scale ramp | tt / slow_cold / fast_hot | 0.54 / 0.21 / 1.02 mV | | 0.84 / 0.45 / 3.23 mV | model against sampler extracted, `model` and `model_gain4` |
+| Model against transistors, full-scale ramp | tt / slow_cold / fast_hot | 0.54 / 0.21 / 1.02 mV | | 0.84 / 0.45 / 3.23 mV | model against sampler extracted, `model` |
 
-The figures come from the CI run on a clean clone of 4924a9b. At fast_hot the model's search ends two codes below the transistors' at both gains, and at gain 4 those two codes are 3.2 mV at the output, over the 2 mV of the project's row. With every unit on out in az, the charge frozen on x and its share at the pixel node are the same at every gain, so only the readout term of the noise falls with the gain.
+The figures come from the CI run on a clean clone of 3b022ae. At fast_hot the model's search ends two codes below the transistors' at both gains, and at gain 4 those two codes are 3.2 mV at the output, over the 2 mV of the project's row. With every unit on out in az, the charge frozen on x and its share at the pixel node are the same at every gain, so only the readout term of the noise falls with the gain.
 
 ![Transfer curve of each mode](curve_modes.png)
 
-Output against the sense-node difference at fast_hot at gains 1, 2 and 4, each over its own full scale, with the residual from a least-squares line, from the `inl` runs of the CI run (sampler extracted, other blocks schematic).
+Output against the sense-node difference at fast_hot at gains 1, 2 and 4, each over its own full scale, with the residual from a least-squares line, from the `inl` run (gain 1, 17 levels) and the `inl_modes` runs (gains 2 and 4, 9 levels) of the CI run on 3b022ae (sampler extracted, other blocks schematic).
 
 ## Calibration
 
@@ -102,23 +102,23 @@ The steps come from the trim deck of the model's extraction (the `model_params` 
 | Calibration time | from rst_n rising to ready | 54 cycles | sampler extracted, `cal` |
 | Settling to 0.5 mV after the sample edge | slow_cold | 199 ns | sampler extracted, `settle` |
 | Droop of a held sample over 100 us, column 0.3 V below it | tt / slow_cold / fast_hot | -0.006 / -0.002 / -0.081 mV | sampler extracted, `sampler` |
-| Supply current at 10 MHz, 2.5 us lines, controller included | tt | 195.7 uA | sampler extracted with the controller's Liberty power, `supply` |
-| Controller's share of it | tt | 43.0 uA (22%) | routed netlist, Liberty power with the run's activity, `supply` |
+| Supply current at 10 MHz, 2.5 us lines, controller included | tt | 196.1 uA | sampler extracted with the controller's Liberty power, `supply` |
+| Controller's share of it | tt | 43.3 uA (22%) | routed netlist, Liberty power with the run's activity, `supply` |
 | Bias start-up to 2% | worst corner (slow_cold) | 8.1 us | schematic, `startup` |
 | OTA open-loop gain | worst (fast_hot) | 73.6 dB | schematic, `ota` |
 | OTA phase margin, az and transfer at every gain | worst (fast_hot, az) | 68.6 deg | schematic, `loop` |
 | Model against transistors, full-scale ramp of 5 levels | tt / slow_cold / fast_hot | 0.54 / 0.21 / 1.02 mV at the output | model against sampler extracted, `model` |
-| The same at gain 4 | tt / slow_cold / fast_hot | 0.84 / 0.45 / 3.23 mV at the output (2 mV not met at fast_hot) | model against sampler extracted, `model_gain4` |
+| The same at gain 4 | tt / slow_cold / fast_hot | 0.84 / 0.45 / 3.23 mV at the output (2 mV not met at fast_hot) | model against sampler extracted, `model` |
 | Integral nonlinearity, 257 levels over the swing | tt / slow_cold / fast_hot | 0.107 / 0.052 / 0.190% of full scale | model, `make records-linearity` (before the gain mode) |
 | Offset after trim, 1,000 draws of the offset terms | tt | at most 1.14 mV, mean 0.18 mV | model, `make records-offset` (before the gain mode) |
 
-The figures come from the CI run on a clean clone of 4924a9b (`signoff run signoff/column.toml`, signoff 1.6c), except the records and the crossing, which name their runs. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The controller's routed gate-level netlist runs event-driven in Icarus, so its current comes from the kit's typical Liberty with the switching activity and the routed parasitics of the same run (engineering note "Supply current with the controller counted"). The transistors of the column draw 152.8 uA of the 195.7 uA. With an earlier controller netlist in kit-cell transistors the calibration at tt kept the same code. The run with the routed netlist in transistors stopped at 24.8 us with 'timestep too small' on one flip-flop's output, before ready (see the records of runs outside CI).
+The figures come from the CI run on a clean clone of 3b022ae (`signoff run signoff/column.toml`, signoff 1.6c), except the records and the crossing, which name their runs. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The controller's routed gate-level netlist runs event-driven in Icarus, so its current comes from the kit's typical Liberty with the switching activity and the routed parasitics of the same run (engineering note "Supply current with the controller counted"). The transistors of the column draw 152.8 uA of the 196.1 uA. With an earlier controller netlist in kit-cell transistors the calibration at tt kept the same code. The run with the routed netlist in transistors stopped at 24.8 us with 'timestep too small' on one flip-flop's output, before ready (see the records of runs outside CI).
 
 The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 
 ## Curves
 
-The curves are drawn by `make curves RUNS=FOLDER` (`doc/curves.py`) from a signoff output folder. The ones below, and the transfer curve of each mode above, were drawn by CI into `build/curves` from its own run on a clean clone of 4924a9b.
+The curves are drawn by `make curves RUNS=FOLDER` (`doc/curves.py`) from a signoff output folder. The ones below, and the transfer curve of each mode above, were drawn by CI into `build/curves` from its own run on a clean clone of 3b022ae.
 
 ![Transfer curve and INL residual](curve_transfer.png)
 

@@ -24,4 +24,4 @@ A profile of `cal` at tt (perf, 3 us of the run) put 80% of the time in the PSP 
 - The model bench runs the ramp at gain 1 and then at gain 4 on one extraction (`model/bench.py --gain 1 --gain 4`), and the rows `gain_ratio_gain4` and `offset_after_trim_gain4` read the transistors' gain and offset of those two ramps. The `gain` bench runs once, at gain 2 and tt, where the CF unit fault is judged. At fast_hot the one run took 630 CPU seconds at the 5 ns cap, against 1,012 for `model` and `model_gain4` at 1 ns, and read 1.025 and 3.25 mV (1.02 and 3.23 mV before). Its gain at gain 4 against four times that of gain 1 reads -0.92% there, where the `gain` bench read -0.21% from a single run; the ramp's lines integrate for 1.3 us at every gain, while the `gain` bench's gain-4 lines integrate for 0.6 us with a larger photocurrent.
 - `linearity_modes` reads a deck of 9 levels over the mode's swing (`benches/inl_modes.sp`, 29.4 us) instead of the 17-level `inl` deck (49.4 us). At fast_hot and gain 4 it reads 0.070% (0.069% with 17 levels), in 249 CPU seconds at the 5 ns cap, against 695 for the 17-level deck at 1 ns.
 
-What the fix gives is in the README's figures of the next CI run. The runs that stay are those of the locked rows (30 mismatch runs of `cal`, `inl` at three corners) and the project's rows; none was dropped, and no sample.
+The CI run on a clean clone of 3b022ae with these fixes and every whole-column deck at 1 ns passed in 2155 s (36 minutes): the column's rows took 1545 s and its faults 261 s, with 10,690 CPU seconds of runs (the three `model` runs 714 s each, `inl` 520 to 567 s a corner, `inl_modes` 336 s at each gain, `cal` about 122 s a run). The model and `inl` runs start only after the locked `cal` rows, at 490 and 700 s, so the last of them ends at 1414 s. That is still above the 30 minutes that CI aims at. The runs that stay are those of the locked rows (30 mismatch runs of `cal`, `inl` at three corners) and the project's rows; none was dropped, and no sample.
