@@ -6,7 +6,7 @@ export TMPDIR := /tmp
 LOGIC := build/logic
 ROUTED := build/flow/orfs/results/ihp-sg13g2/column_ctrl/base
 
-.PHONY: all gmid logic layout flow picture curves test signoff demo records records-integration records-linearity records-offset records-offset-spread records-crossing clean
+.PHONY: all gmid logic layout flow picture curves test signoff demo records records-integration records-linearity records-offset records-offset-spread records-crossing records-core clean
 
 all: gmid logic layout
 
@@ -63,19 +63,39 @@ build/requirements.stamp: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# SAMPLER LAYOUT
+# LAYOUT
+# One gdstk script a drawn block. The amplifier's script draws the cds_amp with its OTA.
 LAYOUT := build/layout
+DRAWN := sampler cds_amp trim_array
+EXTRACTED := build/extracted
 
-layout: $(LAYOUT)/sampler.gds $(LAYOUT)/rules.log
+layout: $(DRAWN:%=$(LAYOUT)/%.gds) $(DRAWN:%=$(LAYOUT)/%.rules.log) $(EXTRACTED)/cds_amp.merged.spice
 
 $(LAYOUT)/sampler.gds: layout/sampler.py build/requirements.stamp
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/sampler.py --out $@
 
+$(LAYOUT)/ota.gds: layout/ota.py layout/sampler.py build/requirements.stamp
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/ota.py --out $@
+
+$(LAYOUT)/cds_amp.gds: layout/amplifier.py layout/ota.py layout/sampler.py build/requirements.stamp
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/amplifier.py --out $@
+
+$(LAYOUT)/trim_array.gds: layout/trim_array.py layout/sampler.py build/requirements.stamp
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) layout/trim_array.py --out $@
+
 # The rule script's report is kept only when it finds no violation.
-$(LAYOUT)/rules.log: $(LAYOUT)/sampler.gds layout/rules.py
+$(LAYOUT)/%.rules.log: $(LAYOUT)/%.gds layout/rules.py
 	$(PYTHON) layout/rules.py $< > $@.part || { cat $@.part; rm -f $@.part; exit 1; }
 	cat $@.part
 	mv $@.part $@
+
+# EXTRACTED NETLISTS
+# Magic writes a MOS instance for each finger. The benches simulate the cds_amp from a netlist
+# whose parallel fingers are merged into copies, which cuts a whole-column run by 40%. An empty
+# merged takes that netlist out of signoff/cds_amp.toml, so that signoff extract writes Magic's.
+$(EXTRACTED)/cds_amp.merged.spice: $(LAYOUT)/cds_amp.gds spice/cds_amp.sp spice/ota.sp layout/merge_fingers.py
+	signoff extract signoff/cds_amp.toml -D merged= cds_amp
+	$(PYTHON) layout/merge_fingers.py $(EXTRACTED)/cds_amp.spice $@
 
 # OPENROAD FLOW
 # make logic runs it once for the netlist that the benches simulate. This target runs it again.
@@ -83,16 +103,17 @@ flow: $(LOGIC)/column_ctrl.synth.v
 	env -u SIGNOFF_DIR sh flow/run.sh
 
 # Committed, so not part of all
-picture: $(LAYOUT)/sampler.gds
-	$(PYTHON) layout/picture.py $< doc/sampler_layout.png
+picture: $(DRAWN:%=$(LAYOUT)/%.gds)
+	for block in $(DRAWN); do $(PYTHON) layout/picture.py $(LAYOUT)/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # DATASHEET CURVES
 # RUNS is a signoff output folder, of the CI run or of a signoff sim of the same benches.
 RUNS ?= build/signoff/column
 CURVES ?= doc
 
+# SCHEMATIC_RUNS, when set, is a signoff output folder of the same benches with the core as schematic.
 curves: build/requirements.stamp
-	$(PYTHON) doc/curves.py $(RUNS) --out $(CURVES)
+	$(PYTHON) doc/curves.py $(RUNS) --out $(CURVES)$(if $(SCHEMATIC_RUNS), --schematic $(SCHEMATIC_RUNS))
 
 # CHECKS
 test: build/requirements.stamp
@@ -105,7 +126,7 @@ demo: all
 	signoff sim signoff/column.toml line --corner tt
 
 # Runs too long for CI. doc/records.md keeps their results.
-records: all records-integration records-linearity records-offset records-crossing
+records: all records-integration records-linearity records-offset records-crossing records-core
 	signoff sim benches/records.toml cal_gates --corner tt --samples 0 --out build/records/cal_gates
 	signoff sim benches/records.toml cal_ramp --corner tt --samples 0 --out build/records/cal_ramp
 
@@ -131,6 +152,12 @@ records-offset-spread: all
 records-crossing: all
 	signoff sim benches/records_crossing.toml cal --corner slow_low_hot --samples 5 --seed 77 -j 3 \
 	    --out build/records/cal_crossing
+
+# The drawn core at the crossings of signoff/crossings.toml
+CROSSINGS := slow_low_hot_fast_passives,fast_low_cold,fast_low_hot,fast_high_hot_slow_passives
+records-core: all
+	signoff sim benches/records_core.toml line cal noise sampler_match half_step trim_binary \
+	    --corner $(CROSSINGS) --samples 0 -j 4 --out build/records/core_crossings
 
 records-integration: all
 	signoff sim benches/records.toml integration --samples 0 -j 2 --out build/records/integration

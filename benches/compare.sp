@@ -1,7 +1,7 @@
 compare-mode decision point and decision time after an opposite full-scale decision
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 * Both transients cap the step at 1 ns. In the CI run on d9d639e the model's copy of this deck
 * at 1 ns read the same decision offset as this deck at 0.2 ns at all three corners, and a
 * decision time at most 1.0 ns apart (81.4 against 82.5 ns at slow_cold), in a third of the time.
@@ -9,7 +9,13 @@ compare-mode decision point and decision time after an opposite full-scale decis
 * ONE COPY WITH ITS LOADS
 * Both hold capacitors start at the same column level, as with the pixel held in reset.
 * The bench step reaches x through cstep (100 fF).
-.subckt stage az xfer cal eq cfu_in p0 p7 lo nbias vdd vss step x
+.subckt stage az_in xfer_in cal_in eq_in cfu_in p0 p7 lo nbias vdd vss step x
+* Each copy drives its own controls, with the column's drivers. Drawn, the amplifier's control
+* lines carry tens of fF each, and with one driver for all eight copies the slow xfer edge moved
+* the line copy's zero by about 7 codes at fast_hot, which the column did not show.
+xbaz az az_in vdd vss sg13g2_buf_2
+xbxfer xfer xfer_in vdd vss sg13g2_buf_2
+xbcal cal cal_in vdd vss sg13g2_buf_1
 vref_src vref_src 0 0.4
 * vref through the column bench's source impedance. Through 1 kOhm the plates' charge at the
 * entry to compare mode held vref 4 mV low when x_up_rest is read at fast_hot.
@@ -28,7 +34,7 @@ xcs3 hs vref cap_cmim w=15.76u l=15.76u
 xcs4 hs vref cap_cmim w=15.76u l=15.76u
 xtrim x vref p0 lo lo lo lo lo lo p7 vdd vss trim_array
 cload out vss 1p
-cw_x x vss 100f     ; estimated wire load
+cw_x x vss 12f    ; route between the drawn cds_amp and trim array
 cw_out out vss 20f  ; estimated wire load
 cstep step x 100f
 xreader out az cal lo cmp vdd vss reader
@@ -55,9 +61,7 @@ vlo lo_in 0 0
 vhi hi_in 0 {vdd}
 vhalf half 0 {vdd/2}
 xbaz az az_in vdd vss sg13g2_buf_1
-xbxfer xfer xfer_in vdd vss sg13g2_buf_1
 xbcal cal cal_in vdd vss sg13g2_buf_1
-xbeq eq eq_in vdd vss sg13g2_buf_1
 xbp0 p0 p0_in vdd vss sg13g2_buf_1
 xbp7 p7 p7_in vdd vss sg13g2_buf_1
 xblo lo lo_in vdd vss sg13g2_buf_1
@@ -71,13 +75,13 @@ vup step_up 0 pwl(0 0 400n 0 410n -0.8 1000n -0.8 1010n {up_final})
 vdown step_down 0 pwl(0 0 400n 0 410n 0.8 1000n 0.8 1010n {down_final})
 rup step_up_s step_up 1k
 rdown step_down_s step_down 1k
-xup az xfer cal eq cfu_in p0 p7 lo nbias vdd vss step_up_s x_up stage
-xdown az xfer cal eq cfu_in p0 p7 lo nbias vdd vss step_down_s x_down stage
+xup az_in xfer_in cal_in eq_in cfu_in p0 p7 lo nbias vdd vss step_up_s x_up stage
+xdown az_in xfer_in cal_in eq_in cfu_in p0 p7 lo nbias vdd vss step_down_s x_down stage
 
 * LINE COPY
 * The same stage in a line with no signal, for the code of the closed loop's zero. Its
 * trim bit 0 rises at 1500 ns with the others, for one step at out.
-xline az xfer lo lo hi p0 p7 lo nbias vdd vss 0 x_line stage
+xline az_in xfer_in lo_in lo_in hi_in p0 p7 lo nbias vdd vss 0 x_line stage
 
 * DECISION POINT COPIES
 * Five copies take the eq cycle from a quiet start, with charge added at x in quarters of
@@ -90,11 +94,11 @@ vgrid1 grid1 0 pwl(0 0 1000n 0 1010n {grid1})
 vgrid2 grid2 0 pwl(0 0 1000n 0 1010n {grid2})
 vgrid3 grid3 0 pwl(0 0 1000n 0 1010n {grid3})
 vgrid4 grid4 0 pwl(0 0 1000n 0 1010n {grid4})
-xgrid0 az xfer cal eq cfu_in lo p7 lo nbias vdd vss grid0 x_grid0 stage
-xgrid1 az xfer cal eq cfu_in lo p7 lo nbias vdd vss grid1 x_grid1 stage
-xgrid2 az xfer cal eq cfu_in lo p7 lo nbias vdd vss grid2 x_grid2 stage
-xgrid3 az xfer cal eq cfu_in lo p7 lo nbias vdd vss grid3 x_grid3 stage
-xgrid4 az xfer cal eq cfu_in lo p7 lo nbias vdd vss grid4 x_grid4 stage
+xgrid0 az_in xfer_in cal_in eq_in cfu_in lo p7 lo nbias vdd vss grid0 x_grid0 stage
+xgrid1 az_in xfer_in cal_in eq_in cfu_in lo p7 lo nbias vdd vss grid1 x_grid1 stage
+xgrid2 az_in xfer_in cal_in eq_in cfu_in lo p7 lo nbias vdd vss grid2 x_grid2 stage
+xgrid3 az_in xfer_in cal_in eq_in cfu_in lo p7 lo nbias vdd vss grid3 x_grid3 stage
+xgrid4 az_in xfer_in cal_in eq_in cfu_in lo p7 lo nbias vdd vss grid4 x_grid4 stage
 
 * READER ALONE
 * Zeroed at 0.4 V, then out ramps 40 mV across that level in each direction, for the

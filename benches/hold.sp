@@ -18,7 +18,7 @@ xcs hs vref cap_cmim w=31.5u l=31.5u
 xtrim x vref lo lo lo lo lo lo lo p7 vdd vss trim_array
 cload out vss 1p
 cstep step x 100f
-cw_x x vss 100f     ; estimated wire load
+cw_x x vss 12f    ; route between the drawn cds_amp and trim array
 xreader out az cal lo cmp vdd vss reader
 ccmp cmp vss 5f    ; estimated wire load
 .ends stage

@@ -23,7 +23,7 @@ xamp_az hr_az br_az hs_az x_az xa_az out_az vref_az az_az xfer_az lo_az lo_az hi
 xtrim_az x_az vref_az lo_az lo_az lo_az lo_az lo_az lo_az lo_az hi_az vdd vss trim_array
 xread_az out_az az_az lo_az lo_az cmp_az vdd vss reader
 cload_az out_az 0 1p
-cw_x_az x_az 0 100f    ; estimated wire load
+cw_x_az x_az 0 12f    ; route between the drawn cds_amp and trim array
 cw_out_az out_az 0 20f    ; estimated wire load
 * Both hold capacitors track the column through 1 kOhm, standing in for the bootstrapped switches.
 vcol_az col_az 0 0.8
@@ -56,7 +56,7 @@ xamp_xfer hr_xfer br_xfer hs_xfer x_xfer xa_xfer out_xfer vref_xfer az_xfer xfer
 xtrim_xfer x_xfer vref_xfer lo_xfer lo_xfer lo_xfer lo_xfer lo_xfer lo_xfer lo_xfer hi_xfer vdd vss trim_array
 xread_xfer out_xfer az_xfer lo_xfer lo_xfer cmp_xfer vdd vss reader
 cload_xfer out_xfer 0 1p
-cw_x_xfer x_xfer 0 100f    ; estimated wire load
+cw_x_xfer x_xfer 0 12f    ; route between the drawn cds_amp and trim array
 cw_out_xfer out_xfer 0 20f    ; estimated wire load
 xcr1_xfer hr_xfer br_xfer cap_cmim w=15.76u l=15.76u
 xcr2_xfer hr_xfer br_xfer cap_cmim w=15.76u l=15.76u
@@ -92,7 +92,7 @@ xamp_xfer2 hr_xfer2 br_xfer2 hs_xfer2 x_xfer2 xa_xfer2 out_xfer2 vref_xfer2 az_x
 xtrim_xfer2 x_xfer2 vref_xfer2 lo_xfer2 lo_xfer2 lo_xfer2 lo_xfer2 lo_xfer2 lo_xfer2 lo_xfer2 hi_xfer2 vdd vss trim_array
 xread_xfer2 out_xfer2 az_xfer2 lo_xfer2 lo_xfer2 cmp_xfer2 vdd vss reader
 cload_xfer2 out_xfer2 0 1p
-cw_x_xfer2 x_xfer2 0 100f    ; estimated wire load
+cw_x_xfer2 x_xfer2 0 12f    ; route between the drawn cds_amp and trim array
 cw_out_xfer2 out_xfer2 0 20f    ; estimated wire load
 xcr1_xfer2 hr_xfer2 br_xfer2 cap_cmim w=15.76u l=15.76u
 xcr2_xfer2 hr_xfer2 br_xfer2 cap_cmim w=15.76u l=15.76u
@@ -127,7 +127,7 @@ xamp_xfer4 hr_xfer4 br_xfer4 hs_xfer4 x_xfer4 xa_xfer4 out_xfer4 vref_xfer4 az_x
 xtrim_xfer4 x_xfer4 vref_xfer4 lo_xfer4 lo_xfer4 lo_xfer4 lo_xfer4 lo_xfer4 lo_xfer4 lo_xfer4 hi_xfer4 vdd vss trim_array
 xread_xfer4 out_xfer4 az_xfer4 lo_xfer4 lo_xfer4 cmp_xfer4 vdd vss reader
 cload_xfer4 out_xfer4 0 1p
-cw_x_xfer4 x_xfer4 0 100f    ; estimated wire load
+cw_x_xfer4 x_xfer4 0 12f    ; route between the drawn cds_amp and trim array
 cw_out_xfer4 out_xfer4 0 20f    ; estimated wire load
 xcr1_xfer4 hr_xfer4 br_xfer4 cap_cmim w=15.76u l=15.76u
 xcr2_xfer4 hr_xfer4 br_xfer4 cap_cmim w=15.76u l=15.76u

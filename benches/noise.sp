@@ -37,7 +37,7 @@ xtrim_b x_b vref off off off off off off off vdd vdd 0 trim_array
 * the double-sampling weight.
 rdc_b x_b out_b 100meg noisy=0
 cout_b out_b 0 1p
-cw_x_b x_b 0 100f    ; floorplan estimate of the summing node's wire
+cw_x_b x_b 0 12f    ; route between the drawn cds_amp and trim array
 voff off 0 0
 
 * READOUT AT GAIN 2
@@ -55,7 +55,7 @@ xcs_b24 hs_b2 vref cap_cmim w=15.76u l=15.76u
 xtrim_b2 x_b2 vref off off off off off off off vdd vdd 0 trim_array
 rdc_b2 x_b2 out_b2 100meg noisy=0
 cout_b2 out_b2 0 1p
-cw_x_b2 x_b2 0 100f
+cw_x_b2 x_b2 0 12f
 
 * READOUT AT GAIN 4
 xbias_b4 nbias_b4 pbias_b4 vdd 0 bias
@@ -71,7 +71,7 @@ xcs_b44 hs_b4 vref cap_cmim w=15.76u l=15.76u
 xtrim_b4 x_b4 vref off off off off off off off vdd vdd 0 trim_array
 rdc_b4 x_b4 out_b4 100meg noisy=0
 cout_b4 out_b4 0 1p
-cw_x_b4 x_b4 0 100f
+cw_x_b4 x_b4 0 12f
 
 * SUMMING-NODE RESET: AZ PHASE
 xbias_c nbias_c pbias_c vdd 0 bias
@@ -88,7 +88,7 @@ xtrim_c x_c vref off off off off off off off vdd vdd 0 trim_array
 rhr_c hr_c vref 1g noisy=0
 rhs_c hs_c vref 1g noisy=0
 cout_c out_c 0 1p
-cw_x_c x_c 0 100f
+cw_x_c x_c 0 12f
 
 * HOLD CAPACITOR KT/C
 * A plain resistor charging one hold capacitor gives kT/C at the run's own temperature.
@@ -116,7 +116,7 @@ vprobe_island x_i 0 dc 0.4 ac 1
 vout_i out_i 0 0.4
 xamp_i hr_i br_i hs_i x_i x_i out_i vref off off off off vdd vdd vdd nbias_i vdd 0 cds_amp
 xtrim_i x_i vref off off off off off off off vdd vdd 0 trim_array
-cw_x_i x_i 0 100f
+cw_x_i x_i 0 12f
 rhr_i hr_i vref 1g noisy=0
 rhs_i hs_i vref 1g noisy=0
 vprobe_cf pf 0 dc 0 ac 1

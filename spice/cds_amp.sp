@@ -62,19 +62,23 @@ xhr hr xfer vref vss sg13_lv_nmos w=10u l=0.5u ng=2
 xbrr br xfer_b vref vss sg13_lv_nmos w=2u l=0.13u
 
 * HALF-STEP OFFSET
-* One trim unit from x to a middle node, three from there to a plate that cal moves from vss
-* to vref, and two from it to vss: 1*3/(1+3+2) puts half a step on x in compare mode only.
+* One unit from x to a middle node, three from there to a plate that cal moves from vss
+* to vref, and one to vss. The units are the trim array's, 1.145 um square, the smallest square
+* that meets MIM.f. Drawn, half_mid carries 4.3 fF of wiring to vss, about two units, so the
+* network puts about half a step on x in compare mode only, as 1*3/(1+3+2) did before it was
+* drawn. With the second vss unit drawn as well, the extracted column read its compare decision
+* point -0.27 steps off at fast_hot against +0.15 at tt, and the drawn trim step is 12% above the
+* schematic's; without that unit the network puts about 0.06 steps more on x.
 * The search then changes its decision half a code above the zero of a line, so the kept code
 * leaves a residual of at most half a step either way instead of up to one step on one side.
 * The reset below puts its channel charge on the middle node when it opens. With two units in
-* series it cut the half step to 0.37 steps at fast_hot; the six units of this node take a
+* series it cut the half step to 0.37 steps at fast_hot; the units of this node take a
 * third of that error.
-xhalf_x x half_mid cap_cmim w=1.14u l=1.14u
-xhalf_p1 half_mid half_plate cap_cmim w=1.14u l=1.14u
-xhalf_p2 half_mid half_plate cap_cmim w=1.14u l=1.14u
-xhalf_p3 half_mid half_plate cap_cmim w=1.14u l=1.14u
-xhalf_g1 half_mid vss cap_cmim w=1.14u l=1.14u
-xhalf_g2 half_mid vss cap_cmim w=1.14u l=1.14u
+xhalf_x x half_mid cap_cmim w=1.145u l=1.145u
+xhalf_p1 half_mid half_plate cap_cmim w=1.145u l=1.145u
+xhalf_p2 half_mid half_plate cap_cmim w=1.145u l=1.145u
+xhalf_p3 half_mid half_plate cap_cmim w=1.145u l=1.145u
+xhalf_g1 half_mid vss cap_cmim w=1.145u l=1.145u
 * The middle node is held at vss outside compare mode, which also gives it the DC path that
 * the whole-column operating point needed at tt. It floats through the search, so the reset is
 * thick oxide: a thin-oxide one let 0.2 nA off at fast_hot and the half step drained within 4 us.
@@ -94,8 +98,11 @@ xgf3 vss cfu3_d vss vss sg13_lv_nmos w=10u l=10u
 * CONTROL INVERTERS
 xaz_n az_b az vss vss sg13_lv_nmos w=0.5u l=0.13u
 xaz_p az_b az vdd vdd sg13_lv_pmos w=1u l=0.13u
-xxfer_n xfer_b xfer vss vss sg13_lv_nmos w=0.5u l=0.13u
-xxfer_p xfer_b xfer vdd vdd sg13_lv_pmos w=1u l=0.13u
+* xfer_b must open xbrr before xfer closes xbrx, or br joins x to vref during the transfer. Drawn,
+* xfer_b carries 18 fF of wiring, and with a 0.5u pull-down the overlap moved the line's zero in the
+* compare bench by about 7 codes at fast_hot.
+xxfer_n xfer_b xfer vss vss sg13_lv_nmos w=2u l=0.13u
+xxfer_p xfer_b xfer vdd vdd sg13_lv_pmos w=4u l=0.13u
 xcal_n cal_b cal vss vss sg13_lv_nmos w=2u l=0.13u     ; drives unit 0's wide output switch
 xcal_p cal_b cal vdd vdd sg13_lv_pmos w=4u l=0.13u
 xlate_n cal_late cal_b vss vss sg13_lv_nmos w=0.5u l=0.13u

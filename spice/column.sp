@@ -50,6 +50,8 @@ xread out az cal ready_d cmp vdd vss reader
 
 * ESTIMATED WIRE LOADS
 cw_col col vss 30f
-cw_x x vss 100f    ; floorplan estimate of the route through the CF and trim arrays
+* The cds_amp and the trim array are drawn and extracted; their join is 111 um of shielded
+* route at 106 aF/um in the floorplan of sizing/summing_node_wire.py.
+cw_x x vss 12f
 cw_out out vss 20f
 .ends column

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 BITS = 8
-UNIT = "w=1.14u l=1.14u"  # smallest MIM of the kit, about 2.1 fF with its perimeter
+UNIT = "w=1.145u l=1.145u"  # one grid step over 1.14u, whose 1.2996 um2 fails MIM.f; about 2.15 fF with its perimeter
 WIDE_DRIVER_FROM = 5      # bits of 32 units and more get 1u plate switches
 
 
@@ -32,7 +32,7 @@ def netlist():
         lines += driver(bit) + [""]
     lines += [
         "* UNIT CAPACITORS",
-        "* Smallest MIM of the kit, about 2.1 fF with its perimeter, repeated 2^i times for bit i.",
+        "* The smallest MIM square that meets MIM.f, about 2.15 fF with its perimeter, repeated 2^i times for bit i.",
         "",
     ]
     for bit in range(BITS):

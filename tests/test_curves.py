@@ -1,5 +1,8 @@
+import contextlib
+import io
 import math
 import shutil
+import statistics
 import sys
 from pathlib import Path
 
@@ -187,14 +190,29 @@ def test_netlist_words():
     assert curves.netlist_words(["sampler"]) == "sampler extracted, other blocks schematic"
 
 
-def test_extracted_cells_of_a_run(tmp_path):
-    for case, expected in (("cells_extracted.spice", ["sampler"]), ("cells_schematic.spice", [])):
-        folder = tmp_path / case
-        folder.mkdir()
-        (folder / "cells.spice").write_text((CASES / case).read_text())
-        assert curves.extracted_cells(folder) == expected
-    with pytest.raises(measure.MeasureError):
-        curves.extracted_cells(tmp_path / "nothing")
+CELL_CASES = {
+    "cells_core_extracted.spice": (["cds_amp", "sampler", "trim_array"],
+                                   {"cds_amp": "extracted", "trim_array": "extracted"}),
+    "cells_core_schematic.spice": (["sampler"], {"cds_amp": "schematic", "trim_array": "schematic"}),
+    "cells_amplifier_schematic.spice": (["sampler", "trim_array"],
+                                        {"cds_amp": "schematic", "trim_array": "extracted"}),
+    "cells_extracted.spice": (["sampler"], {}),
+    "cells_schematic.spice": ([], {}),
+}
+
+
+@pytest.mark.parametrize("case", CELL_CASES)
+def test_extracted_cells_and_core_of_a_run(tmp_path, case):
+    (tmp_path / "cells.spice").write_text((CASES / case).read_text())
+    extracted, core = CELL_CASES[case]
+    assert curves.extracted_cells(tmp_path) == extracted
+    assert curves.core_netlists(tmp_path) == core
+
+
+def test_a_run_without_its_netlist_fails(tmp_path):
+    for read in (curves.extracted_cells, curves.core_netlists):
+        with pytest.raises(measure.MeasureError, match="no netlist"):
+            read(tmp_path / "nothing")
 
 
 def test_supply_is_the_last_parameter_of_the_deck():
@@ -206,10 +224,20 @@ def test_supply_is_the_last_parameter_of_the_deck():
 
 
 # WHOLE SCRIPT
-def fake_run(root, bench, name, waves=None, log=None, cells="cells_extracted.spice"):
+STEP_MV = 0.57
+
+
+def post_command(step_mv):
+    """The post command line that signoff leaves beside a cal run's post.log."""
+    return f"cd /repo && bash -e -o pipefail -c 'python3 benches/measure.py cal --step-mv {step_mv:g}'\n"
+
+
+def fake_run(root, bench, name, waves=None, log=None, cells="cells_core_extracted.spice", step_mv=STEP_MV):
     folder = root / "spec" / bench / name
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(f".param vdd={VDD}\n")
+    if bench == "cal":
+        (folder / "post.log.cmd").write_text(post_command(step_mv))
     (folder / "cells.spice").write_text((CASES / cells).read_text())
     if waves is not None:
         # inl_modes is the inl deck at other levels, measured by measure.py inl
@@ -237,6 +265,35 @@ def fake_runs(root):
     fake_mode_runs(root)
     fake_run(root, "settle", "slow_cold", waves=column_waves([0.0, 0.3, 0.0]))
     fake_run(root, "cal", "tt", waves=column_waves([0.0, 0.3], pixel_offset=0.2e-3, code=130))
+    for number, corner in enumerate(curves.CORNERS):
+        fake_sample(root, corner, 1, 0.3 - 0.1 * number, 126)
+        fake_sample(root, corner, 2, -0.2, 138 + number)
+
+
+def fake_sample(root, corner, number, offset_mv, code, post=None, step_mv=STEP_MV):
+    """A cal mismatch sample whose post.log is what measure.py prints for its waves, or a case file."""
+    name = f"{corner}_sample_{number}"
+    fake_run(root, "cal", name, waves=column_waves([0.0, 0.3], pixel_offset=offset_mv * 1e-3, code=code),
+             step_mv=step_mv)
+    folder = root / "spec" / "cal" / name
+    if post is None:
+        waves = measure.read_waves(folder / "waves.txt", measure.REQUIRED["cal"])
+        printed = io.StringIO()
+        with contextlib.redirect_stdout(printed):
+            measure.print_figures(measure.figures_cal(waves, VDD, step_mv * 1e-3))
+        (folder / "post.log").write_text(printed.getvalue())
+    else:
+        (folder / "post.log").write_text((CASES / post).read_text())
+    return folder
+
+
+def as_schematic(root):
+    """The same runs with the core as schematic and the sampler still extracted."""
+    extracted = (CASES / "cells_core_extracted.spice").read_text()
+    for cells in root.glob("spec/*/*/cells.spice"):
+        if cells.read_text() == extracted:
+            cells.write_text((CASES / "cells_core_schematic.spice").read_text())
+    return root
 
 
 @pytest.fixture(scope="module")
@@ -246,20 +303,40 @@ def signoff_runs(tmp_path_factory):
     return root
 
 
+@pytest.fixture(scope="module")
+def schematic_runs(signoff_runs, tmp_path_factory):
+    return as_schematic(Path(shutil.copytree(signoff_runs, tmp_path_factory.mktemp("schematic") / "runs")))
+
+
 @pytest.fixture
 def runs(signoff_runs, tmp_path):
     return Path(shutil.copytree(signoff_runs, tmp_path / "runs"))
 
 
-def test_script_writes_five_small_pictures(signoff_runs, tmp_path):
-    assert curves.main([str(signoff_runs), "--out", str(tmp_path / "png")]) == 0
-    pictures = sorted((tmp_path / "png").glob("*.png"))
+def assert_six_small_pictures(folder):
+    pictures = sorted(folder.glob("*.png"))
     assert [picture.name for picture in pictures] == sorted(curves.PLOTS)
+    assert len(pictures) == 6
     for picture in pictures:
         header = picture.read_bytes()[:24]
         width, height = int.from_bytes(header[16:20], "big"), int.from_bytes(header[20:24], "big")
         assert (width, height) == (800, 500)
         assert picture.stat().st_size < 100_000
+
+
+def test_script_writes_six_small_pictures(signoff_runs, tmp_path):
+    assert curves.main([str(signoff_runs), "--out", str(tmp_path / "png")]) == 0
+    assert_six_small_pictures(tmp_path / "png")
+
+
+def test_script_draws_the_core_schematic_beside_the_core_extracted(signoff_runs, schematic_runs, tmp_path):
+    assert curves.main([str(signoff_runs), "--schematic", str(schematic_runs), "--out", str(tmp_path / "png")]) == 0
+    assert_six_small_pictures(tmp_path / "png")
+
+
+def test_a_core_schematic_folder_alone_is_drawn_as_before(schematic_runs, tmp_path):
+    assert curves.main([str(schematic_runs), "--out", str(tmp_path / "png")]) == 0
+    assert_six_small_pictures(tmp_path / "png")
 
 
 def test_script_fails_on_a_missing_corner(runs, tmp_path):
@@ -323,3 +400,309 @@ def test_missing_gain_four_run_fails(runs):
     shutil.rmtree(runs / "spec" / "inl_modes" / "fast_hot_gain_4")
     with pytest.raises(measure.MeasureError, match="fast_hot_gain_4"):
         curves.mode_transfers(runs)
+
+
+# CORE EXTRACTED BESIDE CORE SCHEMATIC
+def one_run(root, case):
+    folder = root / "spec" / "settle" / "slow_cold"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text((CASES / case).read_text())
+    return root
+
+
+def test_a_core_schematic_folder_given_first_fails(schematic_runs, tmp_path, capsys):
+    assert curves.main([str(schematic_runs), "--schematic", str(schematic_runs), "--out", str(tmp_path / "png")]) == 1
+    assert "no run holds cds_amp or trim_array extracted" in capsys.readouterr().err
+    assert not list((tmp_path / "png").glob("*.png"))
+
+
+def test_a_core_extracted_folder_given_as_schematic_fails(signoff_runs, tmp_path, capsys):
+    assert curves.main([str(signoff_runs), "--schematic", str(signoff_runs), "--out", str(tmp_path / "png")]) == 1
+    held = "given as --schematic, but the core is extracted in 13 of its runs, first spec/cal/fast_hot_sample_1"
+    assert held in capsys.readouterr().err
+    assert not list((tmp_path / "png").glob("*.png"))
+
+
+def test_a_run_with_cds_amp_schematic_makes_the_main_folder_fail(runs, schematic_runs, tmp_path, capsys):
+    (runs / "spec" / "settle" / "slow_cold" / "cells.spice").write_text(
+        (CASES / "cells_amplifier_schematic.spice").read_text())
+    assert curves.main([str(runs), "--schematic", str(schematic_runs), "--out", str(tmp_path / "png")]) == 1
+    assert "schematic in 1 of its runs, first spec/settle/slow_cold: cds_amp\n" in capsys.readouterr().err
+    assert not list((tmp_path / "png").glob("*.png"))
+
+
+@pytest.mark.parametrize("case", ["cells_extracted.spice", "cells_core_schematic.spice", "cells_schematic.spice"])
+def test_the_sampler_extracted_passes_as_schematic(tmp_path, case):
+    curves.require_core_schematic(one_run(tmp_path, case))
+
+
+@pytest.mark.parametrize("case, cells", [
+    ("cells_core_extracted.spice", "cds_amp, trim_array"),
+    ("cells_amplifier_schematic.spice", "trim_array"),
+])
+def test_one_core_cell_extracted_makes_a_schematic_folder_fail(schematic_runs, tmp_path, case, cells):
+    runs = Path(shutil.copytree(schematic_runs, tmp_path / "runs"))
+    (runs / "spec" / "settle" / "slow_cold" / "cells.spice").write_text((CASES / case).read_text())
+    held = rf"extracted in 1 of its runs, first spec/settle/slow_cold: {cells}$"
+    with pytest.raises(measure.MeasureError, match=held):
+        curves.require_core_schematic(runs)
+
+
+def test_a_main_folder_needs_the_core_extracted_where_it_is_used(tmp_path):
+    curves.require_core_extracted(one_run(tmp_path / "core", "cells_core_extracted.spice"))
+    for case in ("cells_extracted.spice", "cells_schematic.spice", "cells_core_schematic.spice"):
+        with pytest.raises(measure.MeasureError, match="no run holds cds_amp or trim_array extracted"):
+            curves.require_core_extracted(one_run(tmp_path / case, case))
+
+
+def test_a_run_without_the_core_is_fine_in_either_folder(tmp_path):
+    for case in ("cells_core_extracted.spice", "cells_core_schematic.spice"):
+        root = one_run(tmp_path / case, case)
+        noise = root / "spec" / "noise" / "tt_temp_85"
+        noise.mkdir(parents=True)
+        (noise / "cells.spice").write_text((CASES / "cells_schematic.spice").read_text())
+    curves.require_core_extracted(tmp_path / "cells_core_extracted.spice")
+    curves.require_core_schematic(tmp_path / "cells_core_schematic.spice")
+
+
+def test_a_folder_without_runs_is_neither(tmp_path):
+    for check in (curves.require_core_extracted, curves.require_core_schematic):
+        with pytest.raises(measure.MeasureError, match="no runs"):
+            check(tmp_path)
+
+
+def case_folders(root, *cases):
+    folders = []
+    for case in cases:
+        folder = root / case
+        folder.mkdir()
+        (folder / "cells.spice").write_text((CASES / case).read_text())
+        folders.append(folder)
+    return folders
+
+
+def test_legend_names_come_from_how_the_curve_holds_the_core(tmp_path):
+    extracted, schematic, none = case_folders(
+        tmp_path, "cells_core_extracted.spice", "cells_core_schematic.spice", "cells_schematic.spice")
+    first = curves.Runs(extracted, "signoff sim", "main folder")
+    second = curves.Runs(schematic, "signoff sim", "--schematic folder")
+    assert curves.netlist_names([first], [[extracted]]) == [""]
+    assert curves.netlist_names([first, second], [[extracted], [schematic]]) == ["core extracted", "core schematic"]
+    assert curves.netlist_names([first, second], [[extracted, none], [schematic, none]]) == [
+        "core extracted", "core schematic"]
+    # the noise bench holds no core, so only the folders tell its runs apart
+    assert curves.netlist_names([first, second], [[none], [none]]) == ["main folder", "--schematic folder"]
+    assert curves.netlist_names([first, second], [[schematic], [schematic]]) == [
+        "core schematic (main folder)", "core schematic (--schematic folder)"]
+
+
+def test_caption_names_both_runs_and_every_extracted_cell(tmp_path):
+    extracted, schematic = case_folders(tmp_path, "cells_core_extracted.spice", "cells_core_schematic.spice")
+    sources = [curves.Runs(tmp_path, "signoff run of column (signoff 1.6c)", "main folder"),
+               curves.Runs(tmp_path, "signoff sim", "--schematic folder")]
+    text = curves.caption(sources, ["core extracted", "core schematic"], [[extracted], [schematic]], "cal at tt")
+    assert text.splitlines() == [
+        "core extracted: cal at tt, signoff run of column (signoff 1.6c); "
+        "cds_amp, sampler, trim_array extracted, other blocks schematic",
+        "core schematic: cal at tt, signoff sim; sampler extracted, other blocks schematic",
+    ]
+
+
+# OFFSET HISTOGRAM
+def untrimmed_mv(offset_mv, code, step_mv=STEP_MV, line_gain=0.85):
+    """The offset before trim as the cal bench derives it, from the offset left and the code."""
+    return offset_mv - (code - measure.TRIM_MID_SCALE) * step_mv / line_gain
+
+
+def test_three_samples_give_their_offsets_back(tmp_path):
+    known = {1: (0.3, 126), 2: (-0.2, 140), 3: (0.1, 128)}
+    for number, (offset, code) in known.items():
+        fake_sample(tmp_path, "tt", number, offset, code)
+    spread = curves.offset_spread(tmp_path, corners=("tt",))["tt"]
+    assert spread["samples"] == [1, 2, 3]
+    assert spread["code"] == [126, 140, 128]
+    assert spread["after_mv"] == pytest.approx([0.3, -0.2, 0.1], abs=1e-3)
+    before = [untrimmed_mv(offset, code) for offset, code in known.values()]
+    assert spread["before_mv"] == pytest.approx(before, abs=0.01)
+    assert spread["before_mv"][1] == pytest.approx(-8.247, abs=0.01)
+    assert spread["sigma_before_mv"] == pytest.approx(statistics.stdev(before), abs=0.01)
+    assert spread["worst_after_mv"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_a_known_step_gives_the_known_offset_before_trim(tmp_path):
+    for number, step in ((1, 0.64), (2, 1.28)):
+        fake_sample(tmp_path / f"step_{number}", "tt", 1, 0.1, 138, step_mv=step)
+    once, twice = (curves.sample_offsets(tmp_path / f"step_{number}" / "spec" / "cal" / "tt_sample_1")
+                   for number in (1, 2))
+    # ten steps above mid-scale at 0.64 mV, over the line gain of 0.85
+    assert once["step_mv"] == 0.64
+    assert once["before_mv"] == pytest.approx(0.1 - 6.4 / 0.85, abs=0.01)
+    assert twice["after_mv"] == pytest.approx(once["after_mv"], abs=1e-6)
+    share = once["after_mv"] - once["before_mv"]
+    assert twice["after_mv"] - twice["before_mv"] == pytest.approx(2 * share, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_samples_keep_their_numbers_in_either_order(tmp_path, order):
+    offsets = [0.4, -0.1][::order]
+    for number, offset in zip((2, 10), offsets):
+        fake_sample(tmp_path, "slow_cold", number, offset, 120)
+    spread = curves.offset_spread(tmp_path, corners=("slow_cold",))["slow_cold"]
+    assert spread["samples"] == [2, 10]
+    assert spread["after_mv"] == pytest.approx(offsets, abs=1e-3)
+    assert spread["worst_after_mv"] == pytest.approx(0.4, abs=1e-3)
+    assert spread["sigma_before_mv"] == pytest.approx(0.5 / math.sqrt(2), abs=1e-3)
+
+
+def test_nominal_run_alone_is_no_mismatch_sample(tmp_path):
+    fake_run(tmp_path, "cal", "tt", waves=column_waves([0.0, 0.3]))
+    fake_run(tmp_path, "cal", "tt_sample_x", waves=column_waves([0.0, 0.3]))
+    with pytest.raises(measure.MeasureError, match="no mismatch sample of cal at tt"):
+        curves.offset_spread(tmp_path, corners=("tt",))
+
+
+def test_one_sample_gives_no_sigma(tmp_path):
+    fake_sample(tmp_path, "tt", 1, 0.1, 128)
+    with pytest.raises(measure.MeasureError, match="no sigma"):
+        curves.offset_spread(tmp_path, corners=("tt",))
+
+
+def test_a_corner_without_samples_fails(tmp_path):
+    for number in (1, 2):
+        fake_sample(tmp_path, "tt", number, 0.1, 128)
+    with pytest.raises(measure.MeasureError, match="at slow_cold"):
+        curves.offset_spread(tmp_path)
+
+
+@pytest.mark.parametrize("post, match", [
+    ("cal_post_truncated.log", "offset_untrimmed_mv was not printed"),
+    ("cal_post_error.log", "offset_signed_mv was not printed"),
+    ("cal_post_garbled.log", "is no number"),
+    ("noise_fast_hot.log", "was not printed"),
+])
+def test_a_sample_whose_log_lacks_the_figure_fails(tmp_path, post, match):
+    fake_sample(tmp_path, "tt", 1, 0.1, 128)
+    fake_sample(tmp_path, "tt", 2, 0.2, 130, post=post)
+    with pytest.raises(measure.MeasureError, match=match):
+        curves.offset_spread(tmp_path, corners=("tt",))
+
+
+def test_a_log_that_disagrees_with_its_waves_fails(tmp_path):
+    folder = fake_sample(tmp_path, "tt", 1, 0.1, 126)
+    fake_sample(tmp_path, "tt", 2, 0.2, 130)
+    log = folder / "post.log"
+    log.write_text(log.read_text().replace("code = 126", "code = 127"))
+    with pytest.raises(measure.MeasureError, match="post.log printed code = 127, waves.txt gives 126"):
+        curves.offset_spread(tmp_path, corners=("tt",))
+
+
+@pytest.mark.parametrize("missing", ["waves.txt", "post.log", "run.sp"])
+def test_a_sample_without_its_files_fails(tmp_path, missing):
+    fake_sample(tmp_path, "tt", 1, 0.1, 128)
+    (fake_sample(tmp_path, "tt", 2, 0.2, 130) / missing).unlink()
+    with pytest.raises(measure.MeasureError):
+        curves.offset_spread(tmp_path, corners=("tt",))
+
+
+@pytest.mark.parametrize("command, step", [
+    (post_command(0.57), 0.57),
+    ((CASES / "cal_post_skip_lines.log.cmd").read_text(), 0.64),
+    ("python3 benches/measure.py cal --step-mv=0.64\n", 0.64),
+], ids=["signoff", "skip_lines", "equals"])
+def test_the_step_is_read_from_the_post_command(tmp_path, command, step):
+    (tmp_path / "post.log.cmd").write_text(command)
+    assert curves.trim_step(tmp_path) == step
+
+
+@pytest.mark.parametrize("command, match", [
+    (None, "no post command, so no trim step"),
+    ((CASES / "cal_post_no_step.log.cmd").read_text(), "the post command gives no --step-mv"),
+    ((CASES / "cal_post_garbled_step.log.cmd").read_text(), "--step-mv '0,57' is no number"),
+    ("python3 benches/measure.py cal --step-mv nan\n", "--step-mv nan is no trim step"),
+    ("python3 benches/measure.py cal --step-mv 0.57 --step-mv 0.64\n", "the post command gives --step-mv 2 times"),
+], ids=["missing", "no_step", "garbled", "nan", "twice"])
+def test_a_post_command_without_a_readable_step_fails(tmp_path, command, match):
+    fake_sample(tmp_path, "tt", 1, 0.1, 128)
+    folder = fake_sample(tmp_path, "tt", 2, 0.2, 130)
+    if command is None:
+        (folder / "post.log.cmd").unlink()
+    else:
+        (folder / "post.log.cmd").write_text(command)
+    with pytest.raises(measure.MeasureError, match=f"tt_sample_2/post.log.cmd: {match}"):
+        curves.offset_spread(tmp_path, corners=("tt",))
+
+
+def test_a_step_other_than_the_one_post_log_was_printed_at_fails(tmp_path):
+    fake_sample(tmp_path, "tt", 1, 0.1, 126)
+    folder = fake_sample(tmp_path, "tt", 2, 0.2, 130)
+    (folder / "post.log.cmd").write_text(post_command(0.64))
+    with pytest.raises(measure.MeasureError, match="waves.txt gives .* at 0.64 mV a step"):
+        curves.offset_spread(tmp_path, corners=("tt",))
+
+
+def test_two_folders_each_use_their_own_step(tmp_path):
+    roots = {0.57: tmp_path / "reference", 0.64: tmp_path / "drawn"}
+    for step, root in roots.items():
+        for number, code in ((1, 126), (2, 138)):
+            fake_sample(root, "tt", number, 0.1, code, step_mv=step)
+    for step, root in roots.items():
+        spread = curves.offset_spread(root, corners=("tt",))["tt"]
+        assert spread["step_mv"] == [step, step]
+        assert spread["before_mv"] == pytest.approx([untrimmed_mv(0.1, code, step) for code in (126, 138)], abs=0.01)
+    steps = [[0.64, 0.64], [0.57, 0.57]]
+    assert curves.step_words(steps, ["core extracted", "core schematic"]) == (
+        "0.64 mV (core extracted) / 0.57 mV (core schematic)")
+    assert curves.step_words([[0.57], [0.57, 0.57]], ["core extracted", "core schematic"]) == "0.57 mV"
+    assert curves.step_words([[0.64, 0.57]], [""]) == "0.57 and 0.64 mV"
+
+
+def test_the_histogram_names_the_step_of_each_folder(signoff_runs, tmp_path, monkeypatch):
+    drawn = Path(shutil.copytree(signoff_runs, tmp_path / "drawn"))
+    reference = as_schematic(Path(shutil.copytree(signoff_runs, tmp_path / "reference")))
+    for folder in drawn.glob("spec/cal/*_sample_*"):
+        number = int(folder.name.rsplit("_", 1)[1])
+        corner = folder.name.rsplit("_sample_", 1)[0]
+        printed = curves.read_printed(folder / "post.log", ["offset_signed_mv", "code"])
+        shutil.rmtree(folder)
+        fake_sample(drawn, corner, number, printed["offset_signed_mv"], int(printed["code"]), step_mv=0.64)
+    labels = []
+    monkeypatch.setattr(curves, "finish", lambda fig, title, source, path: labels.append(
+        " ".join(axes.get_xlabel() for axes in fig.axes).replace("\n", " ")))
+    sources = [curves.Runs(drawn, "signoff sim", "main folder"),
+               curves.Runs(reference, "signoff sim", "--schematic folder")]
+    curves.plot_offset_histogram(sources, tmp_path / "histogram.png")
+    curves.plot_offset_histogram(sources[1:], tmp_path / "histogram.png")
+    assert "less the code's steps of 0.64 mV (core extracted) / 0.57 mV (core schematic) from mid-scale" in labels[0]
+    assert "less the code's steps of 0.57 mV from mid-scale" in labels[1]
+
+
+def test_the_trim_search_needs_the_step_of_its_run(runs, tmp_path):
+    (runs / "spec" / "cal" / "tt" / "post.log.cmd").write_text((CASES / "cal_post_no_step.log.cmd").read_text())
+    with pytest.raises(measure.MeasureError, match="cal/tt/post.log.cmd: the post command gives no --step-mv"):
+        curves.plot_trim_search([curves.Runs(runs, "signoff sim", "main folder")], tmp_path / "search.png")
+
+
+def test_garbled_waves_of_a_sample_fail(tmp_path):
+    fake_sample(tmp_path, "tt", 1, 0.1, 128)
+    waves = fake_sample(tmp_path, "tt", 2, 0.2, 130) / "waves.txt"
+    lines = waves.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    waves.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="unparsed line"):
+        curves.offset_spread(tmp_path, corners=("tt",))
+
+
+@pytest.mark.parametrize("values", [[-3.0, 1.0, 2.0], [2.0, 1.0, -3.0]])
+def test_bins_are_symmetric_and_hold_every_value(values):
+    edges = curves.symmetric_edges(values)
+    assert len(edges) == curves.HISTOGRAM_BINS + 1
+    assert edges[0] == pytest.approx(-edges[-1])
+    assert edges[-1] == pytest.approx(3.15)
+    assert np.histogram(values, edges)[0].sum() == 3
+
+
+def test_bins_of_no_offset_or_no_number_fail():
+    assert curves.symmetric_edges([0.0, 0.0])[-1] == 1
+    for values in ([], [0.1, float("nan")]):
+        with pytest.raises(measure.MeasureError):
+            curves.symmetric_edges(values)

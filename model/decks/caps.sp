@@ -37,7 +37,7 @@ vt_out t_out 0 dc 0.55 ac 0
 xamp_t t_hr t_br t_hs t_x t_x t_out t_ref lo hi lo lo hi hi hi nbias_t vdd vss cds_amp
 xtrim_t t_x t_ref lo lo lo lo lo lo lo hi vdd vss trim_array
 xread_t t_out lo lo hi t_cmp vdd vss reader
-cw_x_t t_x vss 100f     ; estimated wire load
+cw_x_t t_x vss 12f    ; route between the drawn cds_amp and trim array
 cw_out_t t_out vss 20f ; estimated wire load
 
 * AMPLIFIER WITH TRANSFER SWITCHES OPEN
@@ -52,7 +52,7 @@ vo_hs o_hs 0 dc 0.6 ac 0
 xamp_o o_hr o_br o_hs o_x o_x o_out o_ref lo lo lo lo hi hi hi nbias_s vdd vss cds_amp
 xtrim_o o_x o_ref lo lo lo lo lo lo lo hi vdd vss trim_array
 xread_o o_out lo lo hi o_cmp vdd vss reader
-cw_x_o o_x vss 100f     ; estimated wire load
+cw_x_o o_x vss 12f    ; route between the drawn cds_amp and trim array
 cw_out_o o_out vss 20f ; estimated wire load
 
 * OPEN LOOP IN TRANSFER
@@ -67,7 +67,7 @@ xamp_g g_hr g_br g_hs g_x g_xa g_out g_ref lo hi lo lo hi hi hi nbias_g vdd vss 
 xtrim_g g_x g_ref lo lo lo lo lo lo lo hi vdd vss trim_array
 xread_g g_out lo lo hi g_cmp vdd vss reader
 cload_g g_out vss 1p
-cw_x_g g_x vss 100f     ; estimated wire load
+cw_x_g g_x vss 12f    ; route between the drawn cds_amp and trim array
 cw_out_g g_out vss 20f ; estimated wire load
 vg_inj g_xa g_x dc 0 ac 0
 lg_choke g_out g_shift 1g

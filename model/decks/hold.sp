@@ -37,7 +37,7 @@ cw_col col vss 30f  ; estimated wire load
 xsamp col shr shs hr br hs vref vdd vss sampler
 xamp hr br hs x x out vref az lo lo lo az az az nbias vdd vss cds_amp
 cload out vss 1p
-cw_x x vss 100f      ; estimated wire load
+cw_x x vss 12f    ; route between the drawn cds_amp and trim array
 cw_out out vss 20f  ; estimated wire load
 
 * OPERATING POINT

@@ -44,7 +44,7 @@ xamp hr br hs x x out vref az xfer lo lo hi hi hi nbias vdd vss cds_amp
 xtrim x vref lo lo lo lo lo lo lo hi vdd vss trim_array
 xread out az lo lo cmp vdd vss reader
 cload out vss 1p
-cw_x x vss 100f      ; estimated wire load
+cw_x x vss 12f    ; route between the drawn cds_amp and trim array
 cw_out out vss 20f  ; estimated wire load
 
 * OPERATING POINT

@@ -18,7 +18,7 @@ rref vref_src vref 100
 vhold hold 0 0.4
 rhold hold meter 1k
 vmeter meter x 0
-cw_x x vss 100f  ; estimated wire load
+cw_x x vss 12f    ; route between the drawn cds_amp and trim array
 
 * CONTROLS
 * From mid-scale, bits 0 to 6 are set for 50 ns each, 100 ns apart. Bit 7 is cleared at
