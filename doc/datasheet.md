@@ -70,7 +70,7 @@ Output against the sense-node difference at fast_hot at gains 1, 2 and 4, each o
 
 ## Calibration
 
-After rst_n rises the pixel stays in reset, so both samples see the same level. The controller takes a reset sample and a signal sample as for a line and then enters compare mode: xfer closes, CF's output plate moves from out to vref and the Miller capacitor is switched out, so the OTA compares the summing node with the zero of the closed loop. Each of the 8 trim bits, MSB first, takes 5 cycles, the first with the OTA's first stage equalized. A half-step capacitor moves the decision point of compare mode by half a trim step. A bit is kept when the reader sees the open-loop output below its az level. The reader is an inverter stage shorted across itself during az, coupled to out by a capacitor, so it switches where out returns to the level it had in az, and it is switched off once ready rises. Calibration ends with the pixel reset released and a fresh reset sample, and ready rises 54 cycles after rst_n. rst_n clears the controller at once but is released through a two-flop synchroniser, so calibration starts on the second clock edge after rst_n rises. One trim step is 0.57 mV at the output (0.64 mV at the pixel node) at tt, and the range is -128 to +127 steps about mid-scale.
+After rst_n rises the pixel stays in reset, so both samples see the same level. The controller takes a reset sample and a signal sample as for a line and then enters compare mode: xfer closes, CF's output plate moves from out to vref and the Miller capacitor is switched out, so the OTA compares the summing node with the zero of the closed loop. Each of the 8 trim bits, MSB first, takes 5 cycles, the first with the OTA's first stage equalized. A half-step capacitor moves the decision point of compare mode by half a trim step. A bit is kept when the reader sees the open-loop output below its az level. The reader is an inverter stage shorted across itself during az, coupled to out by a capacitor, so it switches where out returns to the level it had in az, and it is switched off once ready rises. Calibration ends with the pixel reset released and a fresh reset sample, and ready rises 54 cycles after rst_n. rst_n clears the controller at once but is released through a two-flop synchroniser, so calibration starts on the second clock edge after rst_n rises. With the trim array drawn, one trim step is 0.64 mV at the output (0.73 mV at the pixel node) at tt, 12% more than its schematic's 0.57 mV, because the wiring from x to each plate adds 0.245 fF to every unit (the `compare` bench's step, core extracted). The range is -128 to +127 steps about mid-scale.
 
 The bias must have started before the search. rst_n must therefore be held low for at least 20 us after the supply is within its range.
 
@@ -82,7 +82,7 @@ The offset before trim comes almost entirely from the OTA's input offset, which 
 | slow_cold | 0.634 mV | 81.2 mV | 7.98 mV | 39.9 mV | 10.2 |
 | fast_hot | 0.651 mV | 83.3 mV | 7.24 mV | 36.2 mV | 11.5 |
 
-The steps come from the trim deck of the model's extraction (the `model_params` record bench, run at each corner) over the line gain of the nominal `cal` run. The sigma comes from 100 mismatch samples a corner of the offset deck at mid code (`make records-offset-spread`, 99 at tt, where one sample failed its operating point). Both are from the sampler extracted and the other blocks schematic, on commits before the gain mode and the floorplan's 100 fF on x, and were not repeated. The CI run on 4924a9b reads a sigma of 9.48 mV over its 10 samples at tt, against 7.61 mV on a4bf739, which leaves the 128 steps at 8.7 sigma. The rise was not analysed here. The new devices of the CF units move the order of the mismatch draws, which the note on the offset sigma before trim found to explain an earlier rise of the same kind.
+The steps come from the trim deck of the model's extraction (the `model_params` record bench, run at each corner) over the line gain of the nominal `cal` run. The sigma comes from 100 mismatch samples a corner of the offset deck at mid code (`make records-offset-spread`, 99 at tt, where one sample failed its operating point). Both are from the sampler extracted and the other blocks schematic, on commits before the gain mode and the floorplan's 100 fF on x, and were not repeated. The drawn trim array's steps are about 12% larger, which widens the range in sigmas by the same share. The CI run on 4924a9b reads a sigma of 9.48 mV over its 10 samples at tt, against 7.61 mV on a4bf739, which leaves the 128 steps at 8.7 sigma. The rise was not analysed here. The new devices of the CF units move the order of the mismatch draws, which the note on the offset sigma before trim found to explain an earlier rise of the same kind.
 
 ## Performance
 

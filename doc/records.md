@@ -10,6 +10,7 @@ Runs that are too long for CI are make targets. Their results, failures too, are
 | `make records-offset` | `model_params` (nominal) and `model_params_mismatch` (30 mismatch samples), then 1,000 calibrations of the model | tt | Met: offset after trim at most 1.14 mV at the pixel node over 1,000 draws, none over 2 mV, on 6c2c5eb (about 22 CPU minutes for the extractions, 1.6 for the draws). Model. See below. The first attempt, on d94befa, failed: the compare deck gave no decision point in any of 12 mismatch samples, so the mismatch samples now leave the decision point out. |
 | `make records` | `cal_ramp` (supply ramp from 0 V in 2 us, rst_n released 20 us after the ramp, calibration, dark and full-scale lines, controller event-driven) | tt | Met on a4bf739: 0.041 mV after trim (residual -0.06 steps), code 130, 54 cycles, gain 0.876, in 227 CPU s, after the bench photodiode lost the current step of the kit's soft-breakdown term (note "Whole-column runs stalled on a current step in the bench photodiode") and with x held at vref for the operating point. The first run after those fixes, before the reset synchroniser, read 0.048 mV and 52 cycles. Earlier runs did not finish. They were stopped by the 90-minute limit, by the 60-minute limit on the earlier circuit, and after 13 and 21 CPU minutes with 10 us and 2 us ramps. The run stalled at 1.026 us, with the supply at 0.615 V, where the sense node met the 37 pA step of the kit junction's reverse current at 78 mV. |
 | `make records-offset-spread` | `offset_spread` (the model's offset deck: closed-loop output at mid code with both samples at the reset level, 100 mismatch samples a corner, seeds 1 to 100) | tt, slow_cold, fast_hot | Failed as a run: tt sample 67 failed its operating point ('timestep too small'), so the record's row is not measured and make ends in an error. The other 299 runs give a sigma of 6.81 / 6.97 / 6.38 mV at the output (7.77 / 7.98 / 7.24 mV at the pixel node, 99 samples at tt), about 9 CPU seconds a run. The trim range covers more than 10 sigma at each corner (see the note "Offset sigma before trim"). |
+| `make records-core` | each drawn block's bench and `line`, `cal` and `noise` at the four crossings of `signoff/crossings.toml`, the core drawn, `benches/records_core.toml` | four crossings | Met on 7788247: see the section on the crossings below. |
 | `make records-crossing` | `cal` with 5 mismatch samples (seed 77) and the nominal run, `benches/records_crossing.toml` | ss, 1.08 V, 85 C, wcs passives | Met on a4bf739: at most 0.557 mV after trim (sample 770003; 0.030 to 0.557 over the samples, 0.432 nominal), 54 cycles, codes 116 to 136, gain 0.861, 90 to 97 CPU s a sample. Every operating point converged by the first method. Before the two fixes, samples 770003 and 770005 failed every operating-point method, started from ngspice's transient operating point and had not finished after the bench's 8 minutes, while the other samples took about 2 CPU minutes. See below. |
 
 ## Longest integration at 85 C
@@ -98,6 +99,21 @@ The matching capacitor from hr to br in the sampler, the half-step network of si
 | `hold` | 0.152 mV | ff, 1.32 V, 85 C, wcs passives | met (0.2) |
 
 No row was missed. The supply current at ff, 1.08 V and 85 C is again 204 uA.
+
+### Third run with the drawn core
+
+With the cds_amp and the trim array drawn, `make records-core` on 7788247 ran each drawn block's own bench and `line`, `cal` and `noise` once at the four crossings of `signoff/crossings.toml` (`signoff sim benches/records_core.toml`, `--samples 0`). The whole-column benches simulate the extracted sampler, cds_amp (fingers merged) and trim array, and the rest is schematic. The crossings are ss at 1.08 V and 85 C with bcs passives, ff at 1.08 V at -20 C and at 85 C (bcs passives), and ff at 1.32 V and 85 C with wcs passives. The runs took about 1,260 CPU seconds.
+
+| Bench | Worst at the crossings | Where | Row |
+|---|---|---|---|
+| `noise` (85 C) | 294 uV (267 to 294); 252 and 226 uV at gains 2 and 4 | ss, 1.08 V, bcs passives | met (450, and the 300 uV stretch row) |
+| `cal` | 1.01 mV after trim (0.02 to 1.01), residual -0.63 to +1.36 steps of 0.64 mV, 54 cycles | ff, 1.32 V, 85 C, wcs passives | met (2 mV, 64) |
+| `line` | gain 0.862 to 0.877; supply current 143 to 204 uA | ff, 1.08 V, 85 C for the current | gain met; the current row applies at tt alone |
+| `sampler_match` | -0.327 mV | ff, 1.08 V, -20 C | met (0.5 mV) |
+| `half_step` | 0.480 to 0.483 steps of the drawn trim array | every crossing | met (0.4 to 0.6) |
+| `trim_binary` | -0.082 steps | ff, 1.08 V, 85 C | met (0.5 step) |
+
+No row was missed. The residual of +1.36 steps at ff, 1.32 V, 85 C with wcs passives is the widest that a nominal `cal` run has shown. It means that the search's decision lay about one step from where the half step puts it at that crossing, where `compare` is not run, and it leaves 1.01 mV against the 2 mV row. We did not trace it further. The noise at the worst crossing fell from 298 uV (core schematic, CI run on 3b022ae) to 294 uV.
 
 ## Calibration at ss, 1.08 V, 85 C with slow passives
 
