@@ -289,12 +289,15 @@ made them.
      - The half step on x is a ratio against the floating node half_mid, and each fF of
        route there moves the decision point by about 0.035 steps.
      - medium
-     - The floorplan estimate puts 3.2 fF on half_mid for the network drawn as a compact
-       row beside the trim array (note on the summing-node wire load). Scaling the network
-       up wins back no margin drawn the same way, because the strip's edges grow with it.
-     - ``compare_decision_point`` at every corner on the schematic. With the amplifier
-       extracted it is not yet run, because the amplifier is not drawn.
-     - open: schematic met, +0.125 / -0.125 / -0.125 steps (CI run on 3b022ae)
+     - Drawn, half_mid carries 5.9 fF (4.3 fF to vss), so the network's second vss unit
+       was taken out and the wiring stands for it. The drawn amplifier first moved the
+       decision point by about 1.5 steps, through the slow xfer_b that let br tie x to
+       vref at transfer; xfer's inverter was widened, and the bench's copies now have the
+       column's own drivers (note "Compare decision point with the drawn amplifier").
+     - ``compare_decision_point`` at every corner with the sampler, cds_amp and trim
+       array extracted; ``half_step`` on the drawn cds_amp (``signoff/cds_amp.toml``).
+     - met: +0.125 / -0.125 / +0.125 steps (CI run on 7788247); half step 0.556 / 0.562 /
+       0.545 steps of the schematic's trim unit
    * - N5
      - The noise budget had no room for the corners, and the schematic carried 15 fF on x
        where a shielded route through the arrays extracts over 100 fF.

@@ -74,7 +74,7 @@ Where the extracted core moves a row, the causes are these:
 - The compare decision time rose from 81 to 191 ns at slow_cold when each copy of the compare bench was given its own drivers (third attempt of the note).
 - The noise fell by 2 to 4 uV. The term across CF, frozen when az opens, fell from 115 / 106 / 101 to 106 / 99 / 96 uV at tt / slow_cold / fast_hot, and we did not trace which drawn load does it. The island term rose at fast_hot from 69 to 71 uV, with 697 against 654 fF on x.
 
-Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors, the calibration from a supply ramp, `cal` with mismatch at ss, 1.08 V, 85 C with slow passives, the longest integration at 85 C, the drawn core at the crossings and the records on the model are make targets (`make records`), with their results in `doc/records.md`. Six planted faults, each a patch under `tests/faults/` applied to a copy, are rerun by signoff: a shorted zero resistor in the OTA's schematic and layout (caught by the phase margin), a lost via in the sampler's layout (LVS), a skipped reset sample in the controller (the logic bench), a C_S unit left unconnected in the sampler's layout (the model's own offset after trim) a CF unit whose control pin is wired to vdd, so that it stays in the loop at gains 2 and 4 (the gain row at gain 2, a single run at tt), and one unit of trim bit 7 left off its plate in the trim array's layout (the array's step-error row, -1.26 steps at fast_hot).
+Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors, the calibration from a supply ramp, `cal` with mismatch at ss, 1.08 V, 85 C with slow passives, the longest integration at 85 C, the drawn core at the crossings and the records on the model are make targets (`make records`), with their results in `doc/records.md`. Six planted faults, each a patch under `tests/faults/` applied to a copy, are rerun by signoff: a shorted zero resistor in the OTA's schematic and layout (caught by the phase margin), a lost via in the sampler's layout (LVS), a skipped reset sample in the controller (the logic bench), a C_S unit left unconnected in the sampler's layout (the model's own offset after trim), a CF unit whose control pin is wired to vdd, so that it stays in the loop at gains 2 and 4 (the gain row at gain 2, a single run at tt), and one unit of trim bit 7 left off its plate in the trim array's layout (the array's step-error row, -1.26 steps at fast_hot).
 
 ## Set-up and use
 

@@ -54,19 +54,20 @@ The integration is the line period less the line's overhead after the signal sam
 
 | Parameter | Condition | Gain 1 | Gain 2 | Gain 4 | Source |
 |---|---|---|---|---|---|
-| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 282 / 276 / 289 uV | 241 / 237 / 248 uV | 215 / 212 / 221 uV | schematic, `noise` (estimate) |
-| Gain against the mode's multiple of the gain-1 figure | tt / slow_cold / fast_hot | | -0.14% (tt) | -0.45 / -0.05 / -0.92% | sampler extracted, `gain` (gain 2) and the transistor ramps of `model` (gain 4) |
-| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.03 / 0.14 / 0.49 mV | 0.04 mV (tt) | 0.01 / 0.14 / 0.36 mV | sampler extracted, `cal`, `gain` and `model` |
-| Integral nonlinearity over the mode's full scale | fast_hot | 0.134% (17 levels) | 0.120% (9 levels) | 0.067% (9 levels) | sampler extracted, `inl` and `inl_modes` |
-| Output change while valid is high | slow_cold | 0.03 mV | 0.28 mV | 0.10 mV | sampler extracted, `settle` |
-| Phase margin in transfer | worst corner | 84.6 deg | 93.8 deg | 94.0 deg | schematic, `loop` |
-| Model against transistors, full-scale ramp | tt / slow_cold / fast_hot | 0.54 / 0.21 / 1.02 mV | | 0.84 / 0.45 / 3.23 mV | model against sampler extracted, `model` |
+| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 279 / 272 / 288 uV | 238 / 232 / 246 uV | 212 / 207 / 219 uV | core extracted, `noise` (estimate) |
+| The same, core schematic | tt / slow_cold / fast_hot | 282 / 276 / 289 uV | 241 / 237 / 248 uV | 215 / 212 / 221 uV | core schematic, `noise` (estimate) |
+| Gain against the mode's multiple of the gain-1 figure | tt / slow_cold / fast_hot | | -0.15% (tt) | -0.48 / -0.07 / -0.95% | core extracted, `gain` (gain 2) and the transistor ramps of `model` (gain 4) |
+| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.03 / 0.34 / 0.58 mV | 0.05 mV (tt) | 0.05 / 0.34 / 0.41 mV | core extracted, `cal`, `gain` and `model` |
+| Integral nonlinearity over the mode's full scale | fast_hot | 0.133% (17 levels) | 0.118% (9 levels) | 0.070% (9 levels) | core extracted, `inl` and `inl_modes` |
+| Output change while valid is high | slow_cold | 0.01 mV | 0.28 mV | 0.10 mV | core extracted, `settle` |
+| Phase margin in transfer | worst corner | 83.6 deg | 93.4 deg | 94.1 deg | core extracted, `loop` |
+| Model against transistors, full-scale ramp | tt / slow_cold / fast_hot | 0.60 / 0.35 / 0.62 mV | | 0.65 / 0.48 / 1.50 mV | model against core extracted, `model` |
 
-The figures come from the CI run on a clean clone of 3b022ae. At fast_hot the model's search ends two codes below the transistors' at both gains, and at gain 4 those two codes are 3.2 mV at the output, over the 2 mV of the project's row. With every unit on out in az, the charge frozen on x and its share at the pixel node are the same at every gain, so only the readout term of the noise falls with the gain.
+The figures come from the CI run on a clean clone of 7788247, with the sampler, the cds_amp and the trim array extracted, and the core-schematic row from the CI run on 3b022ae. With the core schematic, the model's search ended two codes below the transistors' at fast_hot, which was 3.2 mV at the output at gain 4, over the 2 mV of the project's row; with the core extracted both end within a code. With every unit on out in az, the charge frozen on x and its share at the pixel node are the same at every gain, so only the readout term of the noise falls with the gain.
 
 ![Transfer curve of each mode](curve_modes.png)
 
-Output against the sense-node difference at fast_hot at gains 1, 2 and 4, each over its own full scale, with the residual from a least-squares line, from the `inl` run (gain 1, 17 levels) and the `inl_modes` runs (gains 2 and 4, 9 levels) of the CI run on 3b022ae (sampler extracted, other blocks schematic).
+Output against the sense-node difference at fast_hot at gains 1, 2 and 4, each over its own full scale, with the residual from a least-squares line, from the `inl` run (gain 1, 17 levels) and the `inl_modes` runs (gains 2 and 4, 9 levels), core extracted (CI run on 7788247) beside core schematic (CI run on 3b022ae).
 
 ## Calibration
 
@@ -86,59 +87,86 @@ The steps come from the trim deck of the model's extraction (the `model_params` 
 
 ## Performance
 
-| Parameter | Condition | Value | Source |
-|---|---|---|---|
-| Pixel-to-output gain | tt | 0.872 | sampler extracted, `line` |
-| Output for a 0.30 V pixel swing | tt | 0.403 V dark, 0.664 V full scale | sampler extracted, `line` |
-| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.056 / 0.036 / 0.134% of full scale | sampler extracted, `inl` |
-| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 282 / 276 / 289 uV rms | schematic, `noise` (estimate) |
-| Readout noise at the pixel node, 85 C, worst crossing | ss, 1.08 V, fast passives | 298 uV rms | schematic, `noise` in `signoff/crossings.toml` (estimate) |
-| Noise terms at fast_hot: hold kT/C, follower, readout, across CF, island | 85 C | 101, 106, 218, 101, 69 uV rms | schematic, `noise` (estimate) |
-| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.03 / 0.14 / 0.49 mV | sampler extracted, `cal` |
-| Offset after trim, 10 mismatch samples a corner | tt / slow_cold / fast_hot | at most 0.50 / 0.54 / 0.89 mV | sampler extracted, `cal` |
-| Offset before trim, sigma of 10 samples | tt | 9.48 mV | sampler extracted, `cal` |
-| Offset before trim, sigma of 100 samples at the pixel node | tt / slow_cold / fast_hot | 7.77 / 7.98 / 7.24 mV | sampler extracted, offset deck, `make records-offset-spread` |
-| Offset after trim, bench offset of -100 and +100 trim steps | tt | 0.25 / 0.16 mV | sampler extracted, `cal_range` |
-| Calibration time | from rst_n rising to ready | 54 cycles | sampler extracted, `cal` |
-| Settling to 0.5 mV after the sample edge | slow_cold | 199 ns | sampler extracted, `settle` |
-| Droop of a held sample over 100 us, column 0.3 V below it | tt / slow_cold / fast_hot | -0.006 / -0.002 / -0.081 mV | sampler extracted, `sampler` |
-| Supply current at 10 MHz, 2.5 us lines, controller included | tt | 196.1 uA | sampler extracted with the controller's Liberty power, `supply` |
-| Controller's share of it | tt | 43.3 uA (22%) | routed netlist, Liberty power with the run's activity, `supply` |
-| Bias start-up to 2% | worst corner (slow_cold) | 8.1 us | schematic, `startup` |
-| OTA open-loop gain | worst (fast_hot) | 73.6 dB | schematic, `ota` |
-| OTA phase margin, az and transfer at every gain | worst (fast_hot, az) | 68.6 deg | schematic, `loop` |
-| Model against transistors, full-scale ramp of 5 levels | tt / slow_cold / fast_hot | 0.54 / 0.21 / 1.02 mV at the output | model against sampler extracted, `model` |
-| The same at gain 4 | tt / slow_cold / fast_hot | 0.84 / 0.45 / 3.23 mV at the output (2 mV not met at fast_hot) | model against sampler extracted, `model` |
-| Integral nonlinearity, 257 levels over the swing | tt / slow_cold / fast_hot | 0.107 / 0.052 / 0.190% of full scale | model, `make records-linearity` (before the gain mode) |
-| Offset after trim, 1,000 draws of the offset terms | tt | at most 1.14 mV, mean 0.18 mV | model, `make records-offset` (before the gain mode) |
+The key parameters over the three corners (tt: 1.2 V, 27 C; slow_cold: ss, 1.08 V, -20 C, wcs passives; fast_hot: ff, 1.32 V, 85 C, bcs passives) with the core extracted. Min and max are over the corners, typ is tt; a figure judged at one corner stands in the column of that corner's role.
 
-The figures come from the CI run on a clean clone of 3b022ae (`signoff run signoff/column.toml`, signoff 1.6c), except the records and the crossing, which name their runs. "Sampler extracted" means that the drawn sampler's extraction (capacitance only) is simulated and every other block is schematic. The controller's routed gate-level netlist runs event-driven in Icarus, so its current comes from the kit's typical Liberty with the switching activity and the routed parasitics of the same run (engineering note "Supply current with the controller counted"). The transistors of the column draw 152.8 uA of the 196.1 uA. With an earlier controller netlist in kit-cell transistors the calibration at tt kept the same code. The run with the routed netlist in transistors stopped at 24.8 us with 'timestep too small' on one flip-flop's output, before ready (see the records of runs outside CI).
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| Pixel-to-output gain | 0.867 | 0.869 | 0.874 | V/V | `line` |
+| Readout noise at the pixel node, 85 C, gain 1 | 272 | 279 | 288 | uV rms | `noise`, estimate; 294 uV at the worst crossing |
+| Readout noise at gains 2 and 4, 85 C | 207 | 238 / 212 | 246 | uV rms | `noise`, estimate |
+| Integral nonlinearity over the 0.3 V swing | 0.036 | 0.056 | 0.133 | % of full scale | `inl`, 17 levels |
+| Offset after trim at the pixel node | 0.03 | 0.03 | 0.58 | mV | `cal`, nominal |
+| Offset after trim, 10 mismatch samples a corner | | | 1.48 | mV | `cal`, worst at fast_hot |
+| Offset before trim, sigma of 10 samples | | 6.24 | | mV | `cal` |
+| Calibration time | | 54 | | cycles | `cal`, every corner |
+| Settling to 0.5 mV after the sample edge | | | 199 | ns | `settle`, slow_cold |
+| Supply current at 10 MHz, controller included | | 196.0 | | uA | `supply`, tt |
+| Phase margin, az and transfer at every gain | 66.6 | 70.3 | | deg | `loop` |
+| OTA open-loop gain | 73.6 | 77.9 | 80.5 | dB | `ota` |
+| Bias start-up to 2% | 6.2 | 6.3 | 8.1 | us | `startup` |
+| Trim step at the output | | 0.64 | | mV | `compare`, tt |
+
+| Parameter | Condition | Core schematic | Core extracted | Source |
+|---|---|---|---|---|
+| Pixel-to-output gain | tt | 0.872 | 0.869 | `line` |
+| Output for a 0.30 V pixel swing | tt | 0.403 V dark, 0.664 V full scale | 0.402 V dark, 0.662 V full scale | `line` |
+| Integral nonlinearity, 17 levels over the swing | tt / slow_cold / fast_hot | 0.056 / 0.036 / 0.134% | 0.056 / 0.036 / 0.133% | `inl` |
+| Readout noise at the pixel node, 85 C | tt / slow_cold / fast_hot | 282 / 276 / 289 uV rms | 279 / 272 / 288 uV rms | `noise` (estimate) |
+| Readout noise at the pixel node, 85 C, worst crossing | ss, 1.08 V, fast passives | 298 uV rms | 294 uV rms | `noise` in `signoff/crossings.toml` (estimate) |
+| Noise terms at fast_hot: hold kT/C, follower, readout, across CF, island | 85 C | 101, 106, 218, 101, 69 uV rms | 101, 106, 217, 96, 71 uV rms | `noise` (estimate) |
+| Everything on x to fixed nodes when az opens | fast_hot | 654 fF | 697 fF | `noise` |
+| Offset after trim at the pixel node | tt / slow_cold / fast_hot | 0.03 / 0.14 / 0.49 mV | 0.03 / 0.34 / 0.58 mV | `cal` |
+| Offset after trim, 10 mismatch samples a corner | tt / slow_cold / fast_hot | at most 0.50 / 0.54 / 0.89 mV | at most 0.73 / 0.53 / 1.48 mV | `cal` |
+| Offset before trim, sigma of 10 samples | tt | 9.48 mV | 6.24 mV | `cal` |
+| Offset before trim, sigma of 100 samples at the pixel node | tt / slow_cold / fast_hot | 7.77 / 7.98 / 7.24 mV (sampler extracted, before the gain mode) | not run | offset deck, `make records-offset-spread` |
+| Offset after trim, bench offset of -100 and +100 trim steps | tt | 0.25 / 0.16 mV | 0.40 / 0.15 mV | `cal_range` |
+| Calibration time | from rst_n rising to ready | 54 cycles | 54 cycles | `cal` |
+| Settling to 0.5 mV after the sample edge | slow_cold | 199 ns | 199 ns | `settle` |
+| Droop of a held sample over 100 us, column 0.3 V below it | tt / slow_cold / fast_hot | -0.006 / -0.002 / -0.081 mV | the same (the bench holds no core) | `sampler` |
+| Supply current at 10 MHz, 2.5 us lines, controller included | tt | 196.1 uA | 196.0 uA | `supply`, with the controller's Liberty power |
+| Controller's share of it | tt | 43.3 uA (22%) | 43.3 uA (22%) | routed netlist, Liberty power with the run's activity, `supply` |
+| Bias start-up to 2% | worst corner (slow_cold) | 8.1 us | 8.1 us (bias schematic) | `startup` |
+| OTA open-loop gain | worst (fast_hot) | 73.6 dB | 73.6 dB with the schematic OTA in `ota`; the drawn OTA alone gives 73.60 dB (layout document) | `ota` |
+| OTA phase margin, az and transfer at every gain | worst (fast_hot, az) | 68.6 deg | 66.6 deg | `loop` |
+| Compare decision point | tt / slow_cold / fast_hot | +0.125 / -0.125 / -0.125 steps | +0.125 / -0.125 / +0.125 steps | `compare` |
+| Summing node, wiring | | 100 fF estimated | 24.8 fF in the cds_amp, 107.9 fF in the trim array, 12 fF estimated between them | extraction (layout document) |
+| Layout area | | | sampler 6,985 um2, cds_amp 20,092 um2, trim array 4,148 um2 | layout document |
+| Model against transistors, full-scale ramp of 5 levels | tt / slow_cold / fast_hot | 0.54 / 0.21 / 1.02 mV | 0.60 / 0.35 / 0.62 mV | `model` |
+| The same at gain 4 | tt / slow_cold / fast_hot | 0.84 / 0.45 / 3.23 mV | 0.65 / 0.48 / 1.50 mV | `model` |
+| Integral nonlinearity, 257 levels over the swing | tt / slow_cold / fast_hot | 0.107 / 0.052 / 0.190% of full scale (before the gain mode) | not run | model, `make records-linearity` |
+| Offset after trim, 1,000 draws of the offset terms | tt | at most 1.14 mV, mean 0.18 mV (before the gain mode) | not run | model, `make records-offset` |
+
+"Core extracted" figures come from the CI run on a clean clone of 7788247 (`signoff run signoff/column.toml`, signoff 1.6c): the sampler, the cds_amp with its OTA and the trim array are extracted (capacitance only), and the bias, pixel, column sink, reader and kit buffers are schematic. "Core schematic" figures come from the CI run on 3b022ae, with the sampler extracted and the rest schematic. The records and the crossings name their runs. The controller's routed gate-level netlist runs event-driven in Icarus, so its current comes from the kit's typical Liberty with the switching activity and the routed parasitics of the same run (engineering note "Supply current with the controller counted"). The transistors of the column draw 152.8 uA of the 196.0 uA. With an earlier controller netlist in kit-cell transistors the calibration at tt kept the same code. The run with the routed netlist in transistors stopped at 24.8 us with 'timestep too small' on one flip-flop's output, before ready (see the records of runs outside CI).
 
 The readout noise is an estimate from `.noise`, because ngspice has no periodic noise analysis. Each sampled term is the integrated noise of the circuit held in the phase that samples it, weighted by the double-sampling filter of a 2.5 us line. The hold kT/C is the integrated noise of one hold capacitor charged through a plain resistor at the run's temperature, counted twice.
 
 ## Curves
 
-The curves are drawn by `make curves RUNS=FOLDER` (`doc/curves.py`) from a signoff output folder. The ones below, and the transfer curve of each mode above, were drawn by CI into `build/curves` from its own run on a clean clone of 3b022ae.
+The curves are drawn by `make curves RUNS=FOLDER SCHEMATIC_RUNS=FOLDER` (`doc/curves.py`) from two signoff output folders, the first with the core extracted and the second with it schematic. The ones below, and the transfer curve of each mode above, were drawn from the CI runs on clean clones of 7788247 (core extracted) and 3b022ae (core schematic). CI draws the first alone into `build/curves`.
 
 ![Transfer curve and INL residual](curve_transfer.png)
 
-Output against the sense-node difference at tt, slow_cold and fast_hot, with the residual from a least-squares line, from the `inl` runs (sampler extracted, other blocks schematic).
+Output against the sense-node difference at tt, slow_cold and fast_hot, with the residual from a least-squares line, from the `inl` runs, core extracted beside core schematic.
 
 ![Noise terms at 85 C](curve_noise.png)
 
-Noise terms at the pixel node at 85 C beside the totals at gains 1, 2 and 4 and their limits (450 uV at gain 1, 300 uV at gains 2 and 4), as printed by the `noise` runs at the three corners (schematic, estimate from `.noise`).
+Noise terms at the pixel node at 85 C beside the totals at gains 1, 2 and 4 and their limits (450 uV at gain 1, 300 uV at gains 2 and 4), as printed by the `noise` runs at the three corners (estimate from `.noise`), core extracted beside core schematic.
 
 ![Settling after a full-scale step](curve_settling.png)
 
-Output error after the signal sample edge of the full-scale line, with the 0.5 mV band, from the `settle` run at slow_cold (sampler extracted, other blocks schematic).
+Output error after the signal sample edge of the full-scale line, with the 0.5 mV band, from the `settle` run at slow_cold, core extracted beside core schematic.
 
 ![Trim search](curve_trim_search.png)
 
-Plate code and output over the trim search until ready rises, from the `cal` run at tt without mismatch (sampler extracted, other blocks schematic).
+Plate code and output over the trim search until ready rises, from the `cal` run at tt without mismatch, core extracted beside core schematic.
+
+![Offset before and after trim](curve_offset_histogram.png)
+
+Offset at the pixel node before and after trim over the 10 mismatch samples of `cal` at each corner, core extracted beside core schematic. The offset before trim is the offset after trim less the kept code's steps from mid-scale, with each run's own trim step (0.64 mV at the output with the drawn array, 0.57 mV with its schematic).
 
 ## Limits of use
 
 - The longest integration at 85 C is set by the leakage onto the sense node and the hold nodes. We take the photoresponse error as the change of the output for one photocharge (none, and full scale) between a short and a long integration, as a share of the full-scale output (bright minus dark output at the short integration). The error is taken as proportional to the integration time, so the larger of the two changes over the extra time gives its rate, and the stated error over that rate gives the longest integration.
 - `make records-integration` reads a dark and a full-scale line at line periods of 2.5 and 10 us (integrations of 1.3 and 8.8 us) at 85 C, sampler extracted, other blocks schematic (see the records of runs outside CI). Over the extra 7.5 us at fast_hot the dark output rises by 0.96% of full scale and the full-scale output by 0.44%, so an error of 0.5% is reached after 3.9 us of integration (a line period of 5.1 us). At tt and slow_cold, both at 85 C, the limit is 9.2 and 10.4 us. At the 2.5 us line of the figures above the error is 0.17% at fast_hot.
 - The bench photodiode's own dark current (0.33 to 0.39 nA at 85 C in the kit's diode model, over 10 mV/us on sn) is a property of the sensor and is not included. The integration bench returns it to sn.
-- The trim is found at the supply of the calibration. A step from 1.08 to 1.32 V after calibration leaves 1.11 mV at the pixel node at slow_cold (`supply_step`, sampler extracted, CI run), within the 2 mV of the specification. The temperature can't be changed within one ngspice run, so a trim found at one temperature and read at another has not been simulated.
+- The trim is found at the supply of the calibration. A step from 1.08 to 1.32 V after calibration leaves 1.22 mV at the pixel node at slow_cold (`supply_step`, core extracted, CI run on 7788247), within the 2 mV of the specification. The temperature can't be changed within one ngspice run, so a trim found at one temperature and read at another has not been simulated.
