@@ -31,7 +31,7 @@ With the core drawn, the summing node carries 24.8 fF of wiring inside the cds_a
 | Readout noise at the pixel node, 85 C (`noise`, estimate from `.noise`) | at most 450 uV | 282 / 276 / 289 uV at tt / slow_cold / fast_hot | 279 / 272 / 288 uV | | met |
 | Readout noise, stretch row | at most 300 uV | 289 uV (fast_hot); 298 uV at the worst crossing | 288 uV (fast_hot); 294 uV at the worst crossing | | met (stretch); the aim of 270 uV at the worst crossing is missed, note "Readout noise to the stretch target" |
 | Offset after trim (`cal`; model: `model_trim`) | at most 2 mV | 0.03 / 0.14 / 0.49 mV | 0.03 / 0.34 / 0.58 mV | 0.14 / 0.23 / 0.00 mV | met |
-| Offset after trim under mismatch | at most 2 mV | 0.89 mV worst of 10 samples a corner; residual -0.83 to +1.37 steps of 0.57 mV | 1.48 mV worst (fast_hot, sample 1), 0.73 and 0.53 mV at tt and slow_cold; residual -0.72 to +2.02 steps of 0.64 mV | 1.14 mV worst of 1,000 draws at tt (records, before the gain mode) | met |
+| Offset after trim under mismatch | at most 2 mV | 0.89 mV worst of 10 samples a corner; residual -0.83 to +1.37 steps of 0.57 mV | 1.48 mV worst (fast_hot, sample 5; four of its 10 samples above 1.2 mV), 0.73 and 0.53 mV at tt and slow_cold; residual -0.72 to +2.02 steps of 0.64 mV | 1.14 mV worst of 1,000 draws at tt (records, before the gain mode) | met |
 | Offset before trim, sigma | reported | 9.48 mV at the pixel node, 10 samples at tt | 6.24 mV | | reported |
 | Calibration cycles | at most 64 | 54 | 54 | 54 | met |
 | Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | 198.5 ns | 199.0 ns | | met |

@@ -178,4 +178,6 @@ On the drawn sampler (`make layout`, `build/layout/sampler.rules.log`) all 12 ch
 ## Not done
 
 - Wire resistance is not extracted, and antenna and density rules are not run.
-- Mismatch of the hold units is not simulated on the layout.
+- Mismatch of the hold units, the CF units and the trim units is not simulated on the layout.
+- In the cds_amp's extraction the body of rzero comes out as a floating net with 5.3 fF to vss, not shared between nc and nz. Its effect on the loop was not separated from the rest of the wiring.
+- Unit 0 of CF, which carries the loop alone at gain 4, sits half a pitch off the row's centre; the row is common-centroid for units 0 and 1 against 2 and 3 only.
