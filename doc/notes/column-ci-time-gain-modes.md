@@ -26,4 +26,7 @@ A profile of `cal` at tt (perf, 3 us of the run) put 80% of the time in the PSP 
 
 The CI run on a clean clone of 3b022ae with these fixes and every whole-column deck at 1 ns passed in 2155 s (36 minutes): the column's rows took 1545 s and its faults 261 s, with 10,690 CPU seconds of runs (the three `model` runs 714 s each, `inl` 520 to 567 s a corner, `inl_modes` 336 s at each gain, `cal` about 122 s a run). The model and `inl` runs start only after the locked `cal` rows, at 490 and 700 s, so the last of them ends at 1414 s. That is still above the 30 minutes that CI aims at. The runs that stay are those of the locked rows (30 mismatch runs of `cal`, `inl` at three corners) and the project's rows; none was dropped, and no sample.
 
-With the cds_amp and the trim array drawn, Magic's netlist of the cds_amp has one MOS instance a finger, and a whole-column `cal` took 207 CPU seconds against 121 with the core schematic. With the fingers merged into copies (note "Whole-column runs slowed by the drawn cds_amp's fingers") it took 124 s. The CI run on a clean clone of 7788247, the first with the core extracted, took 2079 s (35 minutes): the column's rows 1533 s and its faults 347 s, and the configurations of the three drawn blocks and the crossings about 65 s together. CI still runs above the 30 minutes that it aims at. Not tried yet: releasing rst_n at 0.55 instead of 2.05 us in every whole-column deck, which would take 1.5 us from about 50 runs (about 900 CPU seconds), but moves the timing of the model's ramp and the benches' line sources with it.
+With the cds_amp and the trim array drawn, Magic's netlist of the cds_amp has one MOS instance a finger, and a whole-column `cal` took 207 CPU seconds against 121 with the core schematic. With the fingers merged into copies (note "Whole-column runs slowed by the drawn cds_amp's fingers") it took 124 s. The CI run on a clean clone of 7788247, the first with the core extracted, took 2079 s (35 minutes): the column's rows 1533 s and its faults 347 s, and the configurations of the three drawn blocks and the crossings about 65 s together. CI still runs above the 30 minutes that it aims at. Two more changes were tried and gave nothing:
+
+- The own rows of `supply_step`, `model_trim` and `cal_range` (2 to 4 minutes a run) were moved ahead of the other own rows, and the fault with the longest rerun was listed first. The CI run on cc5b815 took 2255 s (rows 1682 s, faults 357 s) against 2079 s on 7788247 with the same figures. The moved runs started about 150 s earlier, `compare` and the mode runs of `settle` as much later, and the runs took up to 13% more CPU time than on 7788247, so the order gained nothing that the spread between runs on this machine would show.
+- rst_n released at 0.55 instead of 2.05 us in the `cal` deck, 1.5 us less of a 11.2 us run, took 137.9 CPU seconds at fast_hot against 137.9 s, because the column does almost nothing while rst_n is low. It was not kept.
