@@ -485,14 +485,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout/cds_amp.gds")
     args = parser.parse_args()
-    kit = Kit(kit_library())
-    library = gdstk.Library("cds_amp", unit=1e-6, precision=1e-9)
-    top = cds_amp(kit)
-    library.add(top, *top.dependencies(True))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"cds_amp: {args.out}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    sampler.write_gds(cds_amp(Kit(kit_library())), args.out)
 
 
 if __name__ == "__main__":

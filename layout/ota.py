@@ -382,16 +382,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout/ota.gds")
     args = parser.parse_args()
-    kit = Kit(kit_library())
-    library = gdstk.Library("ota", unit=1e-6, precision=1e-9)
-    top, ports = ota(kit)
+    top, ports = ota(Kit(kit_library()))
     for net, (x, y) in ports.items():
         label(top, METAL3, net, x + (0.5 if net in ("vdd", "vss") else 0.0), y - 0.3 if net in SIGNALS else y)
-    library.add(top, *top.dependencies(True))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"ota: {args.out}, {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+    sampler.write_gds(top, args.out)
 
 
 if __name__ == "__main__":

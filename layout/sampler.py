@@ -434,18 +434,21 @@ def sampler(kit):
     return top
 
 
+def write_gds(top, out):
+    """Writes top with its subcells as a GDS and prints its size."""
+    library = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    Path(out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    width, height = (top.bounding_box()[1][i] - top.bounding_box()[0][i] for i in (0, 1))
+    print(f"{top.name}: {out}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout/sampler.gds")
     args = parser.parse_args()
-    kit = Kit(kit_library())
-    library = gdstk.Library("sampler", unit=1e-6, precision=1e-9)
-    top = sampler(kit)
-    library.add(top, *top.dependencies(True))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    width, height = (top.bounding_box()[1][i] - top.bounding_box()[0][i] for i in (0, 1))
-    print(f"sampler: {args.out}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    write_gds(sampler(Kit(kit_library())), args.out)
 
 
 if __name__ == "__main__":

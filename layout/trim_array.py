@@ -9,8 +9,9 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).parent))
-from sampler import (CUTS, GRID, METAL1, METAL2, METAL3, METAL4, METAL5, MOS_DROP, NWELL, TOPMETAL1,  # noqa: E402
-                     TOPVIA1, VIA2, Kit, drop, gate_contact, kit_library, label, place, rect, square, via)
+from sampler import (CUTS, METAL1, METAL2, METAL3, METAL4, METAL5, MOS_DROP, NWELL, TOPMETAL1,  # noqa: E402
+                     TOPVIA1, VIA2, Kit, drop, gate_contact, kit_library, label, place, rect, square, via,
+                     write_gds)
 
 # The schematic's generator shares this script's name, so it is loaded by path.
 _spec = importlib.util.spec_from_file_location("trim_schematic", Path(__file__).parent.parent / "spice/trim_array.py")
@@ -279,14 +280,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout/trim_array.gds")
     args = parser.parse_args()
-    kit = Kit(kit_library())
-    library = gdstk.Library("trim_array", unit=1e-6, precision=1e-9)
-    top = trim_array(kit)
-    library.add(top, *top.dependencies(True))
-    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    library.write_gds(args.out)
-    width, height = (top.bounding_box()[1][i] - top.bounding_box()[0][i] for i in (0, 1))
-    print(f"trim_array: {args.out}, {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    write_gds(trim_array(Kit(kit_library())), args.out)
 
 
 if __name__ == "__main__":
