@@ -1,7 +1,7 @@
 compare-mode decision point and decision time after an opposite full-scale decision
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4
 * Both transients cap the step at 1 ns. In the CI run on d9d639e the model's copy of this deck
 * at 1 ns read the same decision offset as this deck at 0.2 ns at all three corners, and a
 * decision time at most 1.0 ns apart (81.4 against 82.5 ns at slow_cold), in a third of the time.
@@ -16,6 +16,7 @@ compare-mode decision point and decision time after an opposite full-scale decis
 xbaz az az_in vdd vss sg13g2_buf_2
 xbxfer xfer xfer_in vdd vss sg13g2_buf_2
 xbcal cal cal_in vdd vss sg13g2_buf_1
+xbeq eq eq_in vdd vss sg13g2_buf_1
 vref_src vref_src 0 0.4
 * vref through the column bench's source impedance. Through 1 kOhm the plates' charge at the
 * entry to compare mode held vref 4 mV low when x_up_rest is read at fast_hot.
