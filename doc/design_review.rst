@@ -296,7 +296,7 @@ made them.
        column's own drivers (note "Compare decision point with the drawn amplifier").
      - ``compare_decision_point`` at every corner with the sampler, cds_amp and trim
        array extracted; ``half_step`` on the drawn cds_amp (``signoff/cds_amp.toml``).
-     - met: +0.125 / -0.125 / +0.125 steps (CI run on 7788247); half step 0.556 / 0.562 /
+     - met: +0.125 / -0.125 / +0.125 steps (CI run on 690117f); half step 0.556 / 0.562 /
        0.545 steps of the schematic's trim unit
    * - N5
      - The noise budget had no room for the corners, and the schematic carried 15 fF on x

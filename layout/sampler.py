@@ -3,7 +3,9 @@
 
 import argparse
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -83,7 +85,16 @@ def kit_library():
         import klayout.db
     except ImportError:
         raise SystemExit("sampler: this python has no klayout module; the one of $PYTHON_EXE has it")
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The PyCell library writes and removes files of fixed names in the temporary folder while it
+    # loads, so two layouts built at once (signoff's fault reruns) raced on them. Each load gets
+    # a folder of its own.
+    private = tempfile.mkdtemp(prefix="pycells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     return klayout.db
 
 

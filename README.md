@@ -56,8 +56,8 @@ With the core drawn, the summing node carries 24.8 fF of wiring inside the cds_a
 | Droop of a held sample over 100 us (`sampler`, own row) | within 0.5 mV | -0.081 mV worst (fast_hot) | -0.081 mV (sampler extracted, the bench holds no core) | | met |
 | Model's own offset after trim (`model_trim`, own row) | at most 2 mV | | | 0.22 / 0.05 / 0.49 mV (core schematic); 0.14 / 0.23 / 0.00 mV (core extracted), 54 cycles | met |
 | OTA open-loop gain (`ota`, own row) | at least 70 dB | 73.6 dB at fast_hot | 73.6 dB; the OTA drawn alone gives the same to 0.01 dB (layout document) | | met |
-| Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / -0.125 step | +0.125 / -0.125 / +0.125 step | | met, after three attempts (note "Compare decision point with the drawn amplifier") |
-| Compare-mode decision time (`compare`, own row) | at most 350 ns | 81 ns at slow_cold | 191 ns at slow_cold | | met |
+| Compare-mode decision point (`compare`, own row) | within 0.25 step | +0.125 / -0.125 / -0.125 step | +0.125 / -0.125 / +0.125 step (CI run on 690117f) | | met, after three attempts (note "Compare decision point with the drawn amplifier") |
+| Compare-mode decision time (`compare`, own row) | at most 350 ns | 81 ns at slow_cold | 122 ns at slow_cold (CI run on 690117f) | | met |
 | Summing-node drift in compare mode, fast_hot (`hold`, own row) | at most 0.2 mV | 0.185 mV | 0.171 mV | | met |
 | Pixel gain at both ends of the swing (`pixel`, own rows) | at least 0.75 | 0.839 (reset end, fast_hot) | 0.839 (the bench holds no core) | | met |
 | Bootstrapped switch, mid-supply switches (own rows) | 2 kOhm, 1.65 V | 1010 Ohm, 1.38 V, 1423 Ohm | the same (the benches hold no core) | | met |
@@ -71,7 +71,7 @@ Where the extracted core moves a row, the causes are these:
 - The offsets after trim are set by where the search's decision lies against the closed loop's zero, in trim steps that are 12% larger. At slow_cold the nominal residual moved from -0.22 to -0.45 steps, and under mismatch at fast_hot to +2.02 steps in one sample (1.48 mV at the pixel node). We did not trace the single sample further; `compare` places the nominal decision point within 0.125 steps at every corner.
 - The sigma before trim fell from 9.48 to 6.24 mV because the mismatch draws changed: the merged fingers are m copies of one device, and the drawn core's devices come in another order, which the note on the offset sigma before trim found to move the draws before.
 - The phase margin in az lost 2.0 degrees to the 150 fF of wiring on out inside the cds_amp.
-- The compare decision time rose from 81 to 191 ns at slow_cold when each copy of the compare bench was given its own drivers (third attempt of the note).
+- The compare decision time rose from 81 to 122 ns at slow_cold, with the core extracted and each copy of the compare bench on its own drivers (third attempt of the note).
 - The noise fell by 2 to 4 uV. The term across CF, frozen when az opens, fell from 115 / 106 / 101 to 106 / 99 / 96 uV at tt / slow_cold / fast_hot, and we did not trace which drawn load does it. The island term rose at fast_hot from 69 to 71 uV, with 697 against 654 fF on x.
 
 Rows that are not met stand in `signoff/pending` with their figures and reasons, and CI prints that list. The calibration with the controller in transistors, the calibration from a supply ramp, `cal` with mismatch at ss, 1.08 V, 85 C with slow passives, the longest integration at 85 C, the drawn core at the crossings and the records on the model are make targets (`make records`), with their results in `doc/records.md`. Six planted faults, each a patch under `tests/faults/` applied to a copy, are rerun by signoff: a shorted zero resistor in the OTA's schematic and layout (caught by the phase margin), a lost via in the sampler's layout (LVS), a skipped reset sample in the controller (the logic bench), a C_S unit left unconnected in the sampler's layout (the model's own offset after trim), a CF unit whose control pin is wired to vdd, so that it stays in the loop at gains 2 and 4 (the gain row at gain 2, a single run at tt), and one unit of trim bit 7 left off its plate in the trim array's layout (the array's step-error row, -1.26 steps at fast_hot).

@@ -16,6 +16,6 @@ xbrx joins br to x on xfer, and xbrr lets br go from vref on xfer_b, one inverte
 
 1. xfer's inverter went from 0.5/1 um to 2/4 um, as strong as cal's. The line's zero came back to -3.75 codes at fast_hot, and the row read +0.125, -0.125 and -0.375 steps. A finer grid put fast_hot between -0.30 and -0.25 steps and tt between +0.10 and +0.20 steps.
 2. half_mid carries 4.3 fF of drawn wiring to vss, about two units, so the network's second vss unit was taken out (review entry N4). The block's `half_step` row rose from 0.487 to 0.545 steps of the schematic's unit at fast_hot. The compare row still read -0.375 steps at fast_hot and +0.125 at tt.
-3. The bench's copies now drive their controls through their own buffers, as the column does (sg13g2_buf_2 for az and xfer, sg13g2_buf_1 for cal and eq), instead of one buffer for all eight copies. The row read +0.125 steps at tt and at fast_hot. With the extra buffers the operating point at slow_cold failed every method, so the deck now carries the 1 TOhm node shunt of the whole-column benches (`rshunt=1e12`), which moves x by well under 1 uV over the bench.
+3. The bench's copies now drive their controls through their own buffers, as the column does (sg13g2_buf_2 for az and xfer, sg13g2_buf_1 for cal and eq), instead of one buffer for all eight copies. The first version of this change dropped the eq buffer from the copies along with the shared one, so eq floated in every copy and the equaliser never ran. The operating point at slow_cold then failed every method, and a 1 TOhm node shunt let it converge, which hid the floating eq; the CI runs on 7788247 to 5c1c11b carried that bench. With eq driven again and no shunt (`signoff sim signoff/column.toml compare` on 690117f), the operating point converges at every corner and the row reads +0.125, -0.125 and +0.125 steps at tt, slow_cold and fast_hot, with decision times of 83, 122 and 67 ns.
 
 The column's own calibration was not in doubt at any point. `cal` at fast_hot kept code 130 with the first drawing and 129 after the first attempt, with 0.40 and 0.57 mV after trim.
