@@ -19,7 +19,7 @@ goucdscolumn is a self-calibrating correlated double sampling (CDS) column reado
 
 The sampler, the cds_amp with its OTA and the trim array are drawn (`layout/sampler.py`, `layout/amplifier.py` with `layout/ota.py`, `layout/trim_array.py`, see the layout document), and every whole-column bench simulates their extractions (Magic, capacitance only; the cds_amp's fingers merged into copies by `layout/merge_fingers.py`). The bias, the pixel, the column sink, the reader and the kit's buffers are schematic (transistor level, kit devices), with estimated wire loads on the nets between blocks, and the controller's routed gate-level netlist runs event-driven in Icarus through d_cosim. The supply figure adds the controller's current from the kit's Liberty power of that netlist, with its routed parasitics and the switching activity of the same run. The model (`model/column_model.sv`) takes its parameters from block decks at the same corner.
 
-- **Core extracted** figures come from the CI run of `.ci/run` on a clean clone of 7788247 with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/spec/table.md`). Every row of `signoff/column.toml` passed there, and the configurations of the three drawn blocks and the crossings passed. Two items failed: the pending row of the model at gain 4, which no longer failed and was taken out of `signoff/pending`, and the planted shorted zero resistor, whose patch changed the OTA's schematic alone, so that the drawn OTA no longer matched it and no run gave a figure. The patch now shortens the resistor in the OTA's layout as well and is rebuilt with `make layout`; with it applied, `loop` reads 33.9 / 42.8 / 30.4 degrees (`signoff sim signoff/column.toml loop` on a patched copy). With those two mended, the CI runs on clean clones of e962f52 and cc5b815 passed (exit 0) with SIGNOFF PASS for every configuration and every fault caught, with the same row figures. The run on cc5b815 took 2255 s (38 minutes; column rows 1682 s, faults 357 s) and the one on 7788247 2079 s, against the 30 minutes that CI aims at (note "CI at 50 minutes with the gain modes").
+- **Core extracted** figures come from the CI run of `.ci/run` on a clean clone of 7788247 with an empty HOME (`signoff run` of each configuration, signoff 1.6c, three corners and 10 mismatch samples a corner for the offset, report in `build/signoff/column/spec/table.md`). Every row of `signoff/column.toml` passed there, and the configurations of the three drawn blocks and the crossings passed. Two items failed: the pending row of the model at gain 4, which no longer failed and was taken out of `signoff/pending`, and the planted shorted zero resistor, whose patch changed the OTA's schematic alone, so that the drawn OTA no longer matched it and no run gave a figure. The patch now shortens the resistor in the OTA's layout as well and is rebuilt with `make layout`; with it applied, `loop` reads 33.9 / 42.8 / 30.4 degrees (`signoff sim signoff/column.toml loop` on a patched copy). With those two mended, the CI runs on clean clones of e962f52 and cc5b815 passed (exit 0) with SIGNOFF PASS for every configuration and every fault caught, with the same row figures. The run on cc5b815 took 2255 s (38 minutes; column rows 1682 s, faults 357 s) and the one on 7788247 2079 s, against the 30 minutes that CI aims at (note "CI at 50 minutes with the gain modes"). Those runs carried a `compare` bench whose copies had no eq driver (note "Compare decision point with the drawn amplifier"). The CI run on 690117f, with eq driven, met all 41 rows of the column in 1584 s with the same figures except the compare decision time (122 against 191 ns at slow_cold), but counted the zero-resistor fault as no catch, because two fault builds raced on a temporary file of the kit's PyCell loader (note "Fault build failed on the kit's PyCell loader"). With that mended on 07f1c30, `make all` and `signoff run signoff/column.toml --only faults` were started on a clean clone: both fault builds with `make layout` ran side by side and built, but the run had not finished when this was written, and the whole of CI was not run again on it.
 - **Core schematic** figures come from the CI run on a clean clone of 3b022ae, with the sampler extracted and the cds_amp and trim array schematic, the summing node carrying the floorplan's 100 fF of estimated wire (`sizing/summing_node_wire.py`). That run passed (exit 0) in 36 minutes.
 - **Model** figures come from the `model` and `model_trim` benches of the same runs and from the records on the model (`make records-linearity`, `make records-offset`, see `doc/records.md`), which were made on earlier commits, before the gain mode.
 - The flow figures come from `make logic` on fb67f03. The blocks' own rows come from `signoff/sampler.toml`, `signoff/cds_amp.toml` and `signoff/trim_array.toml` in the same CI run.
