@@ -7,7 +7,8 @@
 * diodes without their breakdown terms, and bleak is the kit's breakdown current,
 * ibv exp(-(bv - tcv (T - 27) - v)/(nbv k T/q)), times 1 - exp(-v/Vt), which is the kit's current
 * within 0.2% above 0.2 V at -20, 27 and 85 C and falls smoothly to zero at 0 V. bleak is a
-* behavioural source and adds no shot noise: 2qI of 0.4 nA over a line is under 1 uV on sn.
+* behavioural source and adds no shot noise, so the dark current's own noise, a property of the
+* sensor, is not in the readout noise.
 .subckt photodiode pd vss iph=0
 D1 vss pd pd_area area=14.44
 D2 vss pd pd_perim area=15.2

@@ -386,3 +386,10 @@ made them.
        each name and stops on a missing, repeated or unknown one.
      - ``tests/test_model_bench.py`` with a file that lacks one name and repeats another.
      - fixed
+   * - W10
+     - The settling figure of 199 ns did not name gain 1, the only gain that settles within
+       250 ns. A bench comment understated the dark current's shot noise on sn.
+     - low
+     - Gain 1 named, and the false figure withdrawn.
+     - none, documents only
+     - fixed

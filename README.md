@@ -34,7 +34,7 @@ With the core drawn, the summing node carries 24.8 fF of wiring inside the cds_a
 | Offset after trim under mismatch | at most 2 mV | 0.89 mV worst of 10 samples a corner; residual -0.83 to +1.37 steps of 0.57 mV | 1.48 mV worst (fast_hot, sample 5; four of its 10 samples above 1.2 mV), 0.73 and 0.53 mV at tt and slow_cold; residual -0.72 to +2.02 steps of 0.64 mV | 1.14 mV worst of 1,000 draws at tt (records, before the gain mode) | met |
 | Offset before trim, sigma | reported | 9.48 mV at the pixel node, 10 samples at tt | 6.24 mV | | reported |
 | Calibration cycles | at most 64 | 54 | 54 | 54 | met |
-| Settling to 0.5 mV, slow_cold (`settle`) | at most 250 ns | 198.5 ns | 199.0 ns | | met |
+| Settling to 0.5 mV at gain 1, slow_cold (`settle`) | at most 250 ns | 198.5 ns | 199.0 ns | | met |
 | Integral nonlinearity (`inl`, 17 levels; model: 257 levels) | at most 0.5% | 0.056 / 0.036 / 0.134% | 0.056 / 0.036 / 0.133% | 0.052 to 0.190%, worst at fast_hot (records, before the gain mode) | met |
 | Supply current at tt with the controller (`supply`) | at most 200 uA | 196.1 uA | 196.0 uA: 152.8 uA in the transistors, 43.3 uA in the routed controller (Liberty power with the run's activity) | | met |
 | Pixel-to-output gain (`line`) | 0.7 to 1.0 | 0.872 at tt, 0.869 to 0.877 | 0.869 at tt, 0.867 to 0.874 | | met |

@@ -42,7 +42,7 @@ Full scale is the photocurrent that puts sn 0.30 V below its reset level at the 
 
 ## Gain modes
 
-CF is four equal units of the hold capacitors' size. Every unit's plate on the summing node is wired to it, and only the other plate moves, between out and vref. The gain pins select how many units stay in the loop during transfer. They are read while rst_n is low and held until the next reset, so a change of gain needs a reset, which also recalibrates. While az is high every unit's plate is on out in every mode. The idle units move to vref on the falling clock edge that closes xfer. The trim acts on the summing node in charge, so its step at the pixel node and the search are the same in every mode. The loop is slower with fewer units, so the controller holds valid back by a number of cycles set for each mode.
+CF is four equal units of the hold capacitors' size. Every unit's plate on the summing node is wired to it, and only the other plate moves, between out and vref. The gain pins select how many units stay in the loop during transfer. They are read while rst_n is low and held until the next reset, so a change of gain needs a reset, which also recalibrates. While az is high every unit's plate is on out in every mode. The idle units move to vref on the falling clock edge that closes xfer. The trim acts on the summing node in charge, so its step at the pixel node and the search are the same in every mode. The loop is slower with fewer units, so the controller holds valid back by a number of cycles set for each mode. At gains 2 and 4 the output at slow_cold does not settle to 0.5 mV within 250 ns of the signal sample edge.
 
 | gain1 gain0 | Gain | CF units in the loop | Full-scale pixel swing | shs edge to valid | Line length | Shortest line period | Integration at a 2.5 us line |
 |---|---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The key parameters over the three corners (tt: 1.2 V, 27 C; slow_cold: ss, 1.08 
 | Offset after trim, 10 mismatch samples a corner | | | 1.48 | mV | `cal`, worst at fast_hot |
 | Offset before trim, sigma of 10 samples | | 6.24 | | mV | `cal` |
 | Calibration time | | 54 | | cycles | `cal`, every corner |
-| Settling to 0.5 mV after the sample edge | | | 199 | ns | `settle`, slow_cold |
+| Settling to 0.5 mV after the sample edge, gain 1 | | | 199 | ns | `settle`, slow_cold |
 | Supply current at 10 MHz, controller included | | 196.0 | | uA | `supply`, tt |
 | Phase margin, az and transfer at every gain | 66.6 | 70.3 | | deg | `loop` |
 | OTA open-loop gain | 73.6 | 77.9 | 80.5 | dB | `ota` |
@@ -121,7 +121,7 @@ The key parameters over the three corners (tt: 1.2 V, 27 C; slow_cold: ss, 1.08 
 | Offset before trim, sigma of 100 samples at the pixel node | tt / slow_cold / fast_hot | 7.77 / 7.98 / 7.24 mV (sampler extracted, before the gain mode) | not run | offset deck, `make records-offset-spread` |
 | Offset after trim, bench offset of -100 and +100 trim steps | tt | 0.25 / 0.16 mV | 0.40 / 0.15 mV | `cal_range` |
 | Calibration time | from rst_n rising to ready | 54 cycles | 54 cycles | `cal` |
-| Settling to 0.5 mV after the sample edge | slow_cold | 199 ns | 199 ns | `settle` |
+| Settling to 0.5 mV after the sample edge | gain 1, slow_cold | 199 ns | 199 ns | `settle` |
 | Droop of a held sample over 100 us, column 0.3 V below it | tt / slow_cold / fast_hot | -0.006 / -0.002 / -0.081 mV | the same (the bench holds no core) | `sampler` |
 | Supply current at 10 MHz, 2.5 us lines, controller included | tt | 196.1 uA | 196.0 uA | `supply`, with the controller's Liberty power |
 | Controller's share of it | tt | 43.3 uA (22%) | 43.3 uA (22%) | routed netlist, Liberty power with the run's activity, `supply` |
@@ -154,7 +154,7 @@ Noise terms at the pixel node at 85 C beside the totals at gains 1, 2 and 4 and 
 
 ![Settling after a full-scale step](curve_settling.png)
 
-Output error after the signal sample edge of the full-scale line, with the 0.5 mV band, from the `settle` run at slow_cold, core extracted beside core schematic.
+Output error after the signal sample edge of the full-scale line, with the 0.5 mV band, from the `settle` run at gain 1 at slow_cold, core extracted beside core schematic.
 
 ![Trim search](curve_trim_search.png)
 

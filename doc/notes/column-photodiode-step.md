@@ -15,7 +15,7 @@ With the junction replaced by a plain 20 fF capacitor, the ramp ran to 1.1 us in
 
 ## Fix
 
-`benches/photodiode.sp` keeps the kit's area, perimeter and corner diodes with the kit's parameters (the same at every corner), less the three breakdown terms. A behavioural source `bleak` adds the kit's breakdown current, ibv exp(-(bv - tcv (T - 27) - v)/(nbv k T/q)), times 1 - exp(-v/Vt), so that it falls to zero at 0 V without a step. Against the kit's junction (DC sweep, 0 to 1.4 V, -20, 27 and 85 C) it matches within 0.2% above 0.2 V and within 0.01% from 0.5 V up. The junction capacitance and charge are the kit's. The source adds no shot noise. 2qI of the 0.39 nA at 85 C over a 2.5 us line is under 1 uV on sn, and the noise bench holds sn with its own source.
+`benches/photodiode.sp` keeps the kit's area, perimeter and corner diodes with the kit's parameters (the same at every corner), less the three breakdown terms. A behavioural source `bleak` adds the kit's breakdown current, ibv exp(-(bv - tcv (T - 27) - v)/(nbv k T/q)), times 1 - exp(-v/Vt), so that it falls to zero at 0 V without a step. Against the kit's junction (DC sweep, 0 to 1.4 V, -20, 27 and 85 C) it matches within 0.2% above 0.2 V and within 0.01% from 0.5 V up. The junction capacitance and charge are the kit's. The source adds no shot noise, and the noise bench holds sn with its own source.
 
 After the fix:
 - `signoff sim build/scratch/column_sshot.toml cal --corner slow_low_hot --samples 5 --seed 77 -j 3`: all five samples finished, in 99.9 to 120.3 CPU s, with 0.058 to 0.537 mV after trim and 52 cycles. Sample 3 still started from the transient fallback until the summing-node fix.
